@@ -1,0 +1,56 @@
+"""Bench decks from the templates in this folder and the spec's bench conditions."""
+
+import re
+from importlib import resources
+from pathlib import Path
+
+NAMES = ("op", "loop", "slew")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def conditions(spec, cell):
+    bench = spec.bench
+    return {
+        "cell": cell,
+        "iref": _number(bench["reference_current"]),
+        "vcm": _number(bench["common_mode"]),
+        "load": _number(bench["load"]),
+        "step_low": _number(bench["step_low"]),
+        "step_high": _number(bench["step_high"]),
+        "edge": _number(bench["edge"]),
+        "slope_from": _number(bench["slope_from"]),
+        "slope_to": _number(bench["slope_to"]),
+    }
+
+
+def fill(template, values, name="template"):
+    def one(match):
+        key = match.group(1)
+        if key not in values:
+            raise BenchError(f"{name}: no value for @{key}")
+        return values[key]
+
+    return re.sub(r"@(\w+)", one, template)
+
+
+def template(name):
+    return resources.files(__package__).joinpath(f"{name}.sp").read_text()
+
+
+def write(spec, cell, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = conditions(spec, cell)
+    written = []
+    for name in NAMES:
+        path = folder / f"{name}.sp"
+        path.write_text(fill(template(name), values, f"{name}.sp"))
+        written.append(path)
+    return written

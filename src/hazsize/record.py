@@ -1,0 +1,167 @@
+"""The sizing record: matched groups, mirror ratios and the compensation network."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+GRID_UM = 0.005
+
+# MiM units are drawn square; the kit's generator takes 2 um to 30 um on a side
+MIM_SIDE_UM = (2.0, 30.0)
+
+# groups of matched transistors, with the keys each one carries
+GROUPS = {
+    "M1": ("unit_w_um", "l_um", "units"),
+    "M2": ("unit_w_um", "l_um", "units"),
+    "mirror": ("unit_w_um", "l_um", "units"),
+    "bias": ("unit_w_um", "l_um", "k5", "k7"),
+    "M6": ("unit_w_um", "l_um", "units"),
+}
+PASSIVES = {
+    "Cc": ("unit_side_um", "units"),
+    "Rc": ("w_um", "l_um"),
+}
+INTEGERS = {"units", "k5", "k7"}
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    unit_w_um: float
+    l_um: float
+    units: int
+
+    @property
+    def w_um(self):
+        return self.unit_w_um * self.units
+
+
+@dataclass(frozen=True)
+class Record:
+    cell: str
+    m1: Group
+    m2: Group
+    mirror: Group
+    bias_unit_w_um: float
+    bias_l_um: float
+    k5: int
+    k7: int
+    m6: Group
+    cc_unit_side_um: float
+    cc_units: int
+    rc_w_um: float
+    rc_l_um: float
+    source: str
+
+    @property
+    def m5(self):
+        return Group(self.bias_unit_w_um, self.bias_l_um, self.k5)
+
+    @property
+    def m7(self):
+        return Group(self.bias_unit_w_um, self.bias_l_um, self.k7)
+
+    @property
+    def m8(self):
+        return Group(self.bias_unit_w_um, self.bias_l_um, 1)
+
+
+def _number(where, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{where}: {key} must be a number, not {value!r}")
+    if key in INTEGERS and not isinstance(value, int):
+        raise RecordError(f"{where}: {key} must be a whole number, not {value!r}")
+    if math.isnan(value) or value <= 0:
+        raise RecordError(f"{where}: {key} must be positive, not {value!r}")
+    return value
+
+
+def _on_grid(where, key, value):
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise RecordError(f"{where}: {key} = {value} is off the {GRID_UM} um grid")
+
+
+def _table(data, name, keys, source):
+    where = f"{source} [{name}]"
+    if name not in data:
+        raise RecordError(f"{source}: missing table [{name}]")
+    table = data[name]
+    if not isinstance(table, dict):
+        raise RecordError(f"{source}: {name} must be a table")
+    for key in keys:
+        if key not in table:
+            raise RecordError(f"{where}: missing key {key}")
+    for key in table:
+        if key not in keys:
+            raise RecordError(f"{where}: unknown key {key}")
+    return {key: _number(where, key, table[key]) for key in keys}, where
+
+
+def _group(data, name, source):
+    values, where = _table(data, name, GROUPS[name], source)
+    _on_grid(where, "unit_w_um", values["unit_w_um"])
+    if values["l_um"] not in LENGTHS_UM:
+        raise RecordError(f"{where}: l_um = {values['l_um']} is not one of {LENGTHS_UM}")
+    return values
+
+
+def parse(text, source="sizing record"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{source}: not readable as TOML ({error})") from None
+
+    known = {"cell", *GROUPS, *PASSIVES}
+    for key in data:
+        if key not in known:
+            raise RecordError(f"{source}: unknown key {key}")
+    if not isinstance(data.get("cell"), str) or not data["cell"]:
+        raise RecordError(f"{source}: missing key cell")
+
+    groups = {name: _group(data, name, source) for name in GROUPS}
+    cc, where = _table(data, "Cc", PASSIVES["Cc"], source)
+    _on_grid(where, "unit_side_um", cc["unit_side_um"])
+    if not MIM_SIDE_UM[0] <= cc["unit_side_um"] <= MIM_SIDE_UM[1]:
+        raise RecordError(f"{where}: unit_side_um = {cc['unit_side_um']} is outside {MIM_SIDE_UM} um")
+    rc, where = _table(data, "Rc", PASSIVES["Rc"], source)
+    if rc["w_um"] not in XHIGH_PO_WIDTHS_UM:
+        raise RecordError(f"{where}: w_um = {rc['w_um']} is not one of {XHIGH_PO_WIDTHS_UM}")
+    _on_grid(where, "l_um", rc["l_um"])
+
+    def group(name):
+        values = groups[name]
+        return Group(values["unit_w_um"], values["l_um"], values["units"])
+
+    bias = groups["bias"]
+    return Record(
+        cell=data["cell"],
+        m1=group("M1"),
+        m2=group("M2"),
+        mirror=group("mirror"),
+        bias_unit_w_um=bias["unit_w_um"],
+        bias_l_um=bias["l_um"],
+        k5=bias["k5"],
+        k7=bias["k7"],
+        m6=group("M6"),
+        cc_unit_side_um=cc["unit_side_um"],
+        cc_units=cc["units"],
+        rc_w_um=rc["w_um"],
+        rc_l_um=rc["l_um"],
+        source=source,
+    )
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    return parse(text, str(path))

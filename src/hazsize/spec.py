@@ -1,0 +1,150 @@
+"""The spec file: design, supply and temperature ranges, bench conditions and limits."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
+
+# key: unit of its quantity, or None for a plain number
+SUPPLY = {"vdd_min": "V", "vdd_max": "V"}
+TEMPERATURE = {"min_c": None, "max_c": None}
+BENCH = {
+    "load": "F",
+    "reference_current": "A",
+    "common_mode": "V",
+    "step_low": "V",
+    "step_high": "V",
+    "edge": "s",
+    "slope_from": None,
+    "slope_to": None,
+}
+TOP = {"design", "topology", "limits", "supply", "temperature", "bench"}
+TOPOLOGIES = {"two_stage_miller"}
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    design: str
+    topology: str
+    vdd_min: float
+    vdd_max: float
+    temp_min: float
+    temp_max: float
+    bench: dict
+    corners: list
+    rows: list
+    source: str
+
+
+def quantity(text, unit, where):
+    """'5 pF' in farads. The unit must be the one asked for, with an SI prefix."""
+    if unit is None:
+        if isinstance(text, bool) or not isinstance(text, (int, float)) or math.isnan(text):
+            raise SpecError(f"{where}: must be a number, not {text!r}")
+        return float(text)
+    if not isinstance(text, str):
+        raise SpecError(f"{where}: give a number with its unit, such as '1 {unit}', not {text!r}")
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkM]?)(\w*)\s*", text)
+    if not match or match.group(3) != unit:
+        raise SpecError(f"{where}: {text!r} is not a quantity in {unit}")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def _section(data, name, keys, source):
+    if name not in data or not isinstance(data[name], dict):
+        raise SpecError(f"{source}: missing table [{name}]")
+    table = data[name]
+    for key in table:
+        if key not in keys:
+            raise SpecError(f"{source}: [{name}] unknown key {key}")
+    values = {}
+    for key, unit in keys.items():
+        if key not in table:
+            raise SpecError(f"{source}: [{name}] missing key {key}")
+        values[key] = quantity(table[key], unit, f"{source}: [{name}] {key}")
+    return values
+
+
+def _limits(path, spec_source):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SpecError(f"{spec_source}: limits {path} cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not readable as TOML ({error})") from None
+    corners = data.get("corner")
+    rows = data.get("spec")
+    if not corners or not isinstance(corners, list):
+        raise SpecError(f"{path}: missing key corner")
+    if not rows or not isinstance(rows, list):
+        raise SpecError(f"{path}: missing key spec")
+    return corners, rows
+
+
+def parse(text, source="spec", base=Path(".")):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{source}: not readable as TOML ({error})") from None
+    for key in data:
+        if key not in TOP:
+            raise SpecError(f"{source}: unknown key {key}")
+    for key in ("design", "topology", "limits"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise SpecError(f"{source}: missing key {key}")
+    if data["topology"] not in TOPOLOGIES:
+        raise SpecError(f"{source}: topology {data['topology']!r} is not one of {sorted(TOPOLOGIES)}")
+
+    supply = _section(data, "supply", SUPPLY, source)
+    temperature = _section(data, "temperature", TEMPERATURE, source)
+    bench = _section(data, "bench", BENCH, source)
+    if not 0 < supply["vdd_min"] <= supply["vdd_max"]:
+        raise SpecError(f"{source}: [supply] vdd_min must be positive and at most vdd_max")
+    if temperature["min_c"] > temperature["max_c"]:
+        raise SpecError(f"{source}: [temperature] min_c is above max_c")
+    for key in ("load", "reference_current", "edge"):
+        if bench[key] <= 0:
+            raise SpecError(f"{source}: [bench] {key} must be positive")
+    if not bench["step_low"] < bench["step_high"]:
+        raise SpecError(f"{source}: [bench] step_low must be below step_high")
+    if not 0 < bench["slope_from"] < bench["slope_to"] < 1:
+        raise SpecError(f"{source}: [bench] slope_from and slope_to must lie in (0, 1), in that order")
+
+    limits = Path(base, data["limits"])
+    corners, rows = _limits(limits, source)
+    for corner in corners:
+        name = corner.get("name", "?")
+        vdd, temp = corner.get("vdd"), corner.get("temp")
+        if not isinstance(vdd, (int, float)) or not supply["vdd_min"] <= vdd <= supply["vdd_max"]:
+            raise SpecError(f"{limits}: corner {name} has vdd {vdd!r} outside the spec's supply range")
+        if not isinstance(temp, (int, float)) or not temperature["min_c"] <= temp <= temperature["max_c"]:
+            raise SpecError(f"{limits}: corner {name} has temp {temp!r} outside the spec's temperature range")
+
+    return Spec(
+        design=data["design"],
+        topology=data["topology"],
+        vdd_min=supply["vdd_min"],
+        vdd_max=supply["vdd_max"],
+        temp_min=temperature["min_c"],
+        temp_max=temperature["max_c"],
+        bench=bench,
+        corners=corners,
+        rows=rows,
+        source=source,
+    )
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
+    return parse(text, str(path), path.parent)
