@@ -29,7 +29,7 @@ def cmd_layout(args):
     from hazsize import layout
 
     sizing = record.read(args.record or _record_path(args.cell))
-    layout.build(sizing, Path(args.build or Path("build", sizing.cell)), Path("designs", sizing.cell))
+    layout.build(sizing, Path(args.build or Path("build", sizing.cell)))
 
 
 def main(argv=None):
