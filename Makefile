@@ -1,0 +1,37 @@
+CELL := miller_opamp
+BUILD := build/$(CELL)
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+HAZSIZE := PYTHONPATH=src $(PY) -m hazsize.cli
+
+.PHONY: all views layout signoff test update-views clean
+
+all: signoff
+
+$(VENV)/installed: requirements.lock
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "hazsize needs Python 3.11 as $(PYTHON)"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --require-hashes -r requirements.lock
+	touch $@
+
+views: $(VENV)/installed
+	$(HAZSIZE) netlist --out $(BUILD)/views/$(CELL).spice
+	$(HAZSIZE) benches
+
+layout: $(VENV)/installed
+	$(HAZSIZE) layout
+
+signoff: views layout
+	signoff run signoff/$(CELL).toml
+
+test: $(VENV)/installed
+	PYTHONPATH=src $(PY) -m pytest -q
+
+# after a change to the record or a generator, refresh the committed views
+update-views: views layout
+	cp $(BUILD)/views/$(CELL).spice designs/$(CELL)/$(CELL).spice
+	cp $(BUILD)/$(CELL).lef designs/$(CELL)/$(CELL).lef
+
+clean:
+	rm -rf build

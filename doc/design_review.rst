@@ -1,0 +1,93 @@
+Design review table
+===================
+
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - The optimizer bounded only the engine's offset sigma, while sign-off judges the mean plus and minus three sigma of 30 samples, which scatters by about 13%.
+     - high
+     - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
+     - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
+     - spec:offset only; no optimizer yet
+   * - R2
+     - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
+     - high
+     - Every dummy is tied to the net of its own well or substrate, so the pair's dummies go to tail.
+     - a planted layout with a pair dummy at vdd fails the layout check; supply current after extraction
+     - supply current only; no layout check yet
+   * - R3
+     - Lengths on the 5 nm grid and VDS off the table points left the engine unable to evaluate an optimized record.
+     - high
+     - L is one of the ten table lengths, and lookups interpolate in VDS.
+     - the prediction check on the committed record, a lookup between VDS points against an operating point
+     - the record reader's length test only
+   * - R4
+     - A fractional mirror ratio gives unit counts that miss LVS's 1%.
+     - medium
+     - k5 and k7 are integers, each group has one unit width, and the record keeps unit counts.
+     - the record reader rejects a fractional ratio; LVS on the built layout
+     - yes
+   * - R5
+     - Routing on li, met1 and met2 alone cannot reach the MiM plates, so Cc is open.
+     - medium
+     - Routing uses li and met1 to met4, with via stacks to both plates of Cc.
+     - LVS clean on the built layout; the opened-Rc fault fails lvs
+     - LVS yes; the fault is not planted yet
+   * - R6
+     - Headers taken from the kit's process sections use nominal R and C, so ss_hot_low loses its high cap.
+     - high
+     - Each corner's header is built from the locked corner table, with the fet, res and cap files included one by one.
+     - the ss_hot_low header test; one figure against ``signoff sim`` within 0.5%
+     - no, comes with the ngspice corner runner
+   * - R7
+     - On 2 cores the size step takes four times as long, and a rebuilt record reran the optimizer in the gmII fault.
+     - high
+     - The trial count is set from a run timed on two cores, and no fault reruns the optimizer.
+     - a timed 2-core run of .ci/run; the gmII fault's time in the sign-off log
+     - no, comes with the optimizer
+   * - R8
+     - The engine's phase margin left out the 1/(Rc CI) pole and the mirror's pole-zero pair, so it reads 8 deg high.
+     - medium
+     - The engine adds both terms.
+     - the prediction check at tt within 8 deg
+     - no, comes with the engine
+   * - R9
+     - A failed measure in a start-up trial stopped the whole Optuna study.
+     - medium
+     - A failed run scores the trial infeasible with a fixed violation, and the study goes on. Sign-off still fails the row.
+     - a test with such a trial
+     - no, comes with the optimizer
+   * - R10
+     - Several workers on one study, or unpinned packages, make the record depend on timing.
+     - medium
+     - Trials run in sequence in memory, only a trial's runs go to an executor, and versions are pinned.
+     - sizing twice gives the same record; one worker against four
+     - pinned lock file only
+   * - R11
+     - The lecture rounds A1 and A2 before multiplying, so an exact engine gives 1111 V/V against 1109.
+     - low
+     - The test holds the product to 0.5% of 1109 V/V and 61 dB to 0.1 dB.
+     - the engine's worked-example test
+     - no, comes with the engine
+   * - S1
+     - The crossings study runs only the op bench. Rc and Cc carry no DC current, so a crossing of res and cap low against ss reads the same as the locked corner, although a low Cc costs several degrees of phase margin.
+     - high
+     - Run the op, loop and slew benches at every crossing, on the extracted netlist, and repeat the study after any change to the record or the layout.
+     - the crossings study report in doc/
+     - no, the study is on the pending list with this rule
+   * - S2
+     - Rounding to four digits does not make the optimizer repeatable across CPUs, since a figure can sit on a rounding boundary and change TPE's history.
+     - medium
+     - The committed record is frozen. CI builds the views from it and re-simulates its stored figures within a stated tolerance, the optimizer runs only when resizing, and the record is not in [[rebuilt]].
+     - a re-simulation check of the record's figures
+     - no, the optimizer is on the pending list with this rule; the first cut's [[rebuilt]] holds only the netlist and the LEF

@@ -1,0 +1,42 @@
+# hazsize
+
+hazsize sizes a two-stage Miller op-amp on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po) and carries it through to a signed-off block. A spec in TOML goes in. A sizing record, a SPICE netlist, a Magic layout with its LEF, and ngspice benches come out, and the layout is judged after extraction against the specification table.
+
+In this first cut the sizing record (designs/miller_opamp/sizing.toml) is written from the hand calculation in doc/hand_sizing.rst. The equation engine, the gm/ID tables and the optimizer come in later issues, and everything not yet built is listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+    make
+    make test
+
+`make` is the main job. It builds every view and the layout from source and runs sign-off. `make test` runs the unit tests. Both create a Python 3.11 virtual environment in .venv on first use, from the pinned packages in requirements.lock.
+
+The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK under $PDK_ROOT, netgen, KLayout and `signoff`. `signoff` is the project's sign-off command. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| src/hazsize | the package: spec and record readers, netlist writer, bench writer, layout generator, ngspice runner, command line |
+| src/hazsize/benches | bench templates (op, loop, slew) |
+| specs/miller_opamp.toml | the default spec, with the bench conditions |
+| designs/miller_opamp | the sizing record and the committed netlist and LEF |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | unit tests, with our own inputs in tests/cases |
+| doc | hand calculation, design review table |
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make views` | writes the netlist into build/miller_opamp/views and the bench decks into build/miller_opamp/benches |
+| `make layout` | writes the Magic Tcl and runs Magic, giving build/miller_opamp/miller_opamp.gds, .mag and .lef |
+| `make signoff` | `signoff run signoff/miller_opamp.toml` on what was just built |
+| `make update-views` | copies the built netlist and LEF over the committed ones, after a change to the record or a generator |
+| `make test` | pytest |
+
+Sign-off compares the committed netlist and LEF with the ones it finds freshly built, so a change to the record must be followed by `make update-views` and a commit of both views.
+
+The limits in signoff/miller_opamp.limits.toml are locked and never edited here.
