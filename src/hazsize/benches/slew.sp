@@ -3,6 +3,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref ibias vss @iref
 Vstep inp vss pulse(@step_low @step_high 2u @edge @edge 8u 20u)
+* start the DC solution near the right state; some mismatch samples find a false one without it
+.nodeset v(out)=@step_low
 Xdut inp out out ibias vdd vss @cell
 Cload out vss @load
 
