@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref ibias vss @iref
 Vstep inp vss pulse(@step_low @step_high 2u @edge @edge 8u 20u)
-* start the DC solution near the right state; some mismatch samples find a false one without it
+* start near the right DC state; without it ngspice put one mismatch sample of a trial sizing in a false state
 .nodeset v(out)=@step_low
 Xdut inp out out ibias vdd vss @cell
 Cload out vss @load
