@@ -84,7 +84,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Run the op, loop and slew benches at every crossing, on the extracted netlist, and repeat the study after any change to the record or the layout.
      - the crossings study report in doc/
-     - no, the study is on the pending list with this rule
+     - The crossing (ss, 125 C, 3.0 V, res and cap low) read 61.3 deg against 77.6 deg at ss_hot_low on the first record. It is now the sign-off corner ss_hot_low_rc_low, and the record was changed to hold 70.1 deg there. The study itself is on the pending list with this rule.
    * - S2
      - Rounding to four digits does not make the optimizer repeatable across CPUs, since a figure can sit on a rounding boundary and change TPE's history.
      - medium
