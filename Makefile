@@ -3,7 +3,8 @@ BUILD := build/$(CELL)
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-HAZSIZE := PYTHONPATH=src $(PY) -m hazsize.cli
+# the views need only the standard library, so they run without the test environment
+HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
 .PHONY: all views layout signoff test update-views clean
 
@@ -15,11 +16,11 @@ $(VENV)/installed: requirements.lock
 	$(VENV)/bin/pip install --quiet --no-cache-dir --require-hashes -r requirements.lock
 	touch $@
 
-views: $(VENV)/installed
+views:
 	$(HAZSIZE) netlist --out $(BUILD)/views/$(CELL).spice
 	$(HAZSIZE) benches
 
-layout: $(VENV)/installed
+layout:
 	$(HAZSIZE) layout
 
 signoff: views layout
