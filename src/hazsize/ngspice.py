@@ -1,0 +1,83 @@
+"""Batch ngspice runs that return the figures a deck prints."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def _error(line):
+    return line.lstrip().lower().startswith("error")
+
+
+def deck(bench, header, netlist):
+    """The bench with its title line first, then the header, the bench body, the netlist and .end."""
+    title, _, body = bench.partition("\n")
+    if not title.strip():
+        raise NgspiceError("the bench has no title line")
+    for part in (bench, netlist):
+        if any(line.strip().lower() == ".end" for line in part.splitlines()):
+            raise NgspiceError("a part of the deck already holds .end")
+    lines = [title, *header, body.rstrip("\n"), netlist.rstrip("\n"), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def figures(text, log="log"):
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if _error(line):
+            raise NgspiceError(f"{log}:{number}: {line.strip()}")
+        match = FIGURE.fullmatch(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not NUMBER.fullmatch(value):
+            raise NgspiceError(f"{log}:{number}: {name} has no number ({value!r})")
+        if name in found:
+            raise NgspiceError(f"{log}:{number}: {name} is printed twice")
+        found[name] = float(value)
+    return found
+
+
+def run(deck_text, folder, expect=(), name="deck"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck_text)
+
+    # one thread, and no start-up file but our own
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+
+    # Batch mode ends by itself and stdin is closed, so no time-out is set.
+    try:
+        with log.open("w") as output:
+            result = subprocess.run(
+                ["ngspice", "-b", path.name],
+                cwd=folder,
+                env=environment,
+                stdin=subprocess.DEVNULL,
+                stdout=output,
+                stderr=subprocess.STDOUT,
+            )
+    except OSError as error:
+        raise NgspiceError(f"{log}: ngspice cannot be started ({error.strerror})") from None
+
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        errors = [line.strip() for line in text.splitlines() if _error(line)]
+        first = f" ({errors[0]})" if errors else ""
+        raise NgspiceError(f"{log}: ngspice exited with {result.returncode}{first}")
+    found = figures(text, log)
+    missing = [figure for figure in expect if figure not in found]
+    if missing:
+        raise NgspiceError(f"{log}: no value printed for {', '.join(missing)}")
+    return found
