@@ -55,3 +55,19 @@ def test_half_width_input_follows_record():
 def test_mim_units_follow_record():
     text = netlist.subcircuit(record.parse(GOOD.replace("units = 4", "units = 1")))
     assert len(devices(text, "Cc")) == 1
+
+
+def test_wide_unit_keeps_every_digit():
+    # seven significant digits, one past what a short format keeps
+    text = netlist.subcircuit(record.parse(GOOD.replace("[M6]\nunit_w_um = 7.5", "[M6]\nunit_w_um = 1234.565")))
+    assert "W=1234.565 L=1" in text
+
+
+def test_garbled_record_writes_nothing(tmp_path):
+    from hazsize import cli
+
+    bad = tmp_path / "sizing.toml"
+    bad.write_text(GOOD.replace("k7 = 15", "k7 = fifteen"))
+    out = tmp_path / "out.spice"
+    assert cli.main(["netlist", "--record", str(bad), "--out", str(out)]) == 1
+    assert not out.exists()

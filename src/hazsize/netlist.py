@@ -13,7 +13,7 @@ SD_LENGTH_UM = 0.5
 
 
 def _um(value):
-    return f"{value:.6g}"
+    return f"{value:.10g}"
 
 
 def _mos(name, drain, gate, source, body, model, group):
