@@ -60,6 +60,7 @@ MIM_SURROUND = 200
 MIM_END = 1200
 MIM_SPACE = 1200
 MIM_CONTACT_END = 1660
+MIM_CLEAR = 2000
 
 # order in which Magic paints: wells and taps first, cuts over their metals last
 PAINT_ORDER = ("nwell", "mvnsd", "mvpsd", "li", "m1", "m2", "m3", "m4", "mvnsc", "mvpsc", "mcon", "via1", "via2", "via3")
@@ -335,11 +336,13 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
         height = min(TRUNK_MOST, (room - (len(nets) - 1) * TRUNK_GAP) // len(nets)) // 10 * 10
         if height < TRUNK_LEAST:
             raise LayoutError(f"{name}: a {um(narrowest)} um unit has no room for {len(nets)} trunks ({', '.join(nets)})")
-        span = len(nets) * height + (len(nets) - 1) * TRUNK_GAP
-        bottom = centre + half(span) - span
+        # spread over the whole unit, which keeps the coupling between trunks low
+        bottom = centre - half(narrowest) + TRUNK_INSET
+        pitch = (room - height) // max(len(nets) - 1, 1) // 10 * 10
+        if len(nets) == 1:
+            bottom = centre - half(height)
         bottom -= bottom % 5
-        slots = {net: (bottom + index * (height + TRUNK_GAP), bottom + index * (height + TRUNK_GAP) + height)
-                 for index, net in enumerate(reversed(nets))}
+        slots = {net: (bottom + index * pitch, bottom + index * pitch + height) for index, net in enumerate(reversed(nets))}
         strips = {net: [] for net in nets}
         for role, _, x in units:
             offset = half(role.l) + SD_CENTRE
@@ -361,6 +364,7 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
             trunk = group.add("m2", x0, y0, x1, y1, net)
             group.trunks.setdefault(net, []).append(trunk)
             for x in strips[net]:
+                group.add("m1", x - 130, y0, x + 130, y1, net)
                 group.add("via1", x - 130, y0 + ENCLOSE, x + 130, y1 - ENCLOSE, net)
             if net == ring_net:
                 band = group.ring["left" if side == "left" else "right"]
@@ -447,11 +451,13 @@ def mim_group(sizing, top_net, bottom_net):
     xs = [first_x + index * step_x for index in range(columns)]
     ys = [first_y + index * step_y for index in range(rows)]
     contact_x = half(side) + MIM_SURROUND + MIM_END
-    reach = first_y - half(step_y) if rows > 1 else -half(side) - MIM_SURROUND
+    plate = ys[-1] + half(side) + MIM_SURROUND
+    stubs = plate + (half(MIM_SPACE) if rows > 1 else 0)
 
-    low = group.add("m4", xs[0] - STUB, reach - STRAP_GAP - STRAP, xs[-1] + STUB, reach - STRAP_GAP, top_net)
-    high = group.add("m4", xs[0] + contact_x - STUB, -reach + STRAP_GAP, xs[-1] + contact_x + STUB,
-                     -reach + STRAP_GAP + STRAP, bottom_net)
+    # Rc's met3 riser ends under the lower strap, so that strap keeps clear of the met3 plates (capm.11)
+    low = group.add("m4", xs[0] - STUB, -plate - MIM_CLEAR - STRAP, xs[-1] + STUB, -plate - MIM_CLEAR, top_net)
+    high = group.add("m4", xs[0] + contact_x - STUB, stubs + STRAP_GAP, xs[-1] + contact_x + STUB,
+                     stubs + STRAP_GAP + STRAP, bottom_net)
     for x in xs:
         group.add("m4", x - STUB, low.y0, x + STUB, ys[0] - half(side) + 1000, top_net)
         group.add("m4", x + contact_x - STUB, ys[-1] + half(side) - 1000, x + contact_x + STUB, high.y1, bottom_net)
