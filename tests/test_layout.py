@@ -150,3 +150,11 @@ def test_build_gives_the_same_lef_twice(tmp_path):
     assert str(tmp_path) not in lef and "/" not in lef.replace('DIVIDERCHAR "/"', "")
     layout.build(sizing, tmp_path / "two")
     assert (tmp_path / "two" / "miller_opamp.lef").read_text() == lef
+
+
+def test_magic_complaint_names_the_log(tmp_path, monkeypatch):
+    script = layout.tcl(committed()).replace("rect m2 ", "rect metal9 ", 1)
+    monkeypatch.setattr(layout, "tcl", lambda sizing, patterns=None: script)
+    with pytest.raises(layout.LayoutError, match=r"Unrecognized layer: metal9; see .*miller_opamp\.magic\.log"):
+        layout.build(committed(), tmp_path)
+    assert not (tmp_path / "miller_opamp.lef").exists()
