@@ -46,7 +46,8 @@ def test_one_generator_call_per_device():
              if name.startswith("XM")}
     assert {name: (model, float(w), float(l)) for name, (model, w, l) in drawn.items()} == {
         name: (model, float(w), float(l)) for name, (model, w, l) in transistors.items()}
-    assert len(made) == len(transistors) + 2
+    dummies = [name for gencell, name, params in made if name.startswith("Xdummy_")]
+    assert len(made) == len(transistors) + len(dummies) + 2
 
     (mim,) = [params for gencell, name, params in made if name == "XCc"]
     assert int(mim["nx"]) * int(mim["ny"]) == sizing.cc_units
@@ -101,7 +102,7 @@ def test_cuts_sit_inside_their_own_metals():
                            and via.y1 <= wire.y1 for wire in metals[metal]), f"{layer} {via} off its {metal}"
 
 
-def test_default_patterns_spread_the_units():
+def test_default_patterns_spread_the_units_between_dummies():
     sizing = committed()
     patterns = layout.default_patterns(sizing)
     assert patterns["bias"].count("A") == 1
@@ -110,7 +111,22 @@ def test_default_patterns_spread_the_units():
     assert "CCCCC" not in patterns["bias"]
     rows = patterns["pair"].split("/")
     assert len(rows) == 2 and rows[1] == rows[0][::-1]
+    assert all(row[0] == row[-1] == "D" and "D" not in row[1:-1] for value in patterns.values() for row in value.split("/"))
     assert layout.interleave({"A": 2, "B": 2}) == "ABAB"
+
+
+def test_dummies_sit_on_their_own_well():
+    sizing = committed()
+    roles = layout.roles_of(sizing)
+    rows = layout.rows_of("DABABABABD/DBABABABAD", roles["pair"], "pair", "tail")
+    ends = [row[index][0] for row in rows for index in (0, -1)]
+    assert all((role.drain, role.gate, role.source, role.units) == ("tail", "tail", "tail", 0) for role in ends)
+    assert ends[0].w == sizing.m1.unit_w_um * 1000 and ends[1].w == sizing.m2.unit_w_um * 1000
+    drawing = layout.plan(sizing)
+    ties = {rect.net for rect in drawing.rects if rect.layer == "li" and rect.net not in ("tail", "vdd", "vss")}
+    assert not ties
+    with pytest.raises(layout.LayoutError, match="dummies inside a row"):
+        layout.plan(sizing, {"mirror": "ADBAB"})
 
 
 def test_placer_takes_a_pattern_per_group():
@@ -120,8 +136,8 @@ def test_placer_takes_a_pattern_per_group():
     assert names.count("XM1_8") == names.count("XM2_8") == 1
     with pytest.raises(layout.LayoutError, match="9 slots for M1, which has 8 units"):
         layout.plan(sizing, {"pair": "ABBAABBA/BAABBAAA"})
-    with pytest.raises(layout.LayoutError, match="names 'D'"):
-        layout.plan(sizing, {"mirror": "ABDBA"})
+    with pytest.raises(layout.LayoutError, match="names 'X'"):
+        layout.plan(sizing, {"mirror": "ABXBA"})
 
 
 def test_garbled_record_is_refused(tmp_path):

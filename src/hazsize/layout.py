@@ -65,6 +65,8 @@ MIM_CONTACT_END = 1660
 MIM_CLEAR = 2000
 
 # order in which Magic paints: wells and taps first, cuts over their metals last
+DUMMY = "D"
+
 PAINT_ORDER = ("nwell", "mvnsd", "mvpsd", "li", "m1", "m2", "m3", "m4", "mvnsc", "mvpsc", "mcon", "via1", "via2", "via3")
 CUT_BETWEEN = {("li", "m1"): "mcon", ("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 
@@ -200,24 +202,40 @@ def split_rows(sequence, rows):
 
 
 def default_patterns(sizing):
-    return {
+    """Simple interleaves, every row with a dummy at each end."""
+    patterns = {
         "pair": split_rows(interleave({"A": sizing.m1.units, "B": sizing.m2.units}), 2),
         "mirror": interleave({"A": sizing.mirror.units, "B": sizing.mirror.units}),
         "bias": interleave({"A": 1, "B": sizing.k5, "C": sizing.k7}),
         "M6": "A" * sizing.m6.units,
     }
+    return {key: "/".join(f"{DUMMY}{row}{DUMMY}" for row in value.split("/")) for key, value in patterns.items()}
 
 
-def rows_of(pattern, roles, group):
-    """The rows of a pattern as lists of (role, unit number), checked against the roles' unit counts."""
+def rows_of(pattern, roles, group, tie):
+    """The rows of a pattern as lists of (role, unit number), checked against the roles' unit counts.
+
+    DUMMY marks a dummy unit, which takes the size of the nearest unit in its row and has its gate, source
+    and drain on tie. Dummies sit at the ends of a row, where their gates can reach the ring.
+    """
     rows = pattern.split("/")
     if not all(rows):
         raise LayoutError(f"{group}: pattern {pattern!r} has an empty row")
     counts = {}
     numbered = []
     for row in rows:
+        core = row.strip(DUMMY)
+        if not core or DUMMY in core:
+            raise LayoutError(f"{group}: pattern {pattern!r} has dummies inside a row; they go at its ends")
         units = []
-        for letter in row:
+        for index, letter in enumerate(row):
+            if letter == DUMMY:
+                near = roles.get(core[0] if index < len(row) - len(row.lstrip(DUMMY)) else core[-1])
+                if near is None:
+                    raise LayoutError(f"{group}: pattern {pattern!r} names {core[0]!r}, which is none of {''.join(roles)}")
+                counts[letter] = counts.get(letter, 0) + 1
+                units.append((Role(f"dummy_{group}", tie, tie, tie, near.w, near.l, 0), counts[letter]))
+                continue
             if letter not in roles:
                 raise LayoutError(f"{group}: pattern {pattern!r} names {letter!r}, which is none of {''.join(roles)}")
             counts[letter] = counts.get(letter, 0) + 1
@@ -269,7 +287,7 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
     group = Group(name)
     gencell = f"sky130::{netlist.PFET if kind == 'pfet' else netlist.NFET}"
     to_contact = POLY_CONTACT[kind]
-    rows = rows_of(pattern, roles, name)
+    rows = rows_of(pattern, roles, name, ring_net)
 
     # rows, top first
     heights = [max(half(role.w) for role, _ in row) + to_contact + BAR[1] for row in rows]
@@ -362,8 +380,13 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
         # gate bars, first gate net above the row and a second one below it
         gates = []
         for role, _, _ in units:
-            if role.gate not in gates:
+            if role.units and role.gate not in gates:
                 gates.append(role.gate)
+        for role, _, x in units:
+            if not role.units:
+                pad_y = centre + half(role.w) + to_contact
+                reach = inner[0] - half(RING) if x < half(width) else inner[2] + half(RING)
+                group.add("li", min(x, reach), pad_y - 85, max(x, reach), pad_y + 85, role.gate)
         if len(gates) > 2:
             raise LayoutError(f"{name}: a row can take two gate nets, not {', '.join(gates)}")
         for place, net in zip((1, -1), gates):
@@ -374,7 +397,7 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
             x1 = width + (BAR_REACH if side == "right" else 200)
             bar = group.add("m1", x0, y0, x1, y1, net)
             for role, _, x in units:
-                if role.gate != net:
+                if role.gate != net or not role.units:
                     continue
                 pad_y = centre + place * (half(role.w) + to_contact)
                 reach = half(role.l) - 80
