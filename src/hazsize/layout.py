@@ -64,9 +64,10 @@ MIM_SPACE = 1200
 MIM_CONTACT_END = 1660
 MIM_CLEAR = 2000
 
-# order in which Magic paints: wells and taps first, cuts over their metals last
+# a dummy unit in a placement pattern
 DUMMY = "D"
 
+# order in which Magic paints: wells and taps first, cuts over their metals last
 PAINT_ORDER = ("nwell", "mvnsd", "mvpsd", "li", "m1", "m2", "m3", "m4", "mvnsc", "mvpsc", "mcon", "via1", "via2", "via3")
 CUT_BETWEEN = {("li", "m1"): "mcon", ("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 
@@ -227,19 +228,18 @@ def rows_of(pattern, roles, group, tie):
         core = row.strip(DUMMY)
         if not core or DUMMY in core:
             raise LayoutError(f"{group}: pattern {pattern!r} has dummies inside a row; they go at its ends")
-        units = []
-        for index, letter in enumerate(row):
-            if letter == DUMMY:
-                near = roles.get(core[0] if index < len(row) - len(row.lstrip(DUMMY)) else core[-1])
-                if near is None:
-                    raise LayoutError(f"{group}: pattern {pattern!r} names {core[0]!r}, which is none of {''.join(roles)}")
-                counts[letter] = counts.get(letter, 0) + 1
-                units.append((Role(f"dummy_{group}", tie, tie, tie, near.w, near.l, 0), counts[letter]))
-                continue
+        for letter in core:
             if letter not in roles:
                 raise LayoutError(f"{group}: pattern {pattern!r} names {letter!r}, which is none of {''.join(roles)}")
+        leading = len(row) - len(row.lstrip(DUMMY))
+        units = []
+        for index, letter in enumerate(row):
             counts[letter] = counts.get(letter, 0) + 1
-            units.append((roles[letter], counts[letter]))
+            if letter == DUMMY:
+                near = roles[core[0] if index < leading else core[-1]]
+                units.append((Role(f"dummy_{group}", tie, tie, tie, near.w, near.l, 0), counts[letter]))
+            else:
+                units.append((roles[letter], counts[letter]))
         numbered.append(units)
     for letter, role in roles.items():
         if counts.get(letter, 0) != role.units:
@@ -561,7 +561,7 @@ def plan(sizing, patterns=None):
                 wires += extend(group, net, side, x)
         if net in bias.trunks:
             for trunk in bias.trunks[net]:
-                if not trunk.x0 + ENCLOSE <= x and x + LINE <= trunk.x1 - ENCLOSE:
+                if not (trunk.x0 + ENCLOSE <= x and x + LINE <= trunk.x1 - ENCLOSE):
                     raise LayoutError(f"the {net} line at {um(x)} um misses the bias row's trunk")
                 wires.append(trunk)
         if net == "out":
@@ -744,7 +744,8 @@ def build(sizing, folder, patterns=None):
         run = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True, timeout=MAGIC_SECONDS)
     except subprocess.TimeoutExpired as expired:
-        log.write_text(expired.stdout or "")
+        text = expired.stdout or b""
+        log.write_text(text.decode(errors="replace") if isinstance(text, bytes) else text)
         raise LayoutError(f"Magic took more than {MAGIC_SECONDS} s; see {log}") from None
     log.write_text(run.stdout)
 
