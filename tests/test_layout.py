@@ -18,6 +18,10 @@ def committed(text=None):
     return record.parse(text, "case")
 
 
+def case():
+    return record.read(Path(__file__).parent / "cases" / "sizing_ok.toml")
+
+
 def calls(text):
     """Generator calls of a script as (gencell, instance, {parameter: value})."""
     found = []
@@ -116,7 +120,7 @@ def test_default_patterns_spread_the_units_between_dummies():
 
 
 def test_dummies_sit_on_their_own_well():
-    sizing = committed()
+    sizing = case()
     roles = layout.roles_of(sizing)
     rows = layout.rows_of("DABABABABD/DBABABABAD", roles["pair"], "pair", "tail")
     ends = [row[index][0] for row in rows for index in (0, -1)]
@@ -130,7 +134,7 @@ def test_dummies_sit_on_their_own_well():
 
 
 def test_placer_takes_a_pattern_per_group():
-    sizing = committed()
+    sizing = case()
     drawing = layout.plan(sizing, {"pair": "ABBAABBA/BAABBAAB", "mirror": "ABBA"})
     names = [device.name for device in drawing.devices]
     assert names.count("XM1_8") == names.count("XM2_8") == 1

@@ -537,7 +537,9 @@ def plan(sizing, patterns=None):
     second = second.placed(left=column, top=0)
     capacitor = capacitor.placed(left=column, top=second.extent[1] - CLEAR)
     resistor = resistor.placed(left=column, top=capacitor.extent[1] - CLEAR)
-    bias = bias.placed(left=pair.extent[0], bottom=max(pair.extent[3], second.extent[3]) + WELL_GAP)
+    # the bias row spans the channel, flush with the right column, so the channel lines reach its trunks
+    right = max(second.extent[2], capacitor.extent[2], resistor.extent[2])
+    bias = bias.placed(right=right, bottom=max(pair.extent[3], second.extent[3]) + WELL_GAP)
     groups = [bias, pair, mirror, second, capacitor, resistor]
 
     rects = [rect for group in groups for rect in group.rects]
