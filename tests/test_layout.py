@@ -178,3 +178,11 @@ def test_magic_complaint_names_the_log(tmp_path, monkeypatch):
     with pytest.raises(layout.LayoutError, match=r"Unrecognized layer: metal9; see .*miller_opamp\.magic\.log"):
         layout.build(committed(), tmp_path)
     assert not (tmp_path / "miller_opamp.lef").exists()
+
+
+def test_cli_reports_a_layout_error(tmp_path, monkeypatch, capsys):
+    from hazsize import cli
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["layout", "--record", str(RECORD), "--build", str(tmp_path / "build")]) == 1
+    assert "PDK_ROOT does not hold" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hazsize import benches, netlist, record, spec
+from hazsize import benches, layout, netlist, record, spec
 
 DEFAULT_SPEC = "specs/miller_opamp.toml"
 
@@ -26,8 +26,6 @@ def cmd_benches(args):
 
 
 def cmd_layout(args):
-    from hazsize import layout
-
     sizing = record.read(args.record or _record_path(args.cell))
     layout.build(sizing, Path(args.build or Path("build", sizing.cell)))
 
@@ -56,7 +54,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (record.RecordError, spec.SpecError, benches.BenchError) as error:
+    except (record.RecordError, spec.SpecError, benches.BenchError, layout.LayoutError) as error:
         print(f"hazsize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,6 @@ from pathlib import Path
 from hazsize import netlist, record
 
 MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
-MAGIC_SECONDS = 300
 FINISHED = "hazsize: layout written"
 STOPPED = "hazsize: Magic stopped"
 
@@ -742,13 +741,9 @@ def build(sizing, folder, patterns=None):
         path.unlink(missing_ok=True)
 
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(Path(kit) / MAGIC_RC), str(source.resolve())]
-    try:
-        run = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True, timeout=MAGIC_SECONDS)
-    except subprocess.TimeoutExpired as expired:
-        text = expired.stdout or b""
-        log.write_text(text.decode(errors="replace") if isinstance(text, bytes) else text)
-        raise LayoutError(f"Magic took more than {MAGIC_SECONDS} s; see {log}") from None
+    # Magic in batch ends with the script's quit and reads nothing from stdin, so no time-out is set
+    run = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
     log.write_text(run.stdout)
 
     problems = [line for line in run.stdout.splitlines() if line.startswith(STOPPED) or COMPLAINT.search(line)]
