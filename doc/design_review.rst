@@ -18,13 +18,13 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - spec:offset only; no optimizer yet
+     - spec:offset after extraction, 4.15 mV at three sigma. No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows.
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
      - Every dummy is tied to the net of its own well or substrate, so the pair's dummies go to tail.
      - a planted layout with a pair dummy at vdd fails the layout check; supply current after extraction
-     - supply current only; no layout check yet
+     - The generator ties every dummy to its own well or the substrate (the pair's to tail), and the supply current after extraction is 203.5 uA at tt. The layout check is not built yet.
    * - R3
      - Lengths on the 5 nm grid and VDS off the table points left the engine unable to evaluate an optimized record.
      - high
@@ -42,7 +42,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - Routing uses li and met1 to met4, with via stacks to both plates of Cc.
      - LVS clean on the built layout; the opened-Rc fault fails lvs
-     - LVS yes; the fault is not planted yet
+     - yes. LVS passes, and the planted open-Rc fault fails it.
    * - R6
      - Headers taken from the kit's process sections use nominal R and C, so ss_hot_low loses its high cap.
      - high
