@@ -24,7 +24,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | specs/miller_opamp.toml | the default spec, with the bench conditions |
 | designs/miller_opamp | the sizing record and the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests, with our own inputs in tests/cases |
+| tests | unit tests, with our own inputs in tests/cases and the planted faults that sign-off runs in tests/faults |
 | doc | hand calculation, design review table |
 
 ## Commands
