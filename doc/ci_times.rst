@@ -1,7 +1,7 @@
 CI run times
 ============
 
-Two runs of ``.ci/run`` on a clean clone of the first cut (commit with this file), with an empty HOME. The machine has 8 cores. The second run was held to two of them with ``taskset -c 0,1``. The lock check was not applicable in these clones, which have no shared lock beside them.
+Two runs of ``.ci/run`` on clean clones of commit e41450d, with an empty HOME. The machine has 8 cores. The second run was held to two of them with ``taskset -c 0,1``. The lock check was not applicable in these clones, which have no shared lock beside them.
 
 .. list-table::
    :header-rows: 1
