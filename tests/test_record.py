@@ -89,3 +89,15 @@ def test_garbled_text():
 def test_missing_file(tmp_path):
     with pytest.raises(record.RecordError, match="cannot read"):
         record.read(tmp_path / "none.toml")
+
+
+def test_check_refuses_a_record_built_in_code():
+    import dataclasses
+
+    sizing = record.parse(GOOD)
+    with pytest.raises(record.RecordError, match=r"\[bias\]: k5 must be positive"):
+        record.check(dataclasses.replace(sizing, k5=0))
+    with pytest.raises(record.RecordError, match=r"\[M2\]: l_um = 2.5 is not one of"):
+        record.check(dataclasses.replace(sizing, m2=record.Group(12.5, 2.5, 8)))
+    with pytest.raises(record.RecordError, match="expected a sizing record"):
+        record.check({"cell": "miller_opamp"})

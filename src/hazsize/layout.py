@@ -622,30 +622,10 @@ def plan(sizing, patterns=None):
 
 def check(sizing):
     """Refuse a record that no layout can follow, naming what is wrong."""
-    if not isinstance(sizing, record.Record):
-        raise LayoutError(f"expected a sizing record, not {type(sizing).__name__}")
-    groups = {"M1": sizing.m1, "M2": sizing.m2, "mirror": sizing.mirror, "M6": sizing.m6}
-    for name, group in groups.items():
-        if not isinstance(group, record.Group):
-            raise LayoutError(f"{sizing.source}: {name} is not a matched group")
-        for key in ("unit_w_um", "l_um"):
-            value = getattr(group, key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise LayoutError(f"{sizing.source}: {name} has {key} = {value!r}")
-        if isinstance(group.units, bool) or not isinstance(group.units, int) or group.units < 1:
-            raise LayoutError(f"{sizing.source}: {name} has units = {group.units!r}")
-    for key in ("k5", "k7", "cc_units"):
-        value = getattr(sizing, key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise LayoutError(f"{sizing.source}: {key} = {value!r} is not a positive whole number")
-    for key in ("bias_unit_w_um", "bias_l_um", "cc_unit_side_um", "rc_w_um", "rc_l_um"):
-        value = getattr(sizing, key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise LayoutError(f"{sizing.source}: {key} = {value!r}")
-    if sizing.rc_w_um not in record.XHIGH_PO_WIDTHS_UM:
-        raise LayoutError(f"{sizing.source}: Rc width {sizing.rc_w_um} um has no generator")
-    if not record.MIM_SIDE_UM[0] <= sizing.cc_unit_side_um <= record.MIM_SIDE_UM[1]:
-        raise LayoutError(f"{sizing.source}: Cc unit side {sizing.cc_unit_side_um} um is outside {record.MIM_SIDE_UM} um")
+    try:
+        record.check(sizing)
+    except record.RecordError as error:
+        raise LayoutError(str(error)) from None
 
 
 # Magic

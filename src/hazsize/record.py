@@ -101,15 +101,50 @@ def _table(data, name, keys, source):
     for key in table:
         if key not in keys:
             raise RecordError(f"{where}: unknown key {key}")
-    return {key: _number(where, key, table[key]) for key in keys}, where
+    return table
 
 
-def _group(data, name, source):
-    values, where = _table(data, name, GROUPS[name], source)
-    _on_grid(where, "unit_w_um", values["unit_w_um"])
-    if values["l_um"] not in LENGTHS_UM:
-        raise RecordError(f"{where}: l_um = {values['l_um']} is not one of {LENGTHS_UM}")
-    return values
+def _sizes(where, unit_w_um, l_um):
+    _number(where, "unit_w_um", unit_w_um)
+    _on_grid(where, "unit_w_um", unit_w_um)
+    _number(where, "l_um", l_um)
+    if l_um not in LENGTHS_UM:
+        raise RecordError(f"{where}: l_um = {l_um} is not one of {LENGTHS_UM}")
+
+
+def check(sizing):
+    """Refuse a record with a size that no netlist or layout can follow, naming its table and key."""
+    if not isinstance(sizing, Record):
+        raise RecordError(f"expected a sizing record, not {type(sizing).__name__}")
+    source = sizing.source
+    if not isinstance(sizing.cell, str) or not sizing.cell:
+        raise RecordError(f"{source}: missing key cell")
+    for name, group in (("M1", sizing.m1), ("M2", sizing.m2), ("mirror", sizing.mirror), ("M6", sizing.m6)):
+        where = f"{source} [{name}]"
+        if not isinstance(group, Group):
+            raise RecordError(f"{where}: not a matched group")
+        _sizes(where, group.unit_w_um, group.l_um)
+        _number(where, "units", group.units)
+
+    where = f"{source} [bias]"
+    _sizes(where, sizing.bias_unit_w_um, sizing.bias_l_um)
+    _number(where, "k5", sizing.k5)
+    _number(where, "k7", sizing.k7)
+
+    where = f"{source} [Cc]"
+    _number(where, "unit_side_um", sizing.cc_unit_side_um)
+    _on_grid(where, "unit_side_um", sizing.cc_unit_side_um)
+    if not MIM_SIDE_UM[0] <= sizing.cc_unit_side_um <= MIM_SIDE_UM[1]:
+        raise RecordError(f"{where}: unit_side_um = {sizing.cc_unit_side_um} is outside {MIM_SIDE_UM} um")
+    _number(where, "units", sizing.cc_units)
+
+    where = f"{source} [Rc]"
+    _number(where, "w_um", sizing.rc_w_um)
+    if sizing.rc_w_um not in XHIGH_PO_WIDTHS_UM:
+        raise RecordError(f"{where}: w_um = {sizing.rc_w_um} is not one of {XHIGH_PO_WIDTHS_UM}")
+    _number(where, "l_um", sizing.rc_l_um)
+    _on_grid(where, "l_um", sizing.rc_l_um)
+    return sizing
 
 
 def parse(text, source="sizing record"):
@@ -124,23 +159,14 @@ def parse(text, source="sizing record"):
             raise RecordError(f"{source}: unknown key {key}")
     if not isinstance(data.get("cell"), str) or not data["cell"]:
         raise RecordError(f"{source}: missing key cell")
-
-    groups = {name: _group(data, name, source) for name in GROUPS}
-    cc, where = _table(data, "Cc", PASSIVES["Cc"], source)
-    _on_grid(where, "unit_side_um", cc["unit_side_um"])
-    if not MIM_SIDE_UM[0] <= cc["unit_side_um"] <= MIM_SIDE_UM[1]:
-        raise RecordError(f"{where}: unit_side_um = {cc['unit_side_um']} is outside {MIM_SIDE_UM} um")
-    rc, where = _table(data, "Rc", PASSIVES["Rc"], source)
-    if rc["w_um"] not in XHIGH_PO_WIDTHS_UM:
-        raise RecordError(f"{where}: w_um = {rc['w_um']} is not one of {XHIGH_PO_WIDTHS_UM}")
-    _on_grid(where, "l_um", rc["l_um"])
+    tables = {name: _table(data, name, keys, source) for name, keys in {**GROUPS, **PASSIVES}.items()}
 
     def group(name):
-        values = groups[name]
+        values = tables[name]
         return Group(values["unit_w_um"], values["l_um"], values["units"])
 
-    bias = groups["bias"]
-    return Record(
+    bias, cc, rc = tables["bias"], tables["Cc"], tables["Rc"]
+    return check(Record(
         cell=data["cell"],
         m1=group("M1"),
         m2=group("M2"),
@@ -155,7 +181,7 @@ def parse(text, source="sizing record"):
         rc_w_um=rc["w_um"],
         rc_l_um=rc["l_um"],
         source=source,
-    )
+    ))
 
 
 def read(path):
