@@ -32,34 +32,20 @@ def test_default_spec():
 # unknown and missing keys
 
 
-def test_unknown_bench_key():
-    with pytest.raises(spec.SpecError, match=r"\[bench\] unknown key settle_time"):
-        edited('edge = "1 ns"', 'edge = "1 ns"\nsettle_time = "1 us"')
-
-
-def test_unknown_top_key():
-    with pytest.raises(spec.SpecError, match="unknown key owner"):
-        edited('design = "miller_opamp"', 'design = "miller_opamp"\nowner = "analog"')
-
-
-def test_missing_bench_key():
-    with pytest.raises(spec.SpecError, match=r"\[bench\] missing key load"):
-        edited('load = "5 pF"\n', "")
-
-
-def test_empty_value():
-    with pytest.raises(spec.SpecError, match=r"\[bench\] load: '' is not a quantity in F"):
-        edited('load = "5 pF"', 'load = ""')
-
-
-def test_number_without_unit():
-    with pytest.raises(spec.SpecError, match=r"\[bench\] load: give a number with its unit"):
-        edited('load = "5 pF"', "load = 5e-12")
-
-
-def test_missing_limits_file():
-    with pytest.raises(spec.SpecError, match="cannot be read"):
-        edited('limits = "../signoff/miller_opamp.limits.toml"', 'limits = "../signoff/none.limits.toml"')
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ('edge = "1 ns"', 'edge = "1 ns"\nsettle_time = "1 us"', r"\[bench\] unknown key settle_time"),
+        ('design = "miller_opamp"', 'design = "miller_opamp"\nowner = "analog"', "unknown key owner"),
+        ('load = "5 pF"\n', "", r"\[bench\] missing key load"),
+        ('load = "5 pF"', 'load = ""', r"\[bench\] load: '' is not a quantity in F"),
+        ('load = "5 pF"', "load = 5e-12", r"\[bench\] load: give a number with its unit"),
+        ('limits = "../signoff/miller_opamp.limits.toml"', 'limits = "../signoff/none.limits.toml"', "cannot be read"),
+    ],
+)
+def test_bad_key_or_value(old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        edited(old, new)
 
 
 # units
