@@ -18,13 +18,13 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - spec:offset after extraction, 4.15 mV at three sigma. No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows.
+     - spec:offset after extraction, 4.15 mV at three sigma (``signoff run signoff/miller_opamp.toml`` at commit 6755117). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows.
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
      - Every dummy is tied to the net of its own well or substrate, so the pair's dummies go to tail.
      - a planted layout with a pair dummy at vdd fails the layout check; supply current after extraction
-     - The generator ties every dummy to its own well or the substrate (the pair's to tail), and the supply current after extraction is 203.5 uA at tt. The layout check is not built yet.
+     - The generator ties every dummy to its own well or the substrate (the pair's to tail), and the supply current after extraction is 203.5 uA at tt (the same run). The layout check is not built yet.
    * - R3
      - Lengths on the 5 nm grid and VDS off the table points left the engine unable to evaluate an optimized record.
      - high
@@ -84,7 +84,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Run the op, loop and slew benches at every crossing, on the extracted netlist, and repeat the study after any change to the record or the layout.
      - the crossings study report in doc/
-     - The crossing (ss, 125 C, 3.0 V, res and cap low) read 61.3 deg against 77.6 deg at ss_hot_low on the first record. It is now the sign-off corner ss_hot_low_rc_low, and the record was changed to hold 70.1 deg there. The study itself is on the pending list with this rule.
+     - The crossing (ss, 125 C, 3.0 V, res and cap low) read 61.3 deg against 77.6 deg at ss_hot_low on the first record (``signoff sim signoff/miller_opamp.toml loop --schematic`` at commit 382d8a2, with the crossing added as a corner). It is now the sign-off corner ss_hot_low_rc_low, and the record was changed to hold 70.1 deg there (the same run at commit b016e3d) and 69.0 deg after extraction at commit 6755117. The study itself is on the pending list with this rule.
    * - S2
      - Rounding to four digits does not make the optimizer repeatable across CPUs, since a figure can sit on a rounding boundary and change TPE's history.
      - medium

@@ -45,7 +45,7 @@ The first layout of that record gave an offset sigma of 1.73 mV over 300 mismatc
 Figures of the committed record
 -------------------------------
 
-On the schematic, from ``signoff sim signoff/miller_opamp.toml BENCH --schematic`` (BENCH being op, loop and slew):
+On the schematic, from ``signoff sim signoff/miller_opamp.toml BENCH --schematic`` (BENCH being op, loop and slew) on the record of commit 6755117:
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ On the schematic, from ``signoff sim signoff/miller_opamp.toml BENCH --schematic
      - 206.9
      - 204.4
 
-After extraction of the layout, from ``signoff run signoff/miller_opamp.toml`` (the spec table in build/signoff/miller_opamp/spec):
+After extraction of the layout, from ``signoff run signoff/miller_opamp.toml`` at commit 6755117 (the spec table in build/signoff/miller_opamp/spec):
 
 .. list-table::
    :header-rows: 1
