@@ -3,7 +3,8 @@
 import math
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from hazsize.files import read_text
 
 LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -185,9 +186,4 @@ def parse(text, source="sizing record"):
 
 
 def read(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
-    return parse(text, str(path))
+    return parse(read_text(path, RecordError), str(path))

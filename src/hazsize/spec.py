@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from hazsize.files import read_text
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 
 # key: unit of its quantity, or None for a plain number
@@ -143,8 +145,4 @@ def parse(text, source="spec", base=Path(".")):
 
 def read(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
-    return parse(text, str(path), path.parent)
+    return parse(read_text(path, SpecError), str(path), path.parent)
