@@ -18,7 +18,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - spec:offset after extraction, 4.15 mV at three sigma (``signoff run signoff/miller_opamp.toml`` at commit 6755117). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows.
+     - spec:offset after extraction, 4.15 mV at three sigma (``signoff run signoff/miller_opamp.toml`` at commit 6755117). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows. The engine's balance condition and Pelgrom sigma exist, with hand checks in tests/test_engine.py, and the committed record meets the balance exactly. The bound itself comes with the optimizer.
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
@@ -60,7 +60,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - The engine adds both terms.
      - the prediction check at tt within 8 deg
-     - no, comes with the engine
+     - The engine adds both terms, and tests/test_engine.py holds its phase margin to a hand calculation (83.3 deg at the hand point, 55.4 deg with the zero in the right half-plane). The prediction check against ngspice comes with the hand sizing.
    * - R9
      - A failed measure in a start-up trial stopped the whole Optuna study.
      - medium
@@ -78,7 +78,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - low
      - The test holds the product to 0.5% of 1109 V/V and 61 dB to 0.1 dB.
      - the engine's worked-example test
-     - no, comes with the engine
+     - yes, tests/test_engine.py: 1111 V/V and 60.9 dB, within 0.5% of 1109 V/V and 0.1 dB of 61 dB
    * - S1
      - The crossings study runs only the op bench. Rc and Cc carry no DC current, so a crossing of res and cap low against ss reads the same as the locked corner, although a low Cc costs several degrees of phase margin.
      - high
