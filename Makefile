@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all views layout signoff test update-views clean
+.PHONY: all tables views layout signoff test update-views clean
 
 all: signoff
 
@@ -15,6 +15,9 @@ $(VENV)/installed: requirements.lock
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --require-hashes -r requirements.lock
 	touch $@
+
+tables:
+	$(HAZSIZE) tables
 
 views:
 	$(HAZSIZE) netlist --out $(BUILD)/views/$(CELL).spice

@@ -174,7 +174,7 @@ def test_clean_run(tmp_path):
     figures = ngspice.run(text, tmp_path, ("gain_db",))
     assert figures == {"gain_db": 2.0}
     assert (tmp_path / "deck.log").exists()
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 def test_other_lines_are_not_figures():

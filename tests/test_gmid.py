@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -61,10 +62,15 @@ def test_between_gm_id_points(table):
 
 
 def test_between_vds_points(table):
-    # id/W is linear in VDS; gds/id = lambda / (1 + lambda VDS) is not, and reads 0.3% high
+    # id/W is linear in VDS and comes out exact. gds/id = lambda / (1 + lambda VDS) follows the log-log step
+    # between 0.4 and 1.65 V, which reads 1.7% low on this table.
     point = table.at_gm_id(1 * UM, 10.0, 1.0)
     assert point.id_w == pytest.approx(100 * 0.04 * 1.1, rel=1e-9)
-    assert point.gds_id == pytest.approx(0.1 / 1.1, rel=5e-3)
+    low, high = 0.1 / 1.04, 0.1 / 1.165
+    power = math.log(1.0 / 0.4) / math.log(1.65 / 0.4)
+    assert point.gds_id == pytest.approx(low * (high / low) ** power, rel=1e-9)
+    assert point.gds_id == pytest.approx(0.1 / 1.1, rel=0.02)
+    assert point.gds_id < 0.1 / 1.1
 
 
 def test_by_density(table):
@@ -125,6 +131,16 @@ def test_leakage_below_the_peak_is_dropped():
         gmid.parse(text).at_density(1 * UM, 1e-6, 1.0)
 
 
+def test_only_the_peak_nearest_the_top_counts():
+    # as in the kit's 5 V nfet: gm/id is highest at 0 V, dips, and peaks again at 0.6 V before strong inversion
+    text = "\n".join([HEADER, row(0.0, 1e-8, 27), row(0.2, 1e-6, 17), row(0.4, 1e-4, 17.5), row(0.6, 1e-2, 18.5),
+                      row(0.8, 1.0, 10), row(1.0, 4.0, 5)])
+    curve = gmid.parse(text).curve(1 * UM, 1.0)
+    assert [point["vgs"] for point in curve.rows] == [0.6, 0.8, 1.0]
+    with pytest.raises(gmid.TableError, match="gm_id = 20 is outside the table's 5 to 18.5"):
+        gmid.parse(text).at_gm_id(1 * UM, 20.0, 1.0)
+
+
 @pytest.mark.parametrize(
     "text, words",
     [
@@ -136,6 +152,7 @@ def test_leakage_below_the_peak_is_dropped():
         (HEADER + "\n" + row(0.8, "abc", 10), "id_w is not a number"),
         (HEADER + "\n" + row(0.8, "nan", 10), "id_w is NaN"),
         (HEADER + "\n" + row(0.8, -1.0, 10), "id_w must be positive"),
+        (HEADER + "\n" + row(0.8, 1.0, 10).replace(",0.1,0,0,0,", ",0,0,0,0,"), "gds_id must be positive"),
         (HEADER + "\n" + row(0.8, 1.0, 10), "fewer than two points past the gm/id peak"),
         (HEADER + "\n" + row(0.8, 1.0, 10) + "\n" + row(1.0, 0.5, 5), "fewer than two points"),
     ],

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hazsize import benches, layout, netlist, record, spec
+from hazsize import benches, corners, engine, layout, netlist, ngspice, record, spec, tables
 
 DEFAULT_SPEC = "specs/miller_opamp.toml"
 
@@ -30,6 +30,32 @@ def cmd_layout(args):
     layout.build(sizing, Path(args.build or Path("build", sizing.cell)))
 
 
+def cmd_tables(args):
+    for path in tables.sweep(args.out, args.runs):
+        print(path)
+
+    # each device at a grid point and between VDS points, against direct operating points
+    grid, between = tables.CHECK_POINT, tables.BETWEEN_POINT
+    missed = 0
+    for device, width in tables.CHECK_WIDTH_UM.items():
+        table = tables.load(device, grid["process"], grid["temp"], args.out)
+        common = (table, device, grid["process"], grid["temp"], width, grid["l_um"])
+        checks = {
+            f"VGS = {grid['vgs']:g} V, VDS = {grid['vds']:g} V":
+                tables.check(*common, grid["vgs"], grid["vds"], Path(args.runs, f"check_{device}")),
+            f"gm/id = {between['gm_id']:g}/V, VDS = {between['vds']:g} V":
+                tables.check_between(*common, between["gm_id"], between["vds"], Path(args.runs, f"between_{device}")),
+        }
+        for point, (_, comparisons) in checks.items():
+            for one in comparisons:
+                verdict = "met" if one.met else "MISSED"
+                print(f"check {device} W = {width:g} um L = {grid['l_um']:g} um {point} {one.name}: "
+                      f"table {one.table:.6g}, direct {one.direct:.6g}, {one.error:+.2%} ({verdict}, bound {one.bound:.0%})")
+                missed += not one.met
+    if missed:
+        raise tables.TablesError(f"{missed} table figures miss the direct operating point by more than their bound")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hazsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +77,16 @@ def main(argv=None):
     one.add_argument("--build", type=Path)
     one.set_defaults(run=cmd_layout)
 
+    one = commands.add_parser("tables", help="sweep the gm/ID tables with ngspice and check one point of each device")
+    one.add_argument("--out", type=Path, default=Path("build", "tables"))
+    one.add_argument("--runs", type=Path, default=Path("build", "runs", "tables"))
+    one.set_defaults(run=cmd_tables)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (record.RecordError, spec.SpecError, benches.BenchError, layout.LayoutError) as error:
+    except (record.RecordError, spec.SpecError, benches.BenchError, layout.LayoutError, corners.CornerError,
+            ngspice.NgspiceError, engine.EngineError) as error:
         print(f"hazsize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,18 +16,19 @@ class TableError(EngineError):
 
 
 class Curve:
-    """One length at one VDS, on the strong-inversion side of the gm/id peak."""
+    """One length at one VDS: the rows from the top of the sweep down to the nearest peak of gm/id."""
 
     def __init__(self, rows, where):
         rows = sorted(rows, key=lambda row: row["vgs"])
-        peak = max(range(len(rows)), key=lambda index: rows[index]["gm_id"])
 
-        # Below the peak, leakage makes gm/id fall again, so each gm/id would have two points.
-        branch = [rows[peak]]
-        for row in rows[peak + 1:]:
-            if row["gm_id"] >= branch[-1]["gm_id"] or row["id_w"] <= branch[-1]["id_w"]:
+        # Below that peak gm/id can fall and rise again (leakage, or a dip in weak inversion), so a value
+        # would have several points.
+        branch = [rows[-1]]
+        for row in reversed(rows[:-1]):
+            if row["gm_id"] <= branch[-1]["gm_id"] or row["id_w"] >= branch[-1]["id_w"]:
                 break
             branch.append(row)
+        branch.reverse()
         if len(branch) < 2:
             raise TableError(f"{where}: fewer than two points past the gm/id peak")
         self.rows = branch
@@ -96,6 +97,14 @@ class GmIdTable(GmIdModel):
         listed = ", ".join(f"{length * 1e6:g}" for length in self.lengths)
         raise TableError(f"{self.source}: L = {l * 1e6:g} um is not a table length ({listed} um)")
 
+    def curve(self, l, vds):
+        """The curve at a table length and one of its VDS values exactly."""
+        curves = self.curves[self._length(l)]
+        if vds not in curves:
+            listed = ", ".join(f"{step:g}" for step in sorted(curves))
+            raise TableError(f"{self.source}: VDS = {vds:g} V is not a table VDS ({listed} V)")
+        return curves[vds]
+
     def _lookup(self, l, key, value, vds):
         length = self._length(l)
         vds = positive("VDS", vds)
@@ -112,6 +121,11 @@ class GmIdTable(GmIdModel):
             low, high = curves[below].at(key, value), curves[above].at(key, value)
             fraction = (vds - below) / (above - below)
             point = {column: low[column] + fraction * (high[column] - low[column]) for column in COLUMNS}
+
+            # In saturation gds falls roughly as a power of VDS, so a log-log step follows it far better
+            # than a linear one between the plan's widely spaced VDS points.
+            power = math.log(vds / below) / math.log(above / below)
+            point["gds_id"] = low["gds_id"] * (high["gds_id"] / low["gds_id"]) ** power
         point.update(l=length, vds=vds)
         return TablePoint(**point)
 
@@ -153,7 +167,7 @@ def parse(text, source="table"):
                 row[column] = real(column, value)
             except EngineError as error:
                 raise TableError(f"{where}: {error}") from None
-        for column in ("l", "vds", "id_w", "gm_id"):
+        for column in ("l", "vds", "id_w", "gm_id", "gds_id"):
             if row[column] <= 0:
                 raise TableError(f"{where}: {column} must be positive, not {row[column]!r}")
         rows.append(row)

@@ -16,17 +16,21 @@ def _um(value):
     return f"{value:.10g}"
 
 
+def mos(name, drain, gate, source, body, model, w_um, l_um):
+    """One single-finger unit, with the diffusion of the layout's units."""
+    area = w_um * SD_LENGTH_UM
+    perimeter = 2 * (w_um + SD_LENGTH_UM)
+    return (
+        f"X{name} {drain} {gate} {source} {body} {model} W={_um(w_um)} L={_um(l_um)} nf=1 "
+        f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}"
+    )
+
+
 def _mos(name, drain, gate, source, body, model, group):
-    lines = []
-    w = group.unit_w_um
-    area = w * SD_LENGTH_UM
-    perimeter = 2 * (w + SD_LENGTH_UM)
-    for index in range(1, group.units + 1):
-        lines.append(
-            f"X{name}_{index} {drain} {gate} {source} {body} {model} W={_um(w)} L={_um(group.l_um)} nf=1 "
-            f"ad={_um(area)} as={_um(area)} pd={_um(perimeter)} ps={_um(perimeter)}"
-        )
-    return lines
+    return [
+        mos(f"{name}_{index}", drain, gate, source, body, model, group.unit_w_um, group.l_um)
+        for index in range(1, group.units + 1)
+    ]
 
 
 def subcircuit(record, generator="hazsize netlist"):

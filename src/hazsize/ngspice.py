@@ -3,10 +3,13 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class NgspiceError(RuntimeError):
@@ -53,8 +56,8 @@ def run(deck_text, folder, expect=(), name="deck"):
     log = folder / f"{name}.log"
     path.write_text(deck_text)
 
-    # one thread, and no start-up file but our own
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # one thread, sign-off's compatibility mode for the kit's models, and no start-up file but our own
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
 
     # Batch mode ends by itself and stdin is closed, so no time-out is set.
@@ -81,3 +84,53 @@ def run(deck_text, folder, expect=(), name="deck"):
     if missing:
         raise NgspiceError(f"{log}: no value printed for {', '.join(missing)}")
     return found
+
+
+@dataclass(frozen=True)
+class Run:
+    """One deck, run in a folder of its own under the batch's folder."""
+
+    name: str
+    deck: str
+    expect: tuple = field(default=())
+
+
+def cores():
+    """The count of cores that nproc reports."""
+    try:
+        result = subprocess.run(["nproc"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise NgspiceError(f"nproc cannot tell the count of cores ({error})") from None
+    text = result.stdout.strip()
+    if not text.isdigit() or int(text) < 1:
+        raise NgspiceError(f"nproc printed {text!r}, not a count of cores")
+    return int(text)
+
+
+def _one(job, batch):
+    try:
+        return run(job.deck, Path(batch, job.name), job.expect, job.name)
+    except NgspiceError as error:
+        return error
+
+
+def run_all(runs, batch, workers=None):
+    """Runs each deck in batch/NAME, as many at once as there are cores, each ngspice with one thread.
+    Returns {name: figures} once all have ended; if any failed, the error names every failed run's log."""
+    runs = list(runs)
+    names = [one.name for one in runs]
+    for name in names:
+        if not re.fullmatch(r"[\w.-]+", name) or name in (".", ".."):
+            raise NgspiceError(f"run name {name!r} is not a folder name")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise NgspiceError(f"run {twice[0]} is named twice in one batch")
+    if not runs:
+        return {}
+    workers = workers or cores()
+    with ProcessPoolExecutor(max_workers=min(workers, len(runs))) as executor:
+        results = list(executor.map(_one, runs, [str(batch)] * len(runs)))
+    failed = [str(result) for result in results if isinstance(result, NgspiceError)]
+    if failed:
+        raise NgspiceError(f"{len(failed)} of {len(runs)} runs failed: " + "; ".join(failed))
+    return dict(zip(names, results))

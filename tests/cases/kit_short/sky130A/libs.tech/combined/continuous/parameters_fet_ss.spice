@@ -1,0 +1,1 @@
+* parameters of the short library's ss section

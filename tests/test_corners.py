@@ -1,0 +1,177 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hazsize import benches, corners, ngspice, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "miller_opamp.limits.toml"
+SHORT_KIT = ROOT / "tests" / "cases" / "kit_short"
+TYPICAL = ("parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return corners.read(LIMITS)
+
+
+def included(lines):
+    return [Path(line.split()[1]).name for line in lines if line.startswith(".include ")]
+
+
+# headers of the locked corners
+
+def test_locked_corners_in_order(table):
+    assert [corner.name for corner in table] == ["tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high"]
+
+
+@pytest.mark.parametrize("name, process, level, other, ending", [
+    ("ss_hot_low", "ss", "high", "low", [".temp 125", ".param vdd=3"]),
+    ("ff_cold_high", "ff", "low", "high", [".temp -40", ".param vdd=3.6"]),
+])
+def test_passive_files_follow_the_corner(table, name, process, level, other, ending):
+    lines = corners.header(corners.find(table, name))
+    files = included(lines)
+    assert files[0] == f"parameters_fet_{process}.spice"
+    for wanted in (f"parameters_res_{level}.spice", f"parameters_cap_{level}.spice",
+                   f"res_{level}__cap_{level}.spice", f"res_{level}__cap_{level}__lin.spice"):
+        assert wanted in files
+    assert not [file for file in files if other in file or any(typical in file for typical in TYPICAL)]
+    assert lines[-2:] == ending
+
+
+def test_typical_passives_where_a_corner_sets_none(table):
+    files = included(corners.header(corners.find(table, "sf_cold_low")))
+    assert files[0] == "parameters_fet_sf.spice"
+    assert "parameters_res_nom.spice" in files and "res_typical__cap_typical__lin.spice" in files
+
+
+def test_every_file_is_included_one_by_one(table):
+    for corner in table:
+        lines = corners.header(corner)
+        assert not [line for line in lines if line.lower().startswith(".lib")]
+        for line in lines:
+            if line.startswith(".include "):
+                assert Path(line.split()[1]).is_absolute() and Path(line.split()[1]).is_file()
+
+
+# corner errors
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "x"\nprocess = "xx"\nvdd = 3.3\ntemp = 27\n', "process 'xx' is not one of"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 3.3\ntemp = 27\nres = "high"\n', "give both or neither"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 3.3\ntemp = 27\nres = "mid"\ncap = "mid"\n', "res 'mid' is not one of"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 3.3\ntemp = 27\nvolt = 1\n', "unknown key volt"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\ntemp = 27\n', "corner 1 has no vdd"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = -3.3\ntemp = 27\n', "vdd must be positive"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = "3.3 V"\ntemp = 27\n', "vdd must be a number"),
+    ('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 3.3\ntemp = nan\n', "temp must be a number"),
+    ('[[corner]]\nname = "x y"\nprocess = "ss"\nvdd = 3.3\ntemp = 27\n', "must be letters"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n' * 2, "corner x is named twice"),
+    ('kind = "analog"\n', "no \\[\\[corner\\]\\] table"),
+    ('[[corner]\n', "not readable as TOML"),
+])
+def test_corner_errors(text, message):
+    with pytest.raises(corners.CornerError, match=message):
+        corners.parse(text, "case")
+
+
+def test_unknown_corner_name(table):
+    with pytest.raises(corners.CornerError, match="no corner named tt_hot"):
+        corners.find(table, "tt_hot")
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot read"):
+        corners.read(tmp_path / "none.limits.toml")
+
+
+# header errors
+
+def test_no_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(corners.CornerError, match="PDK_ROOT is not set"):
+        corners.header(corners.Corner("tt", "tt", 27, 3.3))
+
+
+def test_kit_without_the_library(tmp_path):
+    with pytest.raises(corners.CornerError, match="sky130.lib.spice: cannot read"):
+        corners.header(corners.Corner("tt", "tt", 27, 3.3), tmp_path)
+
+
+def test_library_without_the_section():
+    with pytest.raises(corners.CornerError, match="no section ff"):
+        corners.header(corners.Corner("ff", "ff", 27, 3.3), SHORT_KIT)
+
+
+def test_section_without_the_passive_files():
+    corner = corners.Corner("ss_hot", "ss", 125, 3.0, "high", "high")
+    with pytest.raises(corners.CornerError, match=r"four typical resistor and capacitor files .* \(0 found\)"):
+        corners.header(corner, SHORT_KIT)
+
+
+def test_section_that_calls_another():
+    with pytest.raises(corners.CornerError, match="a line that the header does not take"):
+        corners.header(corners.Corner("tt", "tt", 27, 3.3), SHORT_KIT)
+
+
+def test_included_file_missing():
+    with pytest.raises(corners.CornerError, match="the kit has no .*parameters_fet_sf.spice"):
+        corners.header(corners.Corner("sf", "sf", 27, 3.3), SHORT_KIT)
+
+
+def test_typical_section_of_the_short_kit_passes():
+    lines = corners.header(corners.Corner("ss", "ss", 27, None), SHORT_KIT)
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    assert included(lines) == ["parameters_fet_ss.spice"]
+    assert lines[-1] == ".temp 27"
+
+
+# a second simulation: benches on the schematic at one locked corner, against signoff sim
+
+SIGNOFF_CORNER = "ss_hot_low"
+
+
+def signoff_sim(bench, corner):
+    """The figures that signoff sim prints for a bench at a corner, without mismatch."""
+    conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
+    benches.write(conditions, conditions.design, ROOT / "build" / conditions.design / "benches")
+    command = ["signoff", "sim", "signoff/miller_opamp.toml", bench, "--corner", corner, "--schematic", "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ))
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    assert len(lines) == 1, result.stdout
+    found = {}
+    for pair in lines[0].split(": ", 1)[1].split(", "):
+        name, value = pair.split("=")
+        found[name] = float(value)
+    return found
+
+
+def ours(table, bench, corner, folder):
+    conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
+    text = benches.fill(benches.template(bench), benches.conditions(conditions, "miller_opamp"), f"{bench}.sp")
+    header = corners.header(corners.find(table, corner))
+    netlist = (ROOT / "designs" / "miller_opamp" / "miller_opamp.spice").read_text()
+    return ngspice.run(ngspice.deck(text, header, netlist), folder / corner, (), bench)
+
+
+def test_op_point_agrees_with_signoff_sim(table, tmp_path):
+    theirs = signoff_sim("op", SIGNOFF_CORNER)
+    mine = ours(table, "op", SIGNOFF_CORNER, tmp_path)
+    assert set(theirs) == {"idd_ua", "vos_mv"}
+    for figure in theirs:
+        assert mine[figure] == pytest.approx(theirs[figure], rel=0.005), figure
+
+    # The supply current is set by the reference, so it moves by less than the bound between corners.
+    # The systematic offset changes sign between these two, so it tells the headers apart.
+    typical = ours(table, "op", "tt", tmp_path)
+    assert abs(typical["vos_mv"] / theirs["vos_mv"] - 1) > 0.5
+
+
+def test_loop_agrees_with_signoff_sim_where_cap_is_high(table, tmp_path):
+    theirs = signoff_sim("loop", SIGNOFF_CORNER)
+    mine = ours(table, "loop", SIGNOFF_CORNER, tmp_path)
+    assert mine["ugf_mhz"] == pytest.approx(theirs["ugf_mhz"], rel=0.005)
