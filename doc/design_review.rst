@@ -30,7 +30,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - L is one of the ten table lengths, and lookups interpolate in VDS.
      - the prediction check on the committed record, a lookup between VDS points against an operating point
-     - the record reader's length test only
+     - The record reader holds L to the table lengths, and ``make tables`` compares a lookup between VDS points with a direct operating point (gds 4.7% high for the nfet at L = 2 um, the rest within 0.5%, at commit 79551e6). The prediction check is not built yet.
    * - R4
      - A fractional mirror ratio gives unit counts that miss LVS's 1%.
      - medium
@@ -48,7 +48,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Each corner's header is built from the locked corner table, with the fet, res and cap files included one by one.
      - the ss_hot_low header test; one figure against ``signoff sim`` within 0.5%
-     - no, comes with the ngspice corner runner
+     - yes, tests/test_corners.py holds ss_hot_low to the high files and ff_cold_high to the low ones, and the op and loop benches at ss_hot_low to ``signoff sim`` within 0.5%
    * - R7
      - On 2 cores the size step takes four times as long, and a rebuilt record reran the optimizer in the gmII fault.
      - high

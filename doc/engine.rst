@@ -3,7 +3,7 @@ Equation engine
 
 The engine evaluates the two-stage amplifier with closed-form expressions, from the operating points of M1 to M7 and the node capacitances. It is pure Python and never runs ngspice, so the hand sizing and the prediction check can call it thousands of times. Every function takes and returns SI units (A, V, S, F, Ohm, rad/s and rad), and device voltages are magnitudes, so a PMOS reads like an NMOS. A NaN, a negative capacitance or current, or a zero that a division needs raises ``EngineError`` with the name of the quantity, such as ``Cc is zero where a division needs a value``.
 
-The code is in src/hazsize/engine.py, and the gm/ID tables that serve it are in src/hazsize/gmid.py.
+The code is in src/hazsize/engine.py. The gm/ID tables that serve it are read and looked up in src/hazsize/gmid.py and swept in src/hazsize/tables.py (doc/tables.rst).
 
 Device models
 -------------
@@ -26,9 +26,9 @@ A gm/ID model finds a device's point by gm/id (for sizing) or by id/W (for evalu
    * - vth, vdsat
      - threshold and saturation voltage magnitudes (V)
 
-Lines that start with ``#`` are comments, and ``# key = value`` among them is kept as the table's information (device, corner, temperature). Rows below the peak of gm/id are dropped, because leakage makes gm/id fall again there and a value would have two points. Between two rows the fraction is taken in the logarithm of gm/id or id/W, and id/W and gm/id follow it in their logarithms, since both are power laws of each other in strong inversion. The other columns follow it linearly. Between two VDS values every column is interpolated linearly. A length that is not a table length, a VDS or a gm/id outside the table, and a garbled line are errors.
+Lines that start with ``#`` are comments, and ``# key = value`` among them is kept as the table's information (device, corner, temperature). Each curve keeps the rows from the top of the sweep down to the nearest peak of gm/id. Below that peak gm/id can fall and rise again (leakage, and a dip in weak inversion in the kit's 5 V nfet), so a value would have several points. Between two rows the fraction is taken in the logarithm of gm/id or id/W, and id/W and gm/id follow it in their logarithms, since both are power laws of each other in strong inversion. The other columns follow it linearly. Between two VDS values every column is interpolated linearly except gds/id, which takes a log-log step because gds falls roughly as a power of VDS in saturation (doc/tables.rst). A length that is not a table length, a VDS or a gm/id outside the table, and a garbled line are errors.
 
-The lookups were tested on a synthetic square-law table, tests/cases/synthetic_nfet.csv, written by tests/cases/synthetic_table.py. On it a lookup between rows gives id/W exactly, a lookup between VDS values gives id/W exactly and gds/id 0.3% high, and a density lookup between VDS values gives gm 0.04% low (tests/test_gmid.py).
+The lookups were tested on a synthetic square-law table, tests/cases/synthetic_nfet.csv, written by tests/cases/synthetic_table.py. On it a lookup between rows gives id/W exactly, a lookup between VDS values gives id/W exactly and gds/id 1.7% low, and a density lookup between VDS values gives gm 0.04% low (tests/test_gmid.py).
 
 Two-stage formulas
 ------------------
