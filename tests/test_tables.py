@@ -1,11 +1,13 @@
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
-from hazsize import cli, gmid, tables
+from hazsize import cli, engine, gmid, record, tables
 from hazsize.record import LENGTHS_UM
 
+ROOT = Path(__file__).resolve().parent.parent
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 POINT = tables.CHECK_POINT
 
@@ -295,3 +297,23 @@ def test_gds_between_vds_points_near_saturation(typical, tmp_path):
 def test_nfet_at_one_micron_scales_with_width(typical, tmp_path):
     _, comparisons = run_check(typical[NFET], NFET, 7.5, tmp_path, l_um=1.0)
     assert all(one.met for one in comparisons), comparisons
+
+
+# the tables behind the engine's bias point
+
+def test_bias_point_of_the_record_from_the_tables(typical):
+    sizing = record.read(ROOT / "designs" / "miller_opamp" / "sizing.toml")
+    groups = {"M1": sizing.m1, "M2": sizing.m2, "M3": sizing.mirror, "M4": sizing.mirror,
+              "M5": sizing.m5, "M6": sizing.m6, "M7": sizing.m7,
+              "M8": record.Group(sizing.bias_unit_w_um, sizing.bias_l_um, 1)}
+    sizes = {name: (group.w_um * 1e-6, group.l_um * 1e-6) for name, group in groups.items()}
+    points = engine.bias_point(sizes, 10e-6, typical[NFET], typical[PFET], {name: 1.65 for name in sizes})
+
+    assert points["M5"].id == pytest.approx(40e-6) and points["M7"].id == pytest.approx(150e-6)
+    # the bias sources run at one current density, so at one VDS they share VGS
+    assert points["M5"].vgs == pytest.approx(points["M8"].vgs, rel=1e-9)
+    assert points["M7"].vgs == pytest.approx(points["M8"].vgs, rel=1e-9)
+    assert points["M1"].vgs == pytest.approx(points["M2"].vgs, rel=1e-9)
+    assert 0.8 < points["M8"].vgs < 1.6
+    found = typical[NFET].at_density(1e-6, 150e-6 / 75e-6, 1.65)
+    assert points["M6"].gm == pytest.approx(found.gm_id * 150e-6, rel=1e-9)
