@@ -186,3 +186,76 @@ def test_cli_reports_a_layout_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert cli.main(["layout", "--record", str(RECORD), "--build", str(tmp_path / "build")]) == 1
     assert "PDK_ROOT does not hold" in capsys.readouterr().err
+
+
+# common centroid of the pair and the mirror, from the unit positions of the placement
+
+CENTROID_CASES = [RECORD, ROOT / "tests" / "cases" / "sizing_pair4.toml", ROOT / "tests" / "cases" / "sizing_pair12.toml"]
+
+
+@pytest.mark.parametrize("path", CENTROID_CASES, ids=lambda path: path.stem)
+def test_pair_and_mirror_share_their_centroids(path):
+    sizing = record.read(path)
+    devices = layout.plan(sizing).devices
+    for first, second, group in (("M1", "M2", sizing.m1), ("M3", "M4", sizing.mirror)):
+        pitch = layout.unit_pitch(layout.nm(group.l_um))
+        dx, dy = layout.centroid_offset(devices, first, second)
+        assert abs(dx) <= pitch / 10 and abs(dy) <= pitch / 10, (first, second, dx, dy)
+        units = [device for device in devices if re.fullmatch(rf"X{first}_\d+", device.name)]
+        assert len(units) == group.units
+
+
+def test_case_counts_differ_from_the_record():
+    counts = {(record.read(path).m1.units, record.read(path).mirror.units) for path in CENTROID_CASES}
+    assert len(counts) == 3
+
+
+def unit(name, x, y):
+    return layout.Device(name, "sky130::x", x, y, ())
+
+
+PITCH = 3000
+
+
+@pytest.mark.parametrize("first, second", [("M1", "M2"), ("M2", "M1")])
+def test_placement_one_pitch_apart_in_x_fails(first, second):
+    # ABAB: the B units sit one pitch to the right of the A units
+    devices = [unit("XM1_1", 0, 0), unit("XM2_1", PITCH, 0), unit("XM1_2", 2 * PITCH, 0), unit("XM2_2", 3 * PITCH, 0)]
+    assert not layout.common_centroid(devices, first, second, PITCH)
+    assert abs(layout.centroid_offset(devices, first, second)[0]) == PITCH
+
+
+@pytest.mark.parametrize("first, second", [("M3", "M4"), ("M4", "M3")])
+def test_placement_one_pitch_apart_in_y_fails(first, second):
+    # AA over BB: x matches, but every M3 unit is in the upper row
+    devices = [unit("XM3_1", 0, PITCH), unit("XM3_2", PITCH, PITCH), unit("XM4_1", 0, 0), unit("XM4_2", PITCH, 0)]
+    assert not layout.common_centroid(devices, first, second, PITCH)
+    assert layout.centroid_offset(devices, first, second)[0] == 0
+
+
+@pytest.mark.parametrize("shift, shared", [(0.09, True), (0.11, False), (-0.09, True), (-0.11, False)])
+def test_tenth_of_a_pitch(shift, shared):
+    # ABBA, then one B unit moved so that B's centroid shifts by shift pitches
+    moved = round(2 * shift * PITCH)
+    devices = [unit("XM1_1", 0, 0), unit("XM2_1", PITCH + moved, 0), unit("XM2_2", 2 * PITCH, 0),
+               unit("XM1_2", 3 * PITCH, 0)]
+    assert layout.common_centroid(devices, "M1", "M2", PITCH) is shared
+    assert layout.common_centroid(devices, "M2", "M1", PITCH) is shared
+    # the same in y
+    column = [unit("XM1_1", 0, 0), unit("XM2_1", 0, PITCH + moved), unit("XM2_2", 0, -PITCH), unit("XM1_2", 0, 0)]
+    assert layout.common_centroid(column, "M1", "M2", PITCH) is shared
+
+
+def test_centroid_of_a_missing_device():
+    with pytest.raises(layout.LayoutError, match="no units of M2"):
+        layout.centroid_offset([unit("XM1_1", 0, 0), unit("XM12_1", 0, 0)], "M1", "M2")
+    with pytest.raises(layout.LayoutError, match="pitch must be positive"):
+        layout.common_centroid([unit("XM1_1", 0, 0), unit("XM2_1", 0, 0)], "M1", "M2", 0)
+
+
+def test_generator_refuses_a_pattern_off_the_centroid():
+    sizing = case()
+    with pytest.raises(layout.LayoutError, match=r"mirror: the centroids of M3 and M4 are \(\S+, 0.000\) um apart"):
+        layout.plan(sizing, {"mirror": "DABABD"})
+    with pytest.raises(layout.LayoutError, match="pair: the centroids of M1 and M2"):
+        layout.plan(sizing, {"pair": "DAAAABBBBD/DAAAABBBBD"})

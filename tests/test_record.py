@@ -53,6 +53,22 @@ def test_bad_value_names_key(old, new, words):
         record.parse(edited(old, new))
 
 
+@pytest.mark.parametrize("group, old, new", [
+    ("M1", "[M1]\nunit_w_um = 12.5\nl_um = 2.0\nunits = 8", "[M1]\nunit_w_um = 12.5\nl_um = 2.0\nunits = 7"),
+    ("M2", "[M2]\nunit_w_um = 12.5\nl_um = 2.0\nunits = 8", "[M2]\nunit_w_um = 12.5\nl_um = 2.0\nunits = 9"),
+    ("mirror", "l_um = 4.0\nunits = 2", "l_um = 4.0\nunits = 1"),
+])
+def test_odd_count_in_a_common_centroid_group(group, old, new):
+    with pytest.raises(record.RecordError, match=rf"\[{group}\]: units = \d+ is odd, but the pair and the mirror "
+                                                   r"are drawn in common centroid"):
+        record.parse(edited(old, new))
+
+
+def test_odd_count_elsewhere_is_allowed():
+    assert record.parse(GOOD).m6.units == 5
+    assert record.parse(edited("units = 4\n\n[Rc]", "units = 3\n\n[Rc]")).cc_units == 3
+
+
 def test_lengths_at_list_ends_pass():
     assert record.parse(edited("l_um = 4.0", "l_um = 8.0")).mirror.l_um == 8.0
     assert record.parse(edited("l_um = 4.0", "l_um = 0.5")).mirror.l_um == 0.5

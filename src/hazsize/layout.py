@@ -194,18 +194,14 @@ def interleave(counts):
     return "".join(sequence)
 
 
-def split_rows(sequence, rows):
-    """Cut a sequence into rows, every other one reversed, as "ABAB/BABA"."""
-    size = -(-len(sequence) // rows)
-    parts = [sequence[index:index + size] for index in range(0, len(sequence), size)]
-    return "/".join(part if number % 2 == 0 else part[::-1] for number, part in enumerate(parts))
-
-
 def default_patterns(sizing):
-    """Simple interleaves, every row with a dummy at each end."""
+    """Every row with a dummy at each end. The pair takes two rows, the second the first reversed, and the
+    mirror one row that reads the same both ways, so each side's units share one centroid."""
+    half_pair = interleave({"A": sizing.m1.units // 2, "B": sizing.m2.units // 2})
+    half_mirror = interleave({"A": sizing.mirror.units // 2, "B": sizing.mirror.units // 2})
     patterns = {
-        "pair": split_rows(interleave({"A": sizing.m1.units, "B": sizing.m2.units}), 2),
-        "mirror": interleave({"A": sizing.mirror.units, "B": sizing.mirror.units}),
+        "pair": f"{half_pair}/{half_pair[::-1]}",
+        "mirror": half_mirror + half_mirror[::-1],
         "bias": interleave({"A": 1, "B": sizing.k5, "C": sizing.k7}),
         "M6": "A" * sizing.m6.units,
     }
@@ -245,6 +241,35 @@ def rows_of(pattern, roles, group, tie):
             raise LayoutError(f"{group}: pattern {pattern!r} has {counts.get(letter, 0)} slots for {role.device}, "
                               f"which has {role.units} units")
     return numbered
+
+
+# common centroid
+
+def unit_pitch(l):
+    """Distance between the centres of two neighbouring units of length l in a row."""
+    return 2 * (half(l) + DIFF_END) + UNIT_GAP
+
+
+def centroid(devices, device):
+    """Mean centre of a device's units (instances X<device>_<n>) in a placement, in nm."""
+    units = [unit for unit in devices if re.fullmatch(rf"X{re.escape(device)}_\d+", unit.name)]
+    if not units:
+        raise LayoutError(f"the placement has no units of {device}")
+    return sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units)
+
+
+def centroid_offset(devices, first, second):
+    """How far the second device's centroid lies from the first's, in x and in y (nm)."""
+    (x0, y0), (x1, y1) = centroid(devices, first), centroid(devices, second)
+    return x1 - x0, y1 - y0
+
+
+def common_centroid(devices, first, second, pitch):
+    """True when two devices' centroids are within a tenth of a unit pitch of each other in x and in y."""
+    if not pitch > 0:
+        raise LayoutError(f"a unit pitch must be positive, not {pitch!r}")
+    dx, dy = centroid_offset(devices, first, second)
+    return abs(dx) <= pitch / 10 and abs(dy) <= pitch / 10
 
 
 # groups
@@ -299,9 +324,8 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
         x = 0
         units = []
         for role, number in row:
-            reach = half(role.l) + DIFF_END
-            units.append((role, number, x + reach))
-            x += 2 * reach + UNIT_GAP
+            units.append((role, number, x + half(role.l) + DIFF_END))
+            x += unit_pitch(role.l)
         laid.append((units, centre, x - UNIT_GAP))
     left = 0
     right = max(width for _, _, width in laid)
@@ -527,6 +551,12 @@ def plan(sizing, patterns=None):
     second = mos_group("M6", "nfet", patterns["M6"], roles["M6"], "vss", {"out": "left", "stage1": "left", "vss": "right"})
     resistor = resistor_group(sizing, "comp", "stage1", "vss")
     capacitor = mim_group(sizing, "comp", "out")
+    for group, one, other in ((pair, "M1", "M2"), (mirror, "M3", "M4")):
+        pitch = unit_pitch(roles[group.name]["A"].l)
+        if not common_centroid(group.devices, one, other, pitch):
+            dx, dy = centroid_offset(group.devices, one, other)
+            raise LayoutError(f"{group.name}: the centroids of {one} and {other} are ({um(round(dx))}, "
+                              f"{um(round(dy))}) um apart, more than a tenth of the {um(pitch)} um unit pitch")
 
     # left column: the pair over the mirror; a channel of met3 lines; right column: M6, Cc and Rc
     pair = pair.placed(right=0, top=0)

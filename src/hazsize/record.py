@@ -26,6 +26,7 @@ PASSIVES = {
     "Rc": ("w_um", "l_um"),
 }
 INTEGERS = {"units", "k5", "k7"}
+COMMON_CENTROID = ("M1", "M2", "mirror")
 
 
 class RecordError(ValueError):
@@ -126,6 +127,9 @@ def check(sizing):
             raise RecordError(f"{where}: not a matched group")
         _sizes(where, group.unit_w_um, group.l_um)
         _number(where, "units", group.units)
+        if name in COMMON_CENTROID and group.units % 2:
+            raise RecordError(f"{where}: units = {group.units} is odd, but the pair and the mirror are drawn in "
+                              f"common centroid, which needs an even count of units a side")
 
     where = f"{source} [bias]"
     _sizes(where, sizing.bias_unit_w_um, sizing.bias_l_um)
