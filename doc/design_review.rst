@@ -1,13 +1,13 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands.
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 27 20 10
 
-   * - #
+   * - Row
      - Failing case
      - Severity
      - Fix
@@ -18,7 +18,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - spec:offset after extraction, 4.15 mV at three sigma (``signoff run signoff/miller_opamp.toml`` at commit 6755117). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows. The engine's balance condition and Pelgrom sigma exist, with hand checks in tests/test_engine.py, and the committed record meets the balance exactly. The bound itself comes with the optimizer.
+     - spec:offset after RC extraction, -3.72 mV to 3.55 mV as mean plus and minus three sigma (``signoff run signoff/miller_opamp.toml`` at commit 8182e78, doc/signoff.rst). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows. The engine's balance condition and Pelgrom sigma exist, with hand checks in tests/test_engine.py, and the committed record meets the balance exactly. The bound itself comes with the optimizer.
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
@@ -84,10 +84,22 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Run the op, loop and slew benches at every crossing, on the extracted netlist, and repeat the study after any change to the record or the layout.
      - the crossings study report in doc/
-     - The crossing (ss, 125 C, 3.0 V, res and cap low) read 61.3 deg against 77.6 deg at ss_hot_low on the first record (``signoff sim signoff/miller_opamp.toml loop --schematic`` at commit 382d8a2, with the crossing added as a corner). It is now the sign-off corner ss_hot_low_rc_low, and the record was changed to hold 70.1 deg there (the same run at commit b016e3d) and 69.0 deg after extraction at commit 6755117. The study itself is on the pending list with this rule.
+     - The crossing (ss, 125 C, 3.0 V, res and cap low) read 61.3 deg against 77.6 deg at ss_hot_low on the first record (``signoff sim signoff/miller_opamp.toml loop --schematic`` at commit 382d8a2, with the crossing added as a corner). It is now the sign-off corner ss_hot_low_rc_low, and the record was changed to hold 70.1 deg there (the same run at commit b016e3d) and 69.0 deg after capacitance-only extraction at commit 6755117, 68.5 deg after RC extraction at commit 8182e78. The study itself is on the pending list with this rule.
    * - S2
      - Rounding to four digits does not make the optimizer repeatable across CPUs, since a figure can sit on a rounding boundary and change TPE's history.
      - medium
      - The committed record is frozen. CI builds the views from it and re-simulates its stored figures within a stated tolerance, the optimizer runs only when resizing, and the record is not in [[rebuilt]].
      - a re-simulation check of the record's figures
      - no, the optimizer is on the pending list with this rule; the first cut's [[rebuilt]] holds only the netlist and the LEF
+   * - F1
+     - Sign-off ran on capacitance-only extraction, because signoff/miller_opamp.toml left parasitics at its default "c", while the specification asks for Magic's RC extraction.
+     - high
+     - The configuration sets parasitics = "rc", and the figures after RC extraction are kept in doc/signoff.rst.
+     - ``signoff run`` whole with RC extraction
+     - yes, SIGNOFF PASS with RC extraction at commit 8182e78 (``make`` on a clean clone). The least margin is 8.5 deg of phase margin at ss_hot_low_rc_low, 0.57 deg less than with capacitance only (doc/signoff.rst).
+   * - F2
+     - The layout drew the mirror as ABAB in one row, so the centroids of M3 and M4 were one unit pitch apart.
+     - high
+     - The mirror is drawn ABBA in one row and the pair as two rows, the second the first reversed. The generator refuses a placement whose centroids differ by more than a tenth of a unit pitch, and the record refuses an odd unit count in M1, M2 or the mirror.
+     - a test of the centroids from the unit positions of the placement, on the committed record and two other even counts, with hand-made placements one pitch apart that must fail
+     - yes, tests/test_layout.py (the centroid tests) and tests/test_record.py (the odd counts)

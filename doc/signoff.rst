@@ -1,0 +1,148 @@
+Sign-off figures
+================
+
+The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``make`` (``signoff run signoff/miller_opamp.toml``) on a clean clone of commit 8182e78, whose layout has the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 103 s on 8 cores.
+
+Figures at each corner
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+   * - DC gain (dB)
+     - 86.00
+     - 77.21
+     - 87.70
+     - 87.70
+     - 83.44
+     - 77.21
+   * - UGF (MHz)
+     - 20.45
+     - 14.66
+     - 26.43
+     - 27.43
+     - 15.33
+     - 14.80
+   * - Phase margin (deg)
+     - 82.85
+     - 85.06
+     - 79.62
+     - 85.02
+     - 77.10
+     - 68.47
+   * - Rise slew (V/us)
+     - 11.87
+     - 10.32
+     - 13.44
+     - 11.67
+     - 11.97
+     - 12.39
+   * - Fall slew (V/us)
+     - 15.64
+     - 13.25
+     - 18.42
+     - 15.95
+     - 14.98
+     - 16.18
+   * - Supply (uA)
+     - 203.6
+     - 204.5
+     - 205.7
+     - 199.9
+     - 207.0
+     - 204.5
+
+The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -3.72 mV to 3.55 mV, which is a mean of -0.09 mV and a sigma of 1.21 mV.
+
+Margins
+-------
+
+Each row's worst figure over the corners, and how far it sits inside its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - dc_gain
+     - at least 70 dB
+     - 77.21 dB
+     - ss_hot_low_rc_low
+     - 7.2 dB
+   * - unity_gain_frequency
+     - at least 10 MHz
+     - 14.66 MHz
+     - ss_hot_low
+     - 4.7 MHz (47%)
+   * - phase_margin
+     - at least 60 deg
+     - 68.47 deg
+     - ss_hot_low_rc_low
+     - 8.5 deg
+   * - slew_rise
+     - at least 5 V/us
+     - 10.32 V/us
+     - ss_hot_low
+     - 5.3 V/us (106%)
+   * - slew_fall
+     - at least 5 V/us
+     - 13.25 V/us
+     - ss_hot_low
+     - 8.3 V/us (165%)
+   * - supply_current
+     - at most 250 uA
+     - 207.0 uA
+     - fs_hot_high
+     - 43.0 uA (17%)
+   * - offset
+     - within 6 mV
+     - -3.72 mV
+     - tt, 30 samples
+     - 2.28 mV
+
+The phase margin at ss_hot_low_rc_low has the least room, as it had on the schematic, where it read 70.6 deg (doc/hand_sizing.rst).
+
+RC against capacitance-only extraction
+--------------------------------------
+
+To see what the wire resistance costs, the same commit was signed off once more with the ``parasitics`` line taken out, which is capacitance-only extraction (``signoff run signoff/miller_opamp.toml --only spec`` on a clean clone of commit 8182e78 so edited). The worst figures of the two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - C only
+     - RC
+   * - dc_gain (dB)
+     - 77.32
+     - 77.21
+   * - unity_gain_frequency (MHz)
+     - 14.82
+     - 14.66
+   * - phase_margin (deg)
+     - 69.04
+     - 68.47
+   * - slew_rise (V/us)
+     - 10.33
+     - 10.32
+   * - slew_fall (V/us)
+     - 13.28
+     - 13.25
+   * - supply_current (uA)
+     - 206.9
+     - 207.0
+   * - offset, worst of mean plus and minus three sigma (mV)
+     - -3.73
+     - -3.72
+
+The resistance costs 0.57 deg of phase margin and 0.16 MHz of unity-gain frequency at the worst corners, and moves the other rows by 0.2% or less. It also makes the spec check far slower, 87 s against 12 s on 8 cores in these two runs.

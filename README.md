@@ -25,7 +25,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | designs/miller_opamp | the sizing record and the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults in tests/faults |
-| doc | hand calculation, equation engine, gm/ID tables and runner, design review table, CI run times |
+| doc | hand calculation, equation engine, gm/ID tables and runner, sign-off figures, design review table, CI run times |
 
 ## Commands
 
