@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all tables views layout signoff test update-views clean
+.PHONY: all tables prediction views layout signoff test update-views clean
 
 all: signoff
 
@@ -18,6 +18,10 @@ $(VENV)/installed: requirements.lock
 
 tables:
 	$(HAZSIZE) tables
+
+# the engine's figures of the committed record against ngspice at tt
+prediction: tables
+	$(HAZSIZE) predict
 
 views:
 	$(HAZSIZE) netlist --out $(BUILD)/views/$(CELL).spice

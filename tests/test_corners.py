@@ -175,3 +175,23 @@ def test_loop_agrees_with_signoff_sim_where_cap_is_high(table, tmp_path):
     theirs = signoff_sim("loop", SIGNOFF_CORNER)
     mine = ours(table, "loop", SIGNOFF_CORNER, tmp_path)
     assert mine["ugf_mhz"] == pytest.approx(theirs["ugf_mhz"], rel=0.005)
+
+
+# mismatch samples
+
+def test_seed_turns_the_mismatch_on(table):
+    lines = corners.header(corners.find(table, "tt"), seed=8)
+    assert ".param MC_MM_SWITCH=1" in lines and ".param MC_MM_SWITCH=0" not in lines
+    assert lines[-3:] == [".option seed=8", ".temp 27", ".param vdd=3.3"]
+    assert ".param MC_MM_SWITCH=0" in corners.header(corners.find(table, "tt"))
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, True, "3"])
+def test_bad_seed(table, seed):
+    with pytest.raises(corners.CornerError, match="seed must be a whole number"):
+        corners.header(corners.find(table, "tt"), seed=seed)
+
+
+def test_section_without_a_mismatch_switch():
+    with pytest.raises(corners.CornerError, match="no MC_MM_SWITCH"):
+        corners.header(corners.Corner("fs", "fs", 27, None), SHORT_KIT, seed=1)

@@ -1,3 +1,4 @@
+import cmath
 import math
 import shutil
 import subprocess
@@ -199,6 +200,56 @@ def test_phase_margin():
     assert math.degrees(margin) == pytest.approx(55.429, abs=0.01)
 
 
+def loop_gain(omega, omega_u, p2, z, p3, pm):
+    """The open-loop gain above p1 as a complex number, for a second way to the crossing."""
+    s = 1j * omega
+    return (omega_u / s) * (1 - s / z) / ((1 + s / p2) * (1 + s / p3)) * (1 + s / (2 * pm)) / (1 + s / pm)
+
+
+def newton_crossing(*poles):
+    omega = poles[0]
+    for _ in range(50):
+        value = math.log(abs(loop_gain(omega, *poles)))
+        slope = (math.log(abs(loop_gain(omega * 1.0001, *poles))) - value) / math.log(1.0001)
+        omega *= math.exp(-value / slope)
+    return omega
+
+
+@pytest.mark.parametrize("poles", [
+    (1e8, 2.44300e8, -2.60870e8, 2.27273e9, 1e9),
+    # a left half-plane zero near omega_u, as in the committed record at tt, pushes the crossing up by a fifth
+    (1.141e8, 2.425e8, -1.3035e8, 7.655e8, 3.212e8),
+    # a zero in the right half-plane raises the gain as much, but takes phase
+    (1e8, 2.443e8, 1.5e8, math.inf, 1e9),
+])
+def test_crossing_against_the_complex_gain(poles):
+    omega = engine.crossing(*poles)
+    assert omega == pytest.approx(newton_crossing(*poles), rel=1e-6)
+    assert abs(loop_gain(omega, *poles)) == pytest.approx(1, rel=1e-6)
+    margin = 180 + math.degrees(cmath.phase(loop_gain(omega, *poles)))
+    assert math.degrees(engine.phase_margin(omega, *poles[1:])) == pytest.approx(margin, abs=1e-6)
+
+
+def test_crossing_moves_with_the_zero():
+    assert engine.crossing(1.141e8, 2.425e8, -1.3035e8, 7.655e8, 3.212e8) / 1.141e8 > 1.15
+    lhp = engine.crossing(1e8, 2.443e8, -1.5e8, math.inf, 1e9)
+    rhp = engine.crossing(1e8, 2.443e8, 1.5e8, math.inf, 1e9)
+    assert lhp == pytest.approx(rhp, rel=1e-9) and lhp / 1e8 > 1.1
+    assert engine.phase_margin(lhp, 2.443e8, -1.5e8, math.inf, 1e9) > engine.phase_margin(rhp, 2.443e8, 1.5e8, math.inf, 1e9)
+
+
+@pytest.mark.parametrize("poles, words", [
+    ((1e8, 1e2, math.inf, math.inf, math.inf), "below 1 already at omega_u/100"),
+    ((1e8, math.inf, -1e7, math.inf, math.inf), "does not fall through 1"),
+    ((1e8, 2e8, 0, math.inf, math.inf), "z is zero"),
+    ((0, 2e8, math.inf, math.inf, math.inf), "omega_u is zero"),
+    ((1e8, -2e8, math.inf, math.inf, math.inf), "p2 = -200000000.0 is negative"),
+])
+def test_crossing_errors(poles, words):
+    with pytest.raises(EngineError, match=words):
+        engine.crossing(*poles)
+
+
 def test_slew_rate_takes_the_least_term():
     # 40 uA / 2.7 pF against 150 uA / 8 pF
     assert engine.slew_rate(I5, I6, CC, CI, CII) == pytest.approx(14.8148e6, rel=1e-5)
@@ -220,9 +271,11 @@ def test_evaluate_hand_point():
     assert figures.p2 == pytest.approx(2.44300e8, rel=1e-5)
     assert figures.z == pytest.approx(-2.60870e8, rel=1e-5)
     assert figures.omega_u == pytest.approx(1e8, rel=1e-6)
+    assert figures.omega_c == pytest.approx(9.86814e7, rel=1e-5)
     assert figures.p3 == pytest.approx(2.27273e9, rel=1e-5)
     assert figures.mirror_pole == pytest.approx(1e9, rel=1e-6)
-    assert math.degrees(figures.phase_margin) == pytest.approx(83.345, abs=0.01)
+    # taken at the crossing, where it is 0.08 deg more than at omega_u
+    assert math.degrees(figures.phase_margin) == pytest.approx(83.428, abs=0.01)
     assert (figures.slew_internal, figures.slew_output) == (pytest.approx(14.8148e6, rel=1e-5), pytest.approx(18.75e6))
     assert figures.slew_rate == pytest.approx(14.8148e6, rel=1e-5)
     assert figures.cmrr == pytest.approx(187500, rel=1e-6)

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hazsize import benches, corners, engine, layout, netlist, ngspice, record, spec, tables
+from hazsize import benches, corners, engine, layout, netlist, ngspice, predict, record, spec, tables
 
 DEFAULT_SPEC = "specs/miller_opamp.toml"
 
@@ -56,6 +56,19 @@ def cmd_tables(args):
         raise tables.TablesError(f"{missed} table figures miss the direct operating point by more than their bound")
 
 
+def cmd_predict(args):
+    sizing = record.read(args.record or _record_path(args.cell))
+    conditions = spec.read(args.spec)
+    missed = []
+    for name in args.corner or ["tt"]:
+        corner = predict.find_corner(conditions, name)
+        _, rows = predict.check(sizing, conditions, corner, args.tables, Path(args.runs, name), args.samples)
+        print(predict.table(rows, name))
+        missed += [f"{row.name} at {name}" for row in rows if not row.met]
+    if missed:
+        raise predict.PredictionError(f"{predict.MISSED}: {', '.join(missed)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hazsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -81,6 +94,16 @@ def main(argv=None):
     one.add_argument("--out", type=Path, default=Path("build", "tables"))
     one.add_argument("--runs", type=Path, default=Path("build", "runs", "tables"))
     one.set_defaults(run=cmd_tables)
+
+    one = commands.add_parser("predict", help="the engine's figures of a record beside ngspice's on its schematic")
+    one.add_argument("--cell", default="miller_opamp")
+    one.add_argument("--record", type=Path)
+    one.add_argument("--spec", default=DEFAULT_SPEC)
+    one.add_argument("--corner", action="append", help="a corner of the spec's limits; tt unless given, may repeat")
+    one.add_argument("--samples", type=int, default=predict.SAMPLES, help="mismatch samples for the offset sigma")
+    one.add_argument("--tables", type=Path, default=Path("build", "tables"))
+    one.add_argument("--runs", type=Path, default=Path("build", "runs", "predict"))
+    one.set_defaults(run=cmd_predict)
 
     args = parser.parse_args(argv)
     try:

@@ -129,16 +129,23 @@ def _includes(path, process):
     return lines
 
 
-def header(corner, pdk_root=None):
+def header(corner, pdk_root=None, seed=None):
     """Deck lines that load the kit's models at a corner, file by file, then its temperature and supply.
 
     The section of the corner's process is read from the kit's library, and where the corner sets res and cap,
-    the typical resistor and capacitor files are exchanged for those of its levels."""
+    the typical resistor and capacitor files are exchanged for those of its levels. A seed (1 or more) turns the
+    kit's mismatch on and draws one sample."""
     path = library(pdk_root)
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise CornerError(f"a mismatch seed must be a whole number of 1 or more, not {seed!r}")
     lines = []
     exchanged = 0
+    switched = False
     for kind, value in _includes(path, corner.process):
         if kind == "param":
+            if seed is not None and re.fullmatch(r"\.param\s+MC_MM_SWITCH\s*=\s*0", value, re.I):
+                value = ".param MC_MM_SWITCH=1"
+                switched = True
             lines.append(value)
             continue
         name = value.name
@@ -155,6 +162,10 @@ def header(corner, pdk_root=None):
             f"{path}: section {corner.process} does not hold the four typical resistor and capacitor files "
             f"that corner {corner.name} exchanges ({exchanged} found)"
         )
+    if seed is not None:
+        if not switched:
+            raise CornerError(f"{path}: section {corner.process} has no MC_MM_SWITCH to turn the mismatch on")
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {corner.temp:g}")
     if corner.vdd is not None:
         lines.append(f".param vdd={corner.vdd:g}")

@@ -258,7 +258,8 @@ def mirror_pole(gm3, c_mirror):
 
 
 def phase_margin(omega_u, p2, z, p3, pm):
-    """Phase margin in radians: p1 gives 90 deg, then p2, the signed zero, 1/(Rc CI) and the mirror's pair."""
+    """Phase margin in radians at omega_u: p1 gives 90 deg, then p2, the signed zero, 1/(Rc CI) and the mirror's
+    pair. evaluate() takes it at the loop's crossing frequency."""
     omega_u = positive("omega_u", omega_u)
     if not (isinstance(z, float) and math.isinf(z)) and real("z", z) == 0:
         raise EngineError("z is zero where a division needs a value")
@@ -270,6 +271,43 @@ def phase_margin(omega_u, p2, z, p3, pm):
         - math.atan(omega_u / (2 * pm))
     )
     return math.pi / 2 - lag
+
+
+def loop_magnitude(omega, omega_u, p2, z, p3, pm):
+    """Magnitude of the open-loop gain above p1: omega_u/omega, with the zero, p2, 1/(Rc CI) and the mirror's pair."""
+    def factor(pole):
+        return 1.0 if math.isinf(pole) else math.hypot(1.0, omega / pole)
+
+    return omega_u / omega * factor(z) * factor(2 * pm) / (factor(p2) * factor(p3) * factor(pm))
+
+
+def crossing(omega_u, p2, z, p3, pm):
+    """The first frequency (rad/s) where the open-loop gain falls through 1. The zero and the poles beyond p2 move
+    it from omega_u, by some tens of percent where the zero sits near omega_u."""
+    omega_u = positive("omega_u", omega_u)
+    for name, pole in (("p2", p2), ("p3", p3), ("mirror pole", pm)):
+        _pole(name, pole)
+    if not (isinstance(z, float) and math.isinf(z)) and real("z", z) == 0:
+        raise EngineError("z is zero where a division needs a value")
+
+    # a log grid of 20 steps a decade from omega_u/100 finds the first fall through 1, then bisection
+    low = omega_u / 100
+    if loop_magnitude(low, omega_u, p2, z, p3, pm) <= 1:
+        raise EngineError("the loop gain is below 1 already at omega_u/100")
+    for _ in range(80):
+        high = low * 10 ** 0.05
+        if loop_magnitude(high, omega_u, p2, z, p3, pm) <= 1:
+            break
+        low = high
+    else:
+        raise EngineError("the loop gain does not fall through 1 below 100 omega_u")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if loop_magnitude(middle, omega_u, p2, z, p3, pm) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 # common mode and ranges (Lecture 11, Two-stage op-amp and its worked example)
@@ -379,6 +417,7 @@ class Figures:
     p2: float
     z: float
     omega_u: float
+    omega_c: float
     p3: float
     mirror_pole: float
     phase_margin: float
@@ -400,6 +439,7 @@ def evaluate(amp):
     p3 = resistor_pole(amp.rc, amp.c_i)
     pm = mirror_pole(amp.m3.gm, amp.c_mirror)
     internal, output = slew_terms(amp.m5.id, amp.m6.id, amp.cc, amp.c_i, amp.c_ii)
+    omega_c = crossing(omega_u, p2, z, p3, pm)
 
     return Figures(
         a1=a1,
@@ -409,9 +449,10 @@ def evaluate(amp):
         p2=p2,
         z=z,
         omega_u=omega_u,
+        omega_c=omega_c,
         p3=p3,
         mirror_pole=pm,
-        phase_margin=phase_margin(omega_u, p2, z, p3, pm),
+        phase_margin=phase_margin(omega_c, p2, z, p3, pm),
         slew_internal=internal,
         slew_output=output,
         slew_rate=min(internal, output),

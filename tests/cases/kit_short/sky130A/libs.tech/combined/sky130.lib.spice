@@ -15,3 +15,8 @@
 .lib sf
 .include continuous/parameters_fet_sf.spice
 .endl sf
+
+* fs has no mismatch switch
+.lib fs
+.include continuous/parameters_fet_ss.spice
+.endl fs

@@ -1,0 +1,173 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from hazsize import corners, engine, passives, predict, record, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "designs" / "miller_opamp" / "sizing.toml"
+SPEC = ROOT / "specs" / "miller_opamp.toml"
+
+# measured figures of a buffer, and the engine's figures that match them exactly
+MEASURED = {"loop.dc_gain_db": 86.1, "loop.ugf_mhz": 21.9, "loop.pm_deg": 86.0, "slew.rise_v_per_us": 14.0,
+            "slew.fall_v_per_us": 14.3, "op.idd_ua": 203.5, "op.vos_mv.sigma": 1.5}
+SOURCES = {name: source for name, _, source, _ in predict.ROWS}
+EXACT = {name: MEASURED[source] for name, source in SOURCES.items()}
+BOUNDED = {"ugf", "phase_margin", "slew_rise", "slew_fall"}
+
+
+def missed(predicted):
+    return {row.name for row in predict.compare(predicted, MEASURED) if not row.met}
+
+
+def test_exact_figures_meet_every_bound():
+    assert missed(EXACT) == set()
+
+
+@pytest.mark.parametrize("name", ["ugf", "slew_rise", "slew_fall"])
+@pytest.mark.parametrize("factor, met", [(1.249, True), (1.251, False), (0.751, True), (0.749, False),
+                                         (0.5, False), (2.0, False)])
+def test_relative_bounds(name, factor, met):
+    predicted = dict(EXACT, **{name: EXACT[name] * factor})
+    assert missed(predicted) == (set() if met else {name})
+
+
+@pytest.mark.parametrize("shift, met", [(7.9, True), (8.1, False), (-7.9, True), (-8.1, False)])
+def test_phase_margin_bound(shift, met):
+    predicted = dict(EXACT, phase_margin=EXACT["phase_margin"] + shift)
+    assert missed(predicted) == (set() if met else {"phase_margin"})
+
+
+def test_phase_margin_halved_and_doubled():
+    assert missed(dict(EXACT, phase_margin=EXACT["phase_margin"] / 2)) == {"phase_margin"}
+    assert missed(dict(EXACT, phase_margin=EXACT["phase_margin"] * 2)) == {"phase_margin"}
+
+
+@pytest.mark.parametrize("name", ["dc_gain", "supply_current", "offset_sigma"])
+def test_reported_figures_have_no_bound(name):
+    assert missed(dict(EXACT, **{name: EXACT[name] * 3})) == set()
+
+
+def hand_point(swap=False):
+    """The engine's hand point of tests/test_engine.py, with the two stages' devices exchanged if asked."""
+    def point(gm, gds, current):
+        return engine.OperatingPoint(id=current, vgs=1.0, vth=0.7, gm=gm, gds=gds, vdsat=0.2)
+
+    m1 = point(0.25e-3, 0.5e-6, 20e-6)
+    m6 = point(1.5e-3, 5e-6, 150e-6)
+    if swap:
+        m1, m6 = m6, m1
+    amp = engine.TwoStage(m1, m1, point(0.15e-3, 0.5e-6, 20e-6), point(0.15e-3, 0.5e-6, 20e-6),
+                          point(0.4e-3, 0.4e-6, 40e-6), m6, point(0.8e-3, 5e-6, 150e-6),
+                          cc=2.5e-12, rc=2.2e3, c_i=0.2e-12, c_ii=5.5e-12, c_mirror=0.15e-12)
+    return engine.evaluate(amp)
+
+
+def test_stages_exchanged_fail_the_check():
+    right, swapped = hand_point(), hand_point(swap=True)
+    measured = dict(MEASURED, **{"loop.ugf_mhz": right.omega_c / (2 * math.pi) / 1e6,
+                                 "loop.pm_deg": math.degrees(right.phase_margin)})
+    predicted = dict(EXACT, ugf=swapped.omega_c / (2 * math.pi) / 1e6, phase_margin=math.degrees(swapped.phase_margin))
+    rows = {row.name: row for row in predict.compare(predicted, measured)}
+    assert not rows["ugf"].met
+    same = dict(EXACT, ugf=right.omega_c / (2 * math.pi) / 1e6, phase_margin=math.degrees(right.phase_margin))
+    assert all(row.met for row in predict.compare(same, measured))
+
+
+@pytest.mark.parametrize("source", sorted(SOURCES.values()))
+def test_missing_measurement(source):
+    measured = {key: value for key, value in MEASURED.items() if key != source}
+    with pytest.raises(predict.PredictionError, match=f"ngspice gave no {source}"):
+        predict.compare(EXACT, measured)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "14.0", None, True])
+def test_garbled_measurement(value):
+    with pytest.raises(predict.PredictionError, match="measured ugf = .* is not a number"):
+        predict.compare(EXACT, dict(MEASURED, **{"loop.ugf_mhz": value}))
+
+
+def test_missing_or_garbled_prediction():
+    with pytest.raises(predict.PredictionError, match="the engine gave no slew_fall"):
+        predict.compare({key: value for key, value in EXACT.items() if key != "slew_fall"}, MEASURED)
+    with pytest.raises(predict.PredictionError, match="predicted dc_gain = nan"):
+        predict.compare(dict(EXACT, dc_gain=math.nan), MEASURED)
+
+
+def test_zero_measurement_has_no_relative_difference():
+    with pytest.raises(predict.PredictionError, match="measured slew_rise is zero"):
+        predict.compare(EXACT, dict(MEASURED, **{"slew.rise_v_per_us": 0.0}))
+
+
+def test_table_marks_each_miss():
+    text = predict.table(predict.compare(dict(EXACT, ugf=EXACT["ugf"] * 2), MEASURED), "tt")
+    lines = [line for line in text.splitlines() if predict.MISSED in line]
+    assert len(lines) == 1 and lines[0].startswith("ugf") and "+100.0%" in lines[0]
+
+
+def test_units_of_the_predicted_figures():
+    figures = dataclasses.replace(hand_point(), omega_c=2 * math.pi * 1e6, slew_rate=5e6, gain=1000.0)
+    prediction = type("Prediction", (), {"figures": figures, "gain_db": 60.0, "phase_margin_deg": 70.0,
+                                         "supply_current": 200e-6, "offset_sigma": 1.2e-3})()
+    assert predict.predicted_figures(prediction) == {
+        "dc_gain": 60.0, "ugf": pytest.approx(1.0), "phase_margin": 70.0, "slew_rise": 5.0, "slew_fall": 5.0,
+        "supply_current": pytest.approx(200.0), "offset_sigma": pytest.approx(1.2)}
+
+
+# the passives against the kit's model, worked by hand
+
+def test_passives_of_the_record_against_the_kit_formulas(tmp_path):
+    sizing = record.read(RECORD)
+    table = corners.read(ROOT / "signoff" / "miller_opamp.limits.toml")
+    cc, rc = passives.of_record(sizing, corners.find(table, "tt"), tmp_path / "tt")
+    # four units of 2 fF/um2 over (17.5 + 0.15) um squared
+    assert cc == pytest.approx(4 * 2e-15 * 17.65 ** 2, rel=1e-4)
+    # 2 kOhm/sq over (2.5 - 0.0592)/(1.41 - 0.056) squares, and two heads of 188.2/(1.354 + 1.41) Ohm
+    assert rc == pytest.approx(2000 * 2.4408 / 1.354 + 2 * 188.2 / 2.764, rel=1e-3)
+    # cap high: 2.23 fF/um2 and 0.245 um more on each side
+    high, _ = passives.of_record(sizing, corners.find(table, "ss_hot_low"), tmp_path / "high")
+    assert high == pytest.approx(4 * 2.23e-15 * 17.745 ** 2, rel=1e-4)
+
+
+def test_passives_need_whole_units(tmp_path):
+    corner = corners.Corner("tt", "tt", 27, 3.3)
+    with pytest.raises(passives.PassivesError, match="whole number of at least 1"):
+        passives.measure(corner, 10.0, 0, 1.41, 2.5, tmp_path)
+
+
+# the committed record at tt, which is the check that make prediction and the planted fault run
+
+@pytest.fixture(scope="module")
+def committed_at_tt(tmp_path_factory):
+    from hazsize import tables
+    root = tmp_path_factory.mktemp("predict")
+    tables.sweep(root / "tables", root / "sweep", processes=("tt",), temps=(27,))
+    conditions = spec.read(SPEC)
+    corner = predict.find_corner(conditions, "tt")
+    return predict.check(record.read(RECORD), conditions, corner, root / "tables", root / "check")
+
+
+def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
+    _, rows = committed_at_tt
+    assert [row.name for row in rows if not row.met] == []
+    # the phase margin with the 1/(Rc CI) pole and the mirror's pair, within 8 deg (design review R8)
+    margin = next(row for row in rows if row.name == "phase_margin")
+    assert abs(margin.difference) <= 8
+
+
+def test_committed_record_bias_point(committed_at_tt):
+    prediction, _ = committed_at_tt
+    nodes = prediction.nodes
+    assert nodes["out"] == 1.2 and nodes["tail"] > nodes["out"]
+    # the balance condition holds, so the first stage's output sits within 50 mV of the mirror's gate
+    assert abs(nodes["stage1"] - nodes["mirror"]) < 0.05
+    assert prediction.supply_current == pytest.approx(200e-6)
+
+
+def test_corner_without_tables(tmp_path):
+    conditions = spec.read(SPEC)
+    with pytest.raises(predict.PredictionError, match="no gm/ID table for sf at -40 C"):
+        predict.engine_side(record.read(RECORD), conditions, predict.find_corner(conditions, "sf_cold_low"),
+                            tmp_path, tmp_path)
