@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all tables prediction views layout signoff test update-views clean
+.PHONY: all tables size prediction views layout signoff test update-views clean
 
 all: signoff
 
@@ -18,6 +18,10 @@ $(VENV)/installed: requirements.lock
 
 tables:
 	$(HAZSIZE) tables
+
+# the hand sizing of the default spec, beside the committed record rather than over it
+size: tables
+	$(HAZSIZE) size specs/$(CELL).toml --hand --out $(BUILD)/hand/sizing.toml
 
 # the engine's figures of the committed record against ngspice at tt
 prediction: tables

@@ -117,3 +117,52 @@ def test_check_refuses_a_record_built_in_code():
         record.check(dataclasses.replace(sizing, m2=record.Group(12.5, 2.5, 8)))
     with pytest.raises(record.RecordError, match="expected a sizing record"):
         record.check({"cell": "miller_opamp"})
+
+
+# the engine's figures and the writer
+
+PREDICTED = """
+[predicted]
+dc_gain_db = 85.4
+ugf_mhz = 17.2
+phase_margin_deg = 77.1
+slew_v_per_us = 18.3
+supply_current_ua = 210.0
+offset_sigma_mv = 1.44
+"""
+
+
+def test_predicted_figures_read():
+    sizing = record.parse(GOOD + PREDICTED)
+    assert sizing.predicted["ugf_mhz"] == 17.2
+    assert record.parse(GOOD).predicted is None
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("ugf_mhz = 17.2\n", "", r"\[predicted\]: missing key ugf_mhz"),
+    ("ugf_mhz = 17.2", 'ugf_mhz = "fast"', "ugf_mhz must be a number"),
+    ("ugf_mhz = 17.2", "ugf_mhz = nan", "ugf_mhz must be a number"),
+    ("ugf_mhz = 17.2", "ugf_mhz = 17.2\ngbw_mhz = 17.2", r"\[predicted\]: unknown key gbw_mhz"),
+])
+def test_garbled_predicted_figures(old, new, words):
+    with pytest.raises(record.RecordError, match=words):
+        record.parse(GOOD + PREDICTED.replace(old, new))
+
+
+def test_writer_gives_the_committed_record_back():
+    path = Path(__file__).parents[1] / "designs/miller_opamp/sizing.toml"
+    text = path.read_text()
+    header = [text.splitlines()[0][2:]]
+    assert record.text(record.read(path), header) == text
+
+
+def test_writer_round_trip_with_predicted_figures():
+    sizing = record.parse(GOOD + PREDICTED, "case")
+    again = record.parse(record.text(sizing, ["case"]), "case")
+    assert again == sizing
+
+
+def test_writer_refuses_a_record_it_cannot_read_back():
+    sizing = record.parse(GOOD)
+    with pytest.raises(record.RecordError, match="units = 3 is odd"):
+        record.text(record.Record(**{**sizing.__dict__, "m1": record.Group(12.5, 2.0, 3)}), ["case"])

@@ -284,6 +284,13 @@ def test_lookup_between_vds_points_against_a_direct_point(typical, device, vds, 
     assert abs(errors["gds"]) <= 0.10, errors
 
 
+# Listed miss: design review R3 asks for 2% between VDS points, which gds misses even in saturation.
+@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 1.0 V between table points, 4.7% high")
+def test_gds_between_vds_points_within_two_percent(typical, tmp_path):
+    errors = between(typical[NFET], NFET, 2.0, 1.0, tmp_path)
+    assert abs(errors["gds"]) <= 0.02, errors
+
+
 # Listed miss: near the edge of saturation gds changes too fast for the plan's VDS points.
 @pytest.mark.xfail(strict=True, reason="listed miss: pfet gds at L = 2 um, VDS = 0.3 V between table points, about 33% high")
 def test_gds_between_vds_points_near_saturation(typical, tmp_path):

@@ -25,6 +25,8 @@ PASSIVES = {
     "Cc": ("unit_side_um", "units"),
     "Rc": ("w_um", "l_um"),
 }
+# the engine's figures that a generated record stores, at tt
+PREDICTED = ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "slew_v_per_us", "supply_current_ua", "offset_sigma_mv")
 INTEGERS = {"units", "k5", "k7"}
 COMMON_CENTROID = ("M1", "M2", "mirror")
 
@@ -60,6 +62,7 @@ class Record:
     rc_w_um: float
     rc_l_um: float
     source: str
+    predicted: dict | None = None
 
     @property
     def m5(self):
@@ -158,7 +161,7 @@ def parse(text, source="sizing record"):
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{source}: not readable as TOML ({error})") from None
 
-    known = {"cell", *GROUPS, *PASSIVES}
+    known = {"cell", "predicted", *GROUPS, *PASSIVES}
     for key in data:
         if key not in known:
             raise RecordError(f"{source}: unknown key {key}")
@@ -169,6 +172,13 @@ def parse(text, source="sizing record"):
     def group(name):
         values = tables[name]
         return Group(values["unit_w_um"], values["l_um"], values["units"])
+
+    predicted = None
+    if "predicted" in data:
+        predicted = _table(data, "predicted", PREDICTED, source)
+        for key, value in predicted.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RecordError(f"{source} [predicted]: {key} must be a number, not {value!r}")
 
     bias, cc, rc = tables["bias"], tables["Cc"], tables["Rc"]
     return check(Record(
@@ -186,8 +196,45 @@ def parse(text, source="sizing record"):
         rc_w_um=rc["w_um"],
         rc_l_um=rc["l_um"],
         source=source,
+        predicted=predicted,
     ))
 
 
 def read(path):
     return parse(read_text(path, RecordError), str(path))
+
+
+def _value(value):
+    """A TOML number: whole numbers as integers, others with a point so they read back as floats."""
+    if isinstance(value, int):
+        return str(value)
+    written = f"{value:.10g}"
+    return written if "." in written or "e" in written else f"{written}.0"
+
+
+def text(sizing, header):
+    """The record as TOML, after the given comment lines."""
+    check(sizing)
+    lines = [f"# {line}" for line in header]
+    lines += [f'cell = "{sizing.cell}"', ""]
+    groups = (
+        ("M1", "input pair, listed apart so each side can be sized on its own", sizing.m1),
+        ("M2", None, sizing.m2),
+        ("mirror", "M3 and M4, units on each side", sizing.mirror),
+    )
+    for name, comment, group in groups:
+        lines += [f"# {comment}"] if comment else []
+        lines += [f"[{name}]", f"unit_w_um = {_value(group.unit_w_um)}", f"l_um = {_value(group.l_um)}",
+                  f"units = {group.units}", ""]
+    lines += ["# M8 is one unit, M5 is k5 units and M7 is k7 units", "[bias]",
+              f"unit_w_um = {_value(sizing.bias_unit_w_um)}", f"l_um = {_value(sizing.bias_l_um)}",
+              f"k5 = {sizing.k5}", f"k7 = {sizing.k7}", ""]
+    lines += ["[M6]", f"unit_w_um = {_value(sizing.m6.unit_w_um)}", f"l_um = {_value(sizing.m6.l_um)}",
+              f"units = {sizing.m6.units}", ""]
+    lines += ["# square MiM units in parallel", "[Cc]", f"unit_side_um = {_value(sizing.cc_unit_side_um)}",
+              f"units = {sizing.cc_units}", ""]
+    lines += ["[Rc]", f"w_um = {_value(sizing.rc_w_um)}", f"l_um = {_value(sizing.rc_l_um)}"]
+    if sizing.predicted:
+        lines += ["", "# the engine's figures at tt, from the gm/ID tables", "[predicted]"]
+        lines += [f"{key} = {_value(float(sizing.predicted[key]))}" for key in PREDICTED]
+    return "\n".join(lines) + "\n"

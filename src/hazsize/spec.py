@@ -11,7 +11,7 @@ from hazsize.files import read_text
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 
 # key: unit of its quantity, or None for a plain number
-SUPPLY = {"vdd_min": "V", "vdd_max": "V"}
+SUPPLY = {"vdd_min": "V", "vdd_nom": "V", "vdd_max": "V"}
 TEMPERATURE = {"min_c": None, "max_c": None}
 BENCH = {
     "load": "F",
@@ -36,6 +36,7 @@ class Spec:
     design: str
     topology: str
     vdd_min: float
+    vdd_nom: float
     vdd_max: float
     temp_min: float
     temp_max: float
@@ -109,6 +110,8 @@ def parse(text, source="spec", base=Path(".")):
     bench = _section(data, "bench", BENCH, source)
     if not 0 < supply["vdd_min"] <= supply["vdd_max"]:
         raise SpecError(f"{source}: [supply] vdd_min must be positive and at most vdd_max")
+    if not supply["vdd_min"] <= supply["vdd_nom"] <= supply["vdd_max"]:
+        raise SpecError(f"{source}: [supply] vdd_nom must lie from vdd_min to vdd_max")
     if temperature["min_c"] > temperature["max_c"]:
         raise SpecError(f"{source}: [temperature] min_c is above max_c")
     for key in ("load", "reference_current", "edge"):
@@ -133,6 +136,7 @@ def parse(text, source="spec", base=Path(".")):
         design=data["design"],
         topology=data["topology"],
         vdd_min=supply["vdd_min"],
+        vdd_nom=supply["vdd_nom"],
         vdd_max=supply["vdd_max"],
         temp_min=temperature["min_c"],
         temp_max=temperature["max_c"],
