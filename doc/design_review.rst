@@ -30,7 +30,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - L is one of the ten table lengths, and lookups interpolate in VDS.
      - the prediction check on the committed record, a lookup between VDS points against an operating point
-     - The record reader holds L to the table lengths, and ``make tables`` compares a lookup between VDS points with a direct operating point (gds 4.7% high for the nfet at L = 2 um, the rest within 0.5%, at commit 79551e6). The prediction check is not built yet.
+     - The record reader holds L to the table lengths, and the prediction check evaluates the committed record and the hand-sized ones with the engine (tests/test_predict.py, tests/test_sizing.py). ``make tables`` compares a lookup between VDS points with a direct operating point: id, gm and cgg lie within 0.5%, but gds of the nfet reads 4.7% high at L = 2 um and VDS = 1.0 V (commit 79551e6), so the 2% of this row is met for every figure but gds. That case is a listed miss in tests/test_tables.py and signoff/pending.
    * - R4
      - A fractional mirror ratio gives unit counts that miss LVS's 1%.
      - medium
@@ -60,7 +60,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - The engine adds both terms.
      - the prediction check at tt within 8 deg
-     - The engine adds both terms, and tests/test_engine.py holds its phase margin to a hand calculation (83.3 deg at the hand point, 55.4 deg with the zero in the right half-plane). The prediction check against ngspice comes with the hand sizing.
+     - yes. tests/test_predict.py (test_committed_record_meets_every_bound_at_tt) holds the engine's phase margin of the committed record to ngspice's loop bench at tt within 8 deg, and ``make prediction`` gave 86.2 deg against 86.0 deg at commit 02b144d. tests/test_engine.py holds the formula to a hand calculation.
    * - R9
      - A failed measure in a start-up trial stopped the whole Optuna study.
      - medium

@@ -62,8 +62,11 @@ The poles and the zero are magnitudes in rad/s, except that the zero is signed: 
    * - slew rate
      - min(I5/(Cc + CI), I6/(Cc + CII))
      - Part 7.C
+   * - loop crossing
+     - omega_c where (omega_u/omega) x abs(1 - j omega/z) abs(1 + j omega/(2 pm)) / (abs(1 + j omega/p2) abs(1 + j omega Rc CI) abs(1 + j omega/pm)) = 1, with pm = gm3/Cm
+     - Part 7.C, above p1
    * - phase margin
-     - 90 deg - atan(omega_u/p2) - atan(omega_u/z) - atan(omega_u Rc CI) - atan(omega_u Cm/gm3) + atan(omega_u Cm/(2 gm3))
+     - 90 deg - atan(omega_c/p2) - atan(omega_c/z) - atan(omega_c Rc CI) - atan(omega_c Cm/gm3) + atan(omega_c Cm/(2 gm3))
      - Part 7.C, with the pole at 1/(Rc CI) and the mirror's pole-zero pair (design review R8)
    * - CMRR
      - 2 gm1 gm3 / (gds5 (gds2 + gds4))
@@ -74,6 +77,8 @@ The poles and the zero are magnitudes in rad/s, except that the zero is signed: 
    * - output
      - VSS + VOV6 to VDD - VOV7
      - Lecture 11, Example of Two-stage op-amp
+
+The unity-gain frequency that the loop bench measures is the crossing omega_c, not omega_u. A zero near omega_u moves it by a fifth or more, in either half-plane, so the engine finds omega_c by bisection on the magnitude above and takes the phase margin there. The crossing is checked against a second solution on the complex gain in tests/test_engine.py.
 
 With the cancelling resistor the zero lands at -gmII/(CI + CII), which is the approximate p2 of Part 7.C and not the exact one, so a little of p2's phase is left (7.7% apart at the test's hand point).
 
@@ -98,4 +103,4 @@ With that, ``make test`` (tests/test_engine.py) gives every device's ID, the mag
 Hand checks
 -----------
 
-Each formula is checked in tests/test_engine.py at one hand point near the committed amplifier at tt. There gmII is six times gmI, the two stages' currents and capacitances differ several times over, and the tail's gds differs from the first stage's load, so a factor of 2 or an exchanged stage moves each figure far outside its tolerance. At that point omega_u is 1e8 rad/s and the phase margin is 83.3 deg. The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII. The test ``test_omega_u_from_gm_ii_fails_the_hand_point`` applies it to a copy of the sources, where the hand-point test fails with omega_u at 6e8 rad/s, and checks that the unpatched copy passes. The [[fault]] entry that makes sign-off run this fault through the prediction check is not built yet, and the row hazsize:fault:omega_u_uses_gm2 in signoff/pending says so.
+Each formula is checked in tests/test_engine.py at one hand point near the committed amplifier at tt. There gmII is six times gmI, the two stages' currents and capacitances differ several times over, and the tail's gds differs from the first stage's load, so a factor of 2 or an exchanged stage moves each figure far outside its tolerance. At that point omega_u is 1e8 rad/s, the crossing 9.87e7 rad/s, and the phase margin 83.43 deg at the crossing (83.35 deg at omega_u). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII. The test ``test_omega_u_from_gm_ii_fails_the_hand_point`` applies it to a copy of the sources, where the hand-point test fails with omega_u at 6e8 rad/s, and checks that the unpatched copy passes. Sign-off's [[fault]] entry omega_u_uses_gm2 runs ``make prediction`` on the patched copy, which fails there (doc/hand_sizing.rst).

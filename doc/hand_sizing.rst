@@ -1,10 +1,251 @@
-Hand sizing of the first cut
-============================
+Hand sizing
+===========
 
-The first sizing record was written from the short calculation below, before any simulation of the amplifier. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. The equation engine (doc/engine.rst) and the gm/ID tables (doc/tables.rst) exist now, and the hand sizing that uses them comes in a later issue.
+``hazsize size SPEC --hand`` turns a spec into a first design without simulating the amplifier. It follows the two-stage procedure of Operational Amplifiers II, Part 7.C, with the nulling resistor of Part 7.A, and looks every transistor up in the gm/ID tables at tt and 27 C (doc/tables.rst). The passives are the exception: the kit's MiM and res_xhigh_po models are measured with ngspice at two sizes each, and the size is solved from those. The record it writes starts with the command and the spec it came from, and it stores the engine's figures of the result in a ``[predicted]`` table. ``make size`` sizes the default spec into build/miller_opamp/hand/sizing.toml, beside the committed record rather than over it.
+
+Procedure
+---------
+
+The targets at tt lie above the spec's limits, to leave room for the slow corner and for the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target at tt
+     - Reason
+   * - unity-gain frequency
+     - 1.8 times the limit
+     - the committed record loses 30% of it at ss_hot_low and a little more after extraction
+   * - slew rate
+     - 2 times the limit
+     - cap high at ss adds 12% to Cc, and the rise slew loses about 13% to extraction
+   * - DC gain
+     - the limit plus 12 dB
+     - ss_hot_low reads about 9 dB below tt
+   * - offset sigma
+     - a quarter of the offset limit
+     - design review R1 holds abs(vos) plus four sigma to the limit
+
+The steps are then:
+
+#. Cc = 0.5 CL, drawn as four square MiM units (more if a side would pass 30 um).
+#. omega_u = 2 pi times the target unity-gain frequency, and gmI = omega_u Cc.
+#. I5 = k5 Iref is the larger of the slew current 2 SR (Cc + 0.15 Cc) and 2 gmI / 14, which keeps the pair's gm/ID at 14 /V or less, out of weak inversion where the tables end.
+#. The pair's gm/ID is gmI / (I5/2). For each length in turn (1, 1.5, 2, 3 and 4 um), the pair is sized from the table's id/W at that gm/ID, and the mirror from gm/ID = 8 /V at the next table length up. If the Pelgrom sigma, sqrt(sigma12^2 + (gm3/gm1 x sigma34)^2), is above target, both gate areas grow by the square of the ratio.
+#. gmII puts p2 = gmII Cc / (Cc CI + Cc CII + CI CII) at 2 omega_u. M6 has L = 1 um to keep CI small, and the balance condition (W/L)6 = 2 (k7/k5)(W/L)4 fixes its current density, so its gm/ID comes from the table and k7 = gmII / (gm/ID Iref), rounded up. CI and CII follow from the table's capacitances, and the step is repeated until they settle.
+#. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity, and in a trial run of it (not committed) the default spec came out at 55 deg predicted at tt, under its 60 deg limit.
+#. The engine evaluates the sized record at its bias point. The first length whose gain and offset sigma meet their targets is kept, and the supply current (1 + k5 + k7) Iref must stay within its limit.
+
+Widths are split into units of at most 15 um on the 5 nm grid, with an even count in the pair and the mirror. Each unit then lies in the 7 to 15 um width bin of the table, except where a small device needs fewer units.
+
+The default spec
+----------------
+
+``make size`` at commit 02b144d printed these steps for specs/miller_opamp.toml:
+
+#. Cc = 0.5 x 5 pF = 2.5 pF, as four MiM units of 17.53 um, which the kit's model gives as 2.501 pF.
+#. omega_u = 2 pi x 1.8 x 10 MHz = 1.131e8 rad/s, and gmI = omega_u Cc = 282.8 uS.
+#. I5 is at least 2 x 5 V/us x 1.15 Cc = 28.8 uA for the slew rate and 2 gmI / 14 = 40.4 uA for the pair, so k5 = 5 (50 uA), and the pair runs at gm/ID = 11.31 /V.
+#. At L = 1 um and 1.5 um the offset sigma came out at 1.60 mV and 1.55 mV against the 1.50 mV target. At L = 2 um the pair has id/W = 0.2197 A/m, so W = 25 uA / (id/W) = 113.8 um, and the mirror at gm/ID = 8 /V and L = 3 um is 27.36 um wide. The sigma is sqrt(1.12^2 + (gm3/gm1 x 1.28)^2) = 1.44 mV, and the gain 85.4 dB against the 82 dB target.
+#. With CI = 0.241 pF and CII = 5.04 pF, gmII = 1.304 mS. M6 at the mirror's current density has gm/ID = 8.71 /V, so k7 = 15 (150 uA) and (W/L)6 = 2 x (15/5) x 27.36/3 = 54.72, W6 = 54.72 um at L = 1 um.
+#. Rc = (1/gmII)(CI + CII + Cc)/Cc = 2381 Ohm, a res_xhigh_po of 1.41 x 1.58 um.
+#. The supply current is (1 + 5 + 15) x 10 uA = 210 uA against the 250 uA limit.
+
+The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units of 13.68/3 um a side, the bias unit 10/2 um with k5 = 5 and k7 = 15, M6 as 4 units of 13.68/1 um, Cc as 4 MiM units of 17.53 um and Rc as 1.41 x 1.58 um. It is close to the committed record, which has a larger pair (16 units), k5 = 4 and a longer Rc.
+
+Prediction check
+----------------
+
+``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). Both slew figures are compared with min(I5/(Cc + CI), I6/(Cc + CII)). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, or the phase margin more than 8 deg. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg.
+
+The three specs, each sized with ``--hand`` and checked at tt at commit 02b144d (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Measured
+     - Difference
+     - Bound
+   * - DC gain (dB)
+     - 85.39
+     - 86.78
+     - -1.39 dB
+     - -
+   * - UGF (MHz)
+     - 17.24
+     - 16.94
+     - +1.8%
+     - 25%
+   * - Phase margin (deg)
+     - 77.11
+     - 77.47
+     - -0.36 deg
+     - 8 deg
+   * - Rise slew (V/us)
+     - 18.26
+     - 16.57
+     - +10.2%
+     - 25%
+   * - Fall slew (V/us)
+     - 18.26
+     - 18.5
+     - -1.3%
+     - 25%
+   * - Supply current (uA)
+     - 210
+     - 213.2
+     - -1.5%
+     - -
+   * - Offset sigma (mV)
+     - 1.443
+     - 1.656
+     - -12.9%
+     - -
+
+tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 160 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Measured
+     - Difference
+     - Bound
+   * - DC gain (dB)
+     - 84.85
+     - 86.14
+     - -1.29 dB
+     - -
+   * - UGF (MHz)
+     - 7.095
+     - 6.852
+     - +3.5%
+     - 25%
+   * - Phase margin (deg)
+     - 83.95
+     - 84.57
+     - -0.63 deg
+     - 8 deg
+   * - Rise slew (V/us)
+     - 6.725
+     - 5.942
+     - +13.2%
+     - 25%
+   * - Fall slew (V/us)
+     - 6.725
+     - 7.145
+     - -5.9%
+     - 25%
+   * - Supply current (uA)
+     - 155
+     - 158.8
+     - -2.4%
+     - -
+   * - Offset sigma (mV)
+     - 1.442
+     - 1.581
+     - -8.8%
+     - -
+
+tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Measured
+     - Difference
+     - Bound
+   * - DC gain (dB)
+     - 85.38
+     - 86.81
+     - -1.43 dB
+     - -
+   * - UGF (MHz)
+     - 38.78
+     - 38.55
+     - +0.6%
+     - 25%
+   * - Phase margin (deg)
+     - 63.18
+     - 61.89
+     - +1.30 deg
+     - 8 deg
+   * - Rise slew (V/us)
+     - 39.23
+     - 38.2
+     - +2.7%
+     - 25%
+   * - Fall slew (V/us)
+     - 39.23
+     - 43.96
+     - -10.8%
+     - 25%
+   * - Supply current (uA)
+     - 250
+     - 254.3
+     - -1.7%
+     - -
+   * - Offset sigma (mV)
+     - 1.444
+     - 1.573
+     - -8.2%
+     - -
+
+The committed record checked at three corners at commit 02b144d (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``) misses no bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+   * - DC gain (dB)
+     - +0.80
+     - +7.03
+     - +0.79
+   * - UGF
+     - -3.3%
+     - +0.5%
+     - -5.3%
+   * - Phase margin (deg)
+     - +0.22
+     - -0.61
+     - +0.48
+   * - Rise slew
+     - +0.4%
+     - +6.3%
+     - -3.2%
+   * - Fall slew
+     - -1.5%
+     - +2.4%
+     - -4.8%
+   * - Supply current
+     - -1.7%
+     - -2.1%
+     - -2.7%
+   * - Offset sigma
+     - -25.4%
+     - -23.4%
+     - -23.1%
+
+The hand-sized default record misses none there either. The tables cover tt, ss and ff only, so the engine cannot predict at sf_cold_low and fs_hot_high, and signoff/pending lists that.
+
+Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt give 1.56 mV on the committed schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). The DC gain at ss_hot_low reads 6 to 7 dB high. There ngspice's open-loop gain is 77.3 dB, while the gm and gds that ngspice itself reports for each device at that bias give 83.6 dB, and the engine, which follows the devices, gives 84.3 dB (one-off ngspice runs at commit 02b144d: an open-loop AC run with the loop closed at DC through 1 TOhm, and an op run printing each device's parameters). The cause is not found yet. A DC gain row with a bound would list it.
+
+The first cut
+-------------
+
+The committed record (designs/miller_opamp/sizing.toml) was written by hand from the short calculation below, before any simulation of the amplifier and before the engine existed. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. It stays committed until the optimizer replaces it.
 
 Assumed device parameters
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +269,7 @@ Assumed device parameters
 The Pelgrom coefficients are the kit's per-device values in models_global.spice, so a pair of devices of area WL each differs by sqrt(2) A / sqrt(WL). The other three rows are round numbers that a designer would start from. They are not fitted to the kit.
 
 Choices
--------
+~~~~~~~
 
 The reference is 10 uA, and every bias current is an integer multiple of it so that the current-source row can be drawn from equal units.
 
@@ -43,7 +284,7 @@ The reference is 10 uA, and every bias current is an integer multiple of it so t
 #. **Nulling resistor.** CI is about 0.2 pF (gate of M6 and the drains on stage1) and CII about 5 pF. The second pole is p2 = gmII Cc / (Cc CI + Cc CII + CI CII) = 2.0e8 rad/s (32 MHz). The pole-zero cancelling value is (CI + CII + Cc) / (gmII Cc) = 3.1 kOhm. We take res_xhigh_po of 1.41 x 2.5 um, about 3.7 kOhm at 2 kOhm/sq with the heads, a little above the cancelling value so that the zero stays at or below p2 when gmII falls at 125 C.
 
 Expected figures at tt
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +314,7 @@ Expected figures at tt
 The gain estimate has the least margin, because the Early voltage we assumed is a guess.
 
 Changes after the first runs
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sizing above met every binding row at the five locked corners on the schematic. At the crossing of the second review's case S1 (ss, 125 C, 3.0 V, res and cap low) it read 61.3 deg of phase margin against 77.6 deg at ss_hot_low, which left nothing for the layout's parasitics. There the low Cc raises the unity-gain frequency, the low Rc moves the zero above p2, and gmII is at its lowest. Both figures come from ``signoff sim signoff/miller_opamp.toml loop --schematic`` on the record of commit 382d8a2, with that crossing added as the corner ss_hot_low_rc_low, which stays in the sign-off configuration.
 
@@ -84,7 +325,7 @@ The first layout of that record gave an offset sigma of 1.73 mV over 300 mismatc
 The layout first drew the mirror as ABAB in one row, which puts the centroids of M3 and M4 one unit pitch apart. It is now drawn ABBA, and the pair as two rows, the second the first reversed, so that each side of both groups shares one centroid (commit 8bdb406). The record therefore takes only even unit counts in M1, M2 and the mirror.
 
 Figures of the committed record
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the schematic, from ``signoff sim signoff/miller_opamp.toml BENCH --schematic`` (BENCH being op, loop and slew) on the record of commit 6755117:
 

@@ -2,7 +2,7 @@
 
 hazsize sizes a two-stage Miller op-amp on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po) and carries it through to a signed-off block. A spec in TOML goes in. A sizing record, a SPICE netlist, a Magic layout with its LEF, and ngspice benches come out, and the layout is judged after extraction against the specification table.
 
-In this first cut the sizing record (designs/miller_opamp/sizing.toml) is written from the hand calculation in doc/hand_sizing.rst. The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models but does not size it yet. The gm/ID tables are swept from the PDK's models by `make tables` (doc/tables.rst). The hand sizing from a spec and the optimizer come in later issues, and everything not yet built is listed in signoff/pending.
+In this first cut the sizing record (designs/miller_opamp/sizing.toml) is written from the hand calculation in doc/hand_sizing.rst. The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models, with gm/ID tables swept from the PDK's models by `make tables` (doc/tables.rst). `hazsize size SPEC --hand` sizes a new design from a spec, and the prediction check holds the engine's figures to ngspice's (doc/hand_sizing.rst). The optimizer comes in a later issue, and everything not yet built is listed in signoff/pending.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 | Path | Holds |
 |---|---|
-| src/hazsize | the package: spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, netlist writer, bench writer, layout generator, ngspice runner, command line |
+| src/hazsize | the package: spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, prediction check, netlist writer, bench writer, layout generator, ngspice runner, command line |
 | src/hazsize/benches | bench templates (op, loop, slew) |
 | specs/miller_opamp.toml | the default spec, with the bench conditions |
 | designs/miller_opamp | the sizing record and the committed netlist and LEF |
@@ -32,6 +32,8 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | Command | Does |
 |---|---|
 | `make tables` | sweeps the gm/ID tables of both 5 V devices into build/tables and checks two points of each against direct operating points |
+| `make size` | sizes the default spec by hand with the engine and the tables into build/miller_opamp/hand/sizing.toml |
+| `make prediction` | the engine's figures of the committed record beside ngspice's at tt; fails on a miss beyond its bounds |
 | `make views` | writes the netlist into build/miller_opamp/views and the bench decks into build/miller_opamp/benches |
 | `make layout` | writes the Magic Tcl and runs Magic, giving build/miller_opamp/miller_opamp.gds, .mag and .lef |
 | `make signoff` | `signoff run signoff/miller_opamp.toml` on what was just built |
