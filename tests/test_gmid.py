@@ -116,7 +116,7 @@ def test_lookup_refuses(table, call, words):
 
 
 def row(vgs, id_w, gm_id):
-    return f"1e-06,1.0,{vgs},{id_w},{gm_id},0.1,0,0,0,0.5,0.1"
+    return f"1e-06,1.0,{vgs},{id_w},{gm_id},0.1,0,0,0,0,0.5,0.1"
 
 
 HEADER = ",".join(gmid.COLUMNS)
@@ -148,11 +148,11 @@ def test_only_the_peak_nearest_the_top_counts():
         ("# only a comment\n", "no column line"),
         (HEADER.replace("gm_id", "gmid") + "\n", "the columns must be"),
         (HEADER + "\n", "no rows"),
-        (HEADER + "\n" + row(0.8, 1.0, 10).rsplit(",", 1)[0], "10 fields where 11 belong"),
+        (HEADER + "\n" + row(0.8, 1.0, 10).rsplit(",", 1)[0], "11 fields where 12 belong"),
         (HEADER + "\n" + row(0.8, "abc", 10), "id_w is not a number"),
         (HEADER + "\n" + row(0.8, "nan", 10), "id_w is NaN"),
         (HEADER + "\n" + row(0.8, -1.0, 10), "id_w must be positive"),
-        (HEADER + "\n" + row(0.8, 1.0, 10).replace(",0.1,0,0,0,", ",0,0,0,0,"), "gds_id must be positive"),
+        (HEADER + "\n" + row(0.8, 1.0, 10).replace(",0.1,0,0,0,0,", ",0,0,0,0,0,"), "gds_id must be positive"),
         (HEADER + "\n" + row(0.8, 1.0, 10), "fewer than two points past the gm/id peak"),
         (HEADER + "\n" + row(0.8, 1.0, 10) + "\n" + row(1.0, 0.5, 5), "fewer than two points"),
     ],

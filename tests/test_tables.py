@@ -109,9 +109,11 @@ def test_missing_table(tmp_path):
 
 def test_truncated_table(swept, tmp_path):
     root, _ = swept
-    text = (root / "tables" / "nfet_g5v0d10v5_tt_27C.csv").read_text()
-    (tmp_path / "nfet_g5v0d10v5_tt_27C.csv").write_text(text[: len(text) // 2 - 7])
-    with pytest.raises(gmid.TableError, match="fields where 11 belong|is not a number"):
+    lines = (root / "tables" / "nfet_g5v0d10v5_tt_27C.csv").read_text().splitlines()
+    middle = len(lines) // 2
+    cut = "\n".join(lines[:middle]) + "\n" + lines[middle][: len(lines[middle]) // 2]
+    (tmp_path / "nfet_g5v0d10v5_tt_27C.csv").write_text(cut)
+    with pytest.raises(gmid.TableError, match=rf":{middle + 1}: \d+ fields where {len(gmid.COLUMNS)} belong"):
         tables.load(NFET, "tt", 27, tmp_path)
 
 
@@ -156,8 +158,27 @@ def test_output_field_not_a_number(output):
 
 
 def test_output_field_missing(output):
+    count = 2 * len(tables.SAVED) * len(LENGTHS_UM)
     edit(output / "vds0.txt", 9, lambda line: line.rsplit(None, 1)[0])
-    with pytest.raises(tables.TablesError, match=r"vds0\.txt:9: 219 fields where 220 belong"):
+    with pytest.raises(tables.TablesError, match=rf"vds0\.txt:9: {count - 1} fields where {count} belong"):
+        tables.rows(NFET, output)
+
+
+def test_raised_vds_file_missing(output):
+    (output / "vds4_up.txt").unlink()
+    with pytest.raises(tables.TablesError, match=r"vds4_up\.txt: cannot read"):
+        tables.rows(NFET, output)
+
+
+def test_raised_vds_file_short_of_fields(output):
+    edit(output / "vds2_up.txt", 5, lambda line: line.rsplit(None, 2)[0])
+    with pytest.raises(tables.TablesError, match=r"vds2_up\.txt:5: 18 fields where 20 belong"):
+        tables.rows(NFET, output)
+
+
+def test_raised_vds_file_off_the_grid(output):
+    edit(output / "vds2_up.txt", 6, lambda line: line.replace("1.25000000e-01", "1.50000000e-01", 1))
+    with pytest.raises(tables.TablesError, match=r"vds2_up\.txt:6: the swept VGS is not 0.125 V"):
         tables.rows(NFET, output)
 
 
@@ -285,10 +306,17 @@ def test_lookup_between_vds_points_against_a_direct_point(typical, device, vds, 
 
 
 # Listed miss: design review R3 asks for 2% between VDS points, which gds misses even in saturation.
-@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 1.0 V between table points, 4.7% high")
+@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 1.0 V between table points, 5.5% high")
 def test_gds_between_vds_points_within_two_percent(typical, tmp_path):
     errors = between(typical[NFET], NFET, 2.0, 1.0, tmp_path)
     assert abs(errors["gds"]) <= 0.02, errors
+
+
+# Listed miss: near the top of the grid the nfet's impact-ionization current grows faster than exponentially.
+@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 3.0 V between table points, 21% low")
+def test_gds_between_vds_points_near_the_top(typical, tmp_path):
+    errors = between(typical[NFET], NFET, 2.0, 3.0, tmp_path)
+    assert abs(errors["gds"]) <= 0.10, errors
 
 
 # Listed miss: near the edge of saturation gds changes too fast for the plan's VDS points.

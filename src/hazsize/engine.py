@@ -121,6 +121,7 @@ class TablePoint:
     id_w: float
     gm_id: float
     gds_id: float
+    gsub_id: float
     cgg_w: float
     cgd_w: float
     cdd_w: float
@@ -150,7 +151,7 @@ class GmIdModel:
             vgs=point.vgs,
             vth=point.vth,
             gm=point.gm_id * current,
-            gds=point.gds_id * current,
+            gds=(point.gds_id + point.gsub_id) * current,
             vdsat=point.vdsat,
             cgg=point.cgg_w * w,
             cgd=point.cgd_w * w,

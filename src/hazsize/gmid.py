@@ -5,7 +5,7 @@ import math
 from hazsize.engine import EngineError, GmIdModel, TablePoint, positive, real
 from hazsize.files import read_text
 
-COLUMNS = ("l", "vds", "vgs", "id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat")
+COLUMNS = ("l", "vds", "vgs", "id_w", "gm_id", "gds_id", "gsub_id", "cgg_w", "cgd_w", "cdd_w", "vth", "vdsat")
 
 # lengths match a table length to this fraction, since they come from um in decimal
 LENGTH_MATCH = 1e-9
@@ -126,6 +126,10 @@ class GmIdTable(GmIdModel):
             # than a linear one between the plan's widely spaced VDS points.
             power = math.log(vds / below) / math.log(above / below)
             point["gds_id"] = low["gds_id"] * (high["gds_id"] / low["gds_id"]) ** power
+
+            # The impact-ionization current's slope grows about exponentially with VDS.
+            if low["gsub_id"] > 0 and high["gsub_id"] > 0:
+                point["gsub_id"] = low["gsub_id"] * (high["gsub_id"] / low["gsub_id"]) ** fraction
         point.update(l=length, vds=vds)
         return TablePoint(**point)
 

@@ -19,7 +19,12 @@ VGS_POINTS = 145
 VDS = (0.2, 0.4, 0.8, 1.65, 3.3)
 
 # instance parameters saved at every point, in the order of the output columns
-SAVED = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cgso", "cgdo", "capbd", "vth", "vdsat")
+SAVED = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cgso", "cgdo", "capbd", "vth", "vdsat", "isub")
+
+# The kit's pfet carries an impact-ionization current from drain to body that grows fast with VDS when hot,
+# and BSIM4's gds leaves it out. Each VDS is swept again this much higher, and the slope of that current is
+# added to gds (at ss and 125 C it is twice the channel's gds of a 10/2 um pfet at 1.8 V).
+VDS_STEP = 0.01
 
 # a table point against a direct operating point, at tt and 27 C, L = 2 um, VGS = 1.5 V and VDS = 1.65 V,
 # on a device of the record's unit width in the same width bin of the kit's models as the table's 10 um
@@ -63,6 +68,7 @@ def deck(device, process, temp, lengths=LENGTHS_UM, vds=VDS, pdk_root=None):
     lines += [mos(f"L{index}", "d", "g", "0", "0", model, WIDTH_UM, length) for index, length in enumerate(lengths)]
 
     vectors = " ".join(_vector(model, index, parameter) for index in range(len(lengths)) for parameter in SAVED)
+    substrate = " ".join(_vector(model, index, "isub") for index in range(len(lengths)))
     stop = sign * VGS_STEP * (VGS_POINTS - 1)
     lines += [".control", f"save v(g) {vectors}"]
     for step, value in enumerate(vds):
@@ -72,6 +78,9 @@ def deck(device, process, temp, lengths=LENGTHS_UM, vds=VDS, pdk_root=None):
             f"wrdata vds{step}.txt {vectors}",
             f"let points{step} = length(v(g))",
             f"print points{step}",
+            f"alter Vd dc={sign * (value + VDS_STEP):g}",
+            f"dc Vg 0 {stop:g} {sign * VGS_STEP:g}",
+            f"wrdata vds{step}_up.txt {substrate}",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -89,6 +98,16 @@ def _columns(line, where, count):
     return values
 
 
+def _lines(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TablesError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) != VGS_POINTS:
+        raise TablesError(f"{path}: {len(lines)} points where {VGS_POINTS} belong")
+    return lines
+
+
 def rows(device, folder, lengths=LENGTHS_UM, vds=VDS):
     """Table rows from the sweep's output files, with every voltage as a magnitude.
     Points without a positive current or gm (the device off) are left out and counted."""
@@ -100,20 +119,20 @@ def rows(device, folder, lengths=LENGTHS_UM, vds=VDS):
     dropped = 0
     for step, drain in enumerate(vds):
         path = folder / f"vds{step}.txt"
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise TablesError(f"{path}: cannot read ({error.strerror})") from None
-        if len(lines) != VGS_POINTS:
-            raise TablesError(f"{path}: {len(lines)} points where {VGS_POINTS} belong")
-        for number, line in enumerate(lines, 1):
+        lines = _lines(path)
+        up_path = folder / f"vds{step}_up.txt"
+        up_lines = _lines(up_path)
+        for number, (line, up_line) in enumerate(zip(lines, up_lines), 1):
             where = f"{path}:{number}"
             values = _columns(line, where, count)
+            up_values = _columns(up_line, f"{up_path}:{number}", 2 * len(lengths))
             gate = (number - 1) * VGS_STEP
-            if any(abs(values[column] - sign * gate) > 1e-9 for column in range(0, count, 2)):
-                raise TablesError(f"{where}: the swept VGS is not {sign * gate:g} V")
+            for swept, stride, place in ((values, count, where), (up_values, 2 * len(lengths), f"{up_path}:{number}")):
+                if any(abs(swept[column] - sign * gate) > 1e-9 for column in range(0, stride, 2)):
+                    raise TablesError(f"{place}: the swept VGS is not {sign * gate:g} V")
             for index, length in enumerate(lengths):
                 point = dict(zip(SAVED, values[2 * len(SAVED) * index + 1::2]))
+                substrate_slope = (up_values[2 * index + 1] - point["isub"]) / VDS_STEP
                 current = abs(point["id"])
                 if current <= 0 or point["gm"] <= 0:
                     dropped += 1
@@ -125,6 +144,7 @@ def rows(device, folder, lengths=LENGTHS_UM, vds=VDS):
                     "id_w": current / width,
                     "gm_id": point["gm"] / current,
                     "gds_id": point["gds"] / current,
+                    "gsub_id": substrate_slope / current,
                     # intrinsic capacitances plus the overlaps, and the drain junction
                     "cgg_w": (point["cgg"] + point["cgso"] + point["cgdo"]) / width,
                     "cgd_w": (point["cgdo"] - point["cgd"]) / width,
@@ -210,9 +230,16 @@ def direct_deck(device, process, temp, w_um, l_um, vgs, vds, pdk_root=None):
         "op",
         f"let id = abs({vector('id')})",
         f"let gm = {vector('gm')}",
-        f"let gds = {vector('gds')}",
         f"let cgg = {vector('cgg')} + {vector('cgso')} + {vector('cgdo')}",
-        *(f"print {name}" for name in CHECKED),
+        "let drain = abs(i(Vd))",
+        "print id",
+        "print gm",
+        "print cgg",
+        # gds as the slope of the whole drain current, as the tables take it
+        f"alter Vd dc={sign * (vds + VDS_STEP):g}",
+        "op",
+        f"let gds = (abs(i(Vd)) - op1.drain)/{VDS_STEP:g}",
+        "print gds",
         ".endc",
         ".end",
     ]
