@@ -30,7 +30,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - L is one of the ten table lengths, and lookups interpolate in VDS.
      - the prediction check on the committed record, a lookup between VDS points against an operating point
-     - The record reader holds L to the table lengths, and the prediction check evaluates the committed record and the hand-sized ones with the engine (tests/test_predict.py, tests/test_sizing.py). ``make tables`` compares a lookup between VDS points with a direct operating point: id, gm and cgg lie within 0.5%, but gds of the nfet reads 4.7% high at L = 2 um and VDS = 1.0 V (commit 79551e6), so the 2% of this row is met for every figure but gds. That case is a listed miss in tests/test_tables.py and signoff/pending.
+     - The record reader holds L to the table lengths, and the prediction check evaluates the committed record and the hand-sized ones with the engine (tests/test_predict.py, tests/test_sizing.py). ``make tables`` compares a lookup between VDS points with a direct operating point: id, gm and cgg lie within 0.5%, but gds of the nfet reads 5.5% high at L = 2 um and VDS = 1.0 V (commit 1abf6c5), so the 2% of this row is met for every figure but gds. That case is a listed miss in tests/test_tables.py and signoff/pending.
    * - R4
      - A fractional mirror ratio gives unit counts that miss LVS's 1%.
      - medium

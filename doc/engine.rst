@@ -21,12 +21,14 @@ A gm/ID model finds a device's point by gm/id (for sizing) or by id/W (for evalu
      - length (m), drain and gate voltage magnitudes (V), with the source and body at zero
    * - id_w, gm_id, gds_id
      - drain current per width (A/m), gm/id and gds/id (1/V)
+   * - gsub_id
+     - slope of the impact-ionization current with VDS, over id (1/V), which adds to gds
    * - cgg_w, cgd_w, cdd_w
      - capacitances per width (F/m)
    * - vth, vdsat
      - threshold and saturation voltage magnitudes (V)
 
-Lines that start with ``#`` are comments, and ``# key = value`` among them is kept as the table's information (device, corner, temperature). Each curve keeps the rows from the top of the sweep down to the nearest peak of gm/id. Below that peak gm/id can fall and rise again (leakage, and a dip in weak inversion in the kit's 5 V nfet), so a value would have several points. Between two rows the fraction is taken in the logarithm of gm/id or id/W, and id/W and gm/id follow it in their logarithms, since both are power laws of each other in strong inversion. The other columns follow it linearly. Between two VDS values every column is interpolated linearly except gds/id, which takes a log-log step because gds falls roughly as a power of VDS in saturation (doc/tables.rst). A length that is not a table length, a VDS or a gm/id outside the table, and a garbled line are errors.
+Lines that start with ``#`` are comments, and ``# key = value`` among them is kept as the table's information (device, corner, temperature). Each curve keeps the rows from the top of the sweep down to the nearest peak of gm/id. Below that peak gm/id can fall and rise again (leakage, and a dip in weak inversion in the kit's 5 V nfet), so a value would have several points. Between two rows the fraction is taken in the logarithm of gm/id or id/W, and id/W and gm/id follow it in their logarithms, since both are power laws of each other in strong inversion. The other columns follow it linearly. Between two VDS values every column is interpolated linearly except gds/id, which takes a log-log step because gds falls roughly as a power of VDS in saturation, and gsub/id, which takes an exponential step (doc/tables.rst). A length that is not a table length, a VDS or a gm/id outside the table, and a garbled line are errors.
 
 The lookups were tested on a synthetic square-law table, tests/cases/synthetic_nfet.csv, written by tests/cases/synthetic_table.py. On it a lookup between rows gives id/W exactly, a lookup between VDS values gives id/W exactly and gds/id 1.7% low, and a density lookup between VDS values gives gm 0.04% low (tests/test_gmid.py).
 

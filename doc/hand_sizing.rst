@@ -42,7 +42,7 @@ Widths are split into units of at most 15 um on the 5 nm grid, with an even coun
 The default spec
 ----------------
 
-``make size`` at commit 02b144d printed these steps for specs/miller_opamp.toml:
+``make size`` at commit 1abf6c5 printed these steps for specs/miller_opamp.toml:
 
 #. Cc = 0.5 x 5 pF = 2.5 pF, as four MiM units of 17.53 um, which the kit's model gives as 2.501 pF.
 #. omega_u = 2 pi x 1.8 x 10 MHz = 1.131e8 rad/s, and gmI = omega_u Cc = 282.8 uS.
@@ -57,9 +57,9 @@ The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units 
 Prediction check
 ----------------
 
-``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). Both slew figures are compared with min(I5/(Cc + CI), I6/(Cc + CII)). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, or the phase margin more than 8 deg. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg.
+``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). Both slew figures are compared with min(I5/(Cc + CI), I6/(Cc + CII)). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, or the phase margin more than 8 deg. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5).
 
-The three specs, each sized with ``--hand`` and checked at tt at commit 02b144d (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
+The three specs, each sized with ``--hand`` and checked at tt at commit 1abf6c5 (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The three specs, each sized with ``--hand`` and checked at tt at commit 02b144d 
      - Difference
      - Bound
    * - DC gain (dB)
-     - 85.39
+     - 85.38
      - 86.78
      - -1.39 dB
      - -
@@ -116,9 +116,9 @@ tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 160 uA:
      - Difference
      - Bound
    * - DC gain (dB)
-     - 84.85
+     - 84.84
      - 86.14
-     - -1.29 dB
+     - -1.30 dB
      - -
    * - UGF (MHz)
      - 7.095
@@ -197,7 +197,7 @@ tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - -8.2%
      - -
 
-The committed record checked at three corners at commit 02b144d (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``) misses no bound:
+The committed record checked at three corners at commit 1abf6c5 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``) misses no bound:
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ The committed record checked at three corners at commit 02b144d (``hazsize predi
      - ff_cold_high
    * - DC gain (dB)
      - +0.80
-     - +7.03
+     - +1.50
      - +0.79
    * - UGF
      - -3.3%
@@ -237,7 +237,7 @@ The committed record checked at three corners at commit 02b144d (``hazsize predi
 
 The hand-sized default record misses none there either. The tables cover tt, ss and ff only, so the engine cannot predict at sf_cold_low and fs_hot_high, and signoff/pending lists that.
 
-Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt give 1.56 mV on the committed schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). The DC gain at ss_hot_low reads 6 to 7 dB high. There ngspice's open-loop gain is 77.3 dB, while the gm and gds that ngspice itself reports for each device at that bias give 83.6 dB, and the engine, which follows the devices, gives 84.3 dB (one-off ngspice runs at commit 02b144d: an open-loop AC run with the loop closed at DC through 1 TOhm, and an op run printing each device's parameters). The cause is not found yet. A DC gain row with a bound would list it.
+Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt give 1.56 mV on the committed schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). At ss_hot_low the DC gain read 6 to 7 dB high before commit 1abf6c5. The devices' own gm and gds, as ngspice reports them, agreed with the engine there, but ngspice's open-loop gain was 77.3 dB against 84.3 dB. The difference is the kit's pfet at 125 C, whose impact-ionization current from drain to body grows fast with VDS and is left out of BSIM4's gds. At ss and 125 C it more than doubles the output conductance of M7. The tables now store its slope beside gds (doc/tables.rst), and the DC gain at ss_hot_low is within 1.5 dB on both records.
 
 The first cut
 -------------

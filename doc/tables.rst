@@ -20,7 +20,7 @@ Sweep
 
 One run per device, process (tt, ss, ff) and temperature (-40, 27 and 125 C) holds one instance per length (0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6 and 8 um), each 10 um wide with the diffusion of the layout's units. Source and body are grounded, and VGS is swept from 0 to 3.6 V in 25 mV steps at VDS of 0.2, 0.4, 0.8, 1.65 and 3.3 V (negative for the pfet). That makes 18 runs of 7,250 points each.
 
-Each point stores the columns that the engine reads (doc/engine.rst). The capacitances add the overlap and junction terms to BSIM4's intrinsic ones, because ``@m[cgg]`` and its kind leave those out:
+Each point stores the columns that the engine reads (doc/engine.rst). The capacitances add the overlap and junction terms to BSIM4's intrinsic ones, because ``@m[cgg]`` and its kind leave those out. Each VDS is also swept again 10 mV higher, and the slope of the impact-ionization current (``@m[isub]``, from drain to body) is stored beside gds, because BSIM4's gds leaves it out too:
 
 .. list-table::
    :header-rows: 1
@@ -33,6 +33,10 @@ Each point stores the columns that the engine reads (doc/engine.rst). The capaci
      - (cgdo - cgd) / W
    * - cdd_w
      - (cdd + cgdo + capbd) / W
+   * - gsub_id
+     - the change of isub over the 10 mV step, over id
+
+That slope matters when the devices are hot. For a 10/2 um pfet at ss and 125 C with 1.8 V across it, the drain current's slope was 2.4 times BSIM4's gds in a one-off ngspice run, and without it the engine read the committed record's DC gain at ss_hot_low 7 dB high (doc/hand_sizing.rst). The engine adds the two, so an operating point's gds is (gds/id + gsub/id) id.
 
 The sweep's output is read strictly. A missing file, a point too few, a field that is not a number or a swept VGS off the grid is an error. A point without positive current or gm would be left out and counted in the table's ``dropped`` line, and no point of the current sweep is.
 
@@ -41,12 +45,12 @@ Note that gm/id of the 5 V nfet does not simply fall with VGS. In the tt, 27 C t
 Lookups
 -------
 
-A lookup works at one of the table lengths and interpolates in gm/id (or id/W) within a curve and then between the two nearest VDS points. Between VDS points every column is linear except gds/id, which takes a log-log step, because in saturation gds falls roughly as a power of VDS. At L = 2 um and VDS = 1.0 V the log-log step reads the nfet's gds 4.7% high (the table below). A length off the list, a VDS or gm/id outside the table, and a table of another device, process or temperature than the one asked for are errors.
+A lookup works at one of the table lengths and interpolates in gm/id (or id/W) within a curve and then between the two nearest VDS points. Between VDS points every column is linear except gds/id, which takes a log-log step because in saturation gds falls roughly as a power of VDS, and gsub/id, which takes an exponential step when both ends are positive. At L = 2 um and VDS = 1.0 V the nfet's gds reads 5.5% high (the table below). A length off the list, a VDS or gm/id outside the table, and a table of another device, process or temperature than the one asked for are errors.
 
 Checks against direct operating points
 --------------------------------------
 
-``hazsize tables`` finishes with two points per device at tt and 27 C and L = 2 um. The first is a grid row at VGS = 1.5 V and VDS = 1.65 V. The second is a lookup at gm/id = 10/V and VDS = 1.0 V, between the table's 0.8 and 1.65 V. Each is scaled through the engine's gm/ID interface to a device of another width, 7.5 um for the nfet and 12.5 um for the pfet (the record's M6 and M1 units), and compared with ngspice's operating point of that device at the same VGS and VDS. The bound is 2% on id, gm, gds and cgg, except gds between VDS points, which is held to 10%. The command fails when a figure misses its bound. At commit 79551e6, ``make tables`` gave these errors of the table against the direct point:
+``hazsize tables`` finishes with two points per device at tt and 27 C and L = 2 um. The first is a grid row at VGS = 1.5 V and VDS = 1.65 V. The second is a lookup at gm/id = 10/V and VDS = 1.0 V, between the table's 0.8 and 1.65 V. Each is scaled through the engine's gm/ID interface to a device of another width, 7.5 um for the nfet and 12.5 um for the pfet (the record's M6 and M1 units), and compared with ngspice's operating point of that device at the same VGS and VDS. The bound is 2% on id, gm, gds and cgg, except gds between VDS points, which is held to 10%. The command fails when a figure misses its bound. The direct point's gds is the slope of its whole drain current over a 10 mV step. At commit 1abf6c5, ``make tables`` gave these errors of the table against the direct point:
 
 .. list-table::
    :header-rows: 1
@@ -59,22 +63,22 @@ Checks against direct operating points
    * - nfet_g5v0d10v5 at W = 7.5 um, grid row
      - +0.07%
      - +0.10%
-     - +0.06%
+     - +0.87%
      - 0.00%
    * - nfet_g5v0d10v5 at W = 7.5 um, between VDS points
      - -0.50%
      - -0.36%
-     - +4.71%
+     - +5.47%
      - +0.02%
    * - pfet_g5v0d10v5 at W = 12.5 um, grid row
      - +0.13%
      - +0.05%
-     - +0.11%
+     - +0.52%
      - +0.01%
    * - pfet_g5v0d10v5 at W = 12.5 um, between VDS points
      - +0.14%
      - -0.03%
-     - +1.46%
+     - +1.72%
      - +0.03%
 
 tests/test_tables.py runs the same checks, adds the lookup at VDS = 2.5 V, and shows that the check catches a table with its cgg and cdd columns exchanged and an interface that scales by twice the width. A table with gm/id and gds/id exchanged does not load at all, because its curves no longer fall from a peak.
@@ -82,4 +86,4 @@ tests/test_tables.py runs the same checks, adds the lookup at VDS = 2.5 V, and s
 Limits of the tables
 --------------------
 
-The kit's models are binned in width and length, and the table's 10 um lies in the bin from 7 to 15 um of both devices (models_fet.spice of the PDK). A unit outside that bin follows other model parameters, so the per-width figures of the table are not meant for it. Even inside the bin the nfet at L = 1 um scales gds poorly with width, and the table reads a 7.5 um unit (the record's M6) about 16% off. Near the edge of saturation gds also changes too fast for the plan's VDS points, and at VDS = 0.3 V the pfet's gds at L = 2 um reads about 33% high. Both cases are tests marked as expected failures in tests/test_tables.py, which print their reasons in every run of ``make test``, and both are listed in signoff/pending. Until the tables are swept at more widths and VDS points, the hand sizing should keep units between 7 and 15 um wide and give gds-critical devices 2 um or more.
+The kit's models are binned in width and length, and the table's 10 um lies in the bin from 7 to 15 um of both devices (models_fet.spice of the PDK). A unit outside that bin follows other model parameters, so the per-width figures of the table are not meant for it. Even inside the bin the nfet at L = 1 um scales gds poorly with width, and the table reads a 7.5 um unit (the record's M6) 15% low. Near the edge of saturation gds changes too fast for the plan's VDS points, and at VDS = 0.3 V the pfet's gds at L = 2 um reads 41% high. Near the top of the grid the nfet's impact-ionization current grows faster than the exponential step, and at VDS = 3.0 V its gds at L = 2 um reads 21% low. These cases, and gds at VDS = 1.0 V against the 2% of design review R3, are tests marked as expected failures in tests/test_tables.py, which print their reasons in every run of ``make test``, and all are listed in signoff/pending (``make tables`` and the tests at commit 1abf6c5). Until the tables are swept at more widths and VDS points, the hand sizing should keep units between 7 and 15 um wide and give gds-critical devices 2 um or more.

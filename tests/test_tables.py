@@ -320,15 +320,15 @@ def test_gds_between_vds_points_near_the_top(typical, tmp_path):
 
 
 # Listed miss: near the edge of saturation gds changes too fast for the plan's VDS points.
-@pytest.mark.xfail(strict=True, reason="listed miss: pfet gds at L = 2 um, VDS = 0.3 V between table points, about 33% high")
+@pytest.mark.xfail(strict=True, reason="listed miss: pfet gds at L = 2 um, VDS = 0.3 V between table points, 41% high")
 def test_gds_between_vds_points_near_saturation(typical, tmp_path):
     errors = between(typical[PFET], PFET, 2.0, 0.3, tmp_path)
     assert abs(errors["gds"]) <= 0.10, errors
 
 
 # Listed miss: at L = 1 um the kit's nfet scales gds with width far from linearly inside one width bin, so the
-# 10 um table misses a 7.5 um unit (the record's M6) by about 16%.
-@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds per width at L = 1 um, W = 7.5 um, about 16% off")
+# 10 um table misses a 7.5 um unit (the record's M6) by about 15%.
+@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds per width at L = 1 um, W = 7.5 um, 15% low")
 def test_nfet_at_one_micron_scales_with_width(typical, tmp_path):
     _, comparisons = run_check(typical[NFET], NFET, 7.5, tmp_path, l_um=1.0)
     assert all(one.met for one in comparisons), comparisons
