@@ -1,7 +1,7 @@
 gm/ID tables and the ngspice runner
 ===================================
 
-The engine looks up nfet_g5v0d10v5 and pfet_g5v0d10v5 in tables that hazsize sweeps itself from the PDK's models. ``make tables`` runs ``hazsize tables``, which writes one CSV file per device, process and temperature into build/tables and then checks two points of each device against direct operating points. The tables are not committed. The sweep and the checks took 3.0 s on 8 cores (``make tables`` at commit 79551e6).
+The engine looks up nfet_g5v0d10v5 and pfet_g5v0d10v5 in tables that hazsize sweeps itself from the PDK's models. ``make tables`` runs ``hazsize tables``, which writes one CSV file per device, process and temperature into build/tables and then checks two points of each device against direct operating points. The tables are not committed. The sweep and the checks took 3.7 s on 8 cores (``make tables`` at commit 6766427).
 
 Corner headers
 --------------
