@@ -171,3 +171,29 @@ def test_corner_without_tables(tmp_path):
     with pytest.raises(predict.PredictionError, match="no gm/ID table for sf at -40 C"):
         predict.engine_side(record.read(RECORD), conditions, predict.find_corner(conditions, "sf_cold_low"),
                             tmp_path, tmp_path)
+
+
+# the command
+
+def test_command_prints_the_table_and_fails_on_a_miss(monkeypatch, capsys):
+    rows = predict.compare(dict(EXACT, ugf=EXACT["ugf"] * 2), MEASURED)
+    monkeypatch.setattr(predict, "check", lambda *arguments, **keywords: (None, rows))
+    from hazsize import cli
+    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "prediction at tt" in captured.out and "ugf" in captured.out
+    assert "hazsize: prediction missed: ugf at tt" in captured.err
+
+
+def test_command_passes_when_every_bound_holds(monkeypatch, capsys):
+    rows = predict.compare(EXACT, MEASURED)
+    monkeypatch.setattr(predict, "check", lambda *arguments, **keywords: (None, rows))
+    from hazsize import cli
+    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt", "--corner", "ss_hot_low"]) == 0
+    assert capsys.readouterr().out.count("prediction at ") == 2
+
+
+def test_command_names_an_unknown_corner(capsys):
+    from hazsize import cli
+    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt_hot"]) == 1
+    assert "no corner named tt_hot" in capsys.readouterr().err

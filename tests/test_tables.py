@@ -305,25 +305,21 @@ def test_lookup_between_vds_points_against_a_direct_point(typical, device, vds, 
     assert abs(errors["gds"]) <= 0.10, errors
 
 
-# Listed miss: design review R3 asks for 2% between VDS points, which gds misses even in saturation.
-@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 1.0 V between table points, 5.5% high")
-def test_gds_between_vds_points_within_two_percent(typical, tmp_path):
-    errors = between(typical[NFET], NFET, 2.0, 1.0, tmp_path)
-    assert abs(errors["gds"]) <= 0.02, errors
+def listed_miss(reason, *values):
+    return pytest.param(*values, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
 
 
-# Listed miss: near the top of the grid the nfet's impact-ionization current grows faster than exponentially.
-@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds at L = 2 um, VDS = 3.0 V between table points, 21% low")
-def test_gds_between_vds_points_near_the_top(typical, tmp_path):
-    errors = between(typical[NFET], NFET, 2.0, 3.0, tmp_path)
-    assert abs(errors["gds"]) <= 0.10, errors
-
-
-# Listed miss: near the edge of saturation gds changes too fast for the plan's VDS points.
-@pytest.mark.xfail(strict=True, reason="listed miss: pfet gds at L = 2 um, VDS = 0.3 V between table points, 41% high")
-def test_gds_between_vds_points_near_saturation(typical, tmp_path):
-    errors = between(typical[PFET], PFET, 2.0, 0.3, tmp_path)
-    assert abs(errors["gds"]) <= 0.10, errors
+# Listed misses between VDS points: design review R3 asks for 2%, which gds misses even in saturation; near the
+# top of the grid the nfet's impact-ionization current grows faster than exponentially; near the edge of
+# saturation gds changes too fast for the plan's VDS points.
+@pytest.mark.parametrize("device, vds, bound", [
+    listed_miss("nfet gds at L = 2 um, VDS = 1.0 V between table points, 5.5% high", NFET, 1.0, 0.02),
+    listed_miss("nfet gds at L = 2 um, VDS = 3.0 V between table points, 21% low", NFET, 3.0, 0.10),
+    listed_miss("pfet gds at L = 2 um, VDS = 0.3 V between table points, 41% high", PFET, 0.3, 0.10),
+])
+def test_gds_between_vds_points(typical, device, vds, bound, tmp_path):
+    errors = between(typical[device], device, 2.0, vds, tmp_path)
+    assert abs(errors["gds"]) <= bound, errors
 
 
 # Listed miss: at L = 1 um the kit's nfet scales gds with width far from linearly inside one width bin, so the

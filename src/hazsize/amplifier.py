@@ -1,4 +1,4 @@
-"""The engine's view of a sized amplifier: bias point and capacitances from the gm/ID tables, figures from the formulas."""
+"""The engine's view of a sized amplifier: bias point and capacitances from the tables, figures from the formulas."""
 
 import math
 from dataclasses import dataclass
