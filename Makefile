@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all tables size prediction views layout signoff test update-views clean
+.PHONY: all tables size optimize record-check prediction views layout signoff test update-views clean
 
 all: signoff
 
@@ -22,6 +22,14 @@ tables:
 # the hand sizing of the default spec, beside the committed record rather than over it
 size: tables
 	$(HAZSIZE) size specs/$(CELL).toml --hand --out $(BUILD)/hand/sizing.toml
+
+# the optimizer, from the hand sizing to the committed record; CI never runs it
+optimize: $(VENV)/installed tables
+	PYTHONPATH=src $(PY) -m hazsize.cli size specs/$(CELL).toml
+
+# the committed record's stored figures against a new simulation of its schematic at every corner
+record-check: $(VENV)/installed
+	PYTHONPATH=src $(PY) -m hazsize.cli record-check
 
 # the engine's figures of the committed record against ngspice at tt
 prediction: tables

@@ -259,3 +259,16 @@ def test_generator_refuses_a_pattern_off_the_centroid():
         layout.plan(sizing, {"mirror": "DABABD"})
     with pytest.raises(layout.LayoutError, match="pair: the centroids of M1 and M2"):
         layout.plan(sizing, {"pair": "DAAAABBBBD/DAAAABBBBD"})
+
+
+def test_gate_contacts_follow_the_generator_rounding():
+    # the generator puts the diffusion edge of an 8.995 um unit 4.5 um from its centre, and its source and drain
+    # li 20 nm past that; a dummy's tie must stay 0.17 um clear of that li (li.3)
+    assert layout.drawn_half(8995) == 4500 and layout.drawn_half(15000) == 7500 and layout.half(8995) == 4495
+    sizing = case()
+    odd = dataclasses.replace(sizing, mirror=record.Group(8.995, 4.0, 2))
+    drawing = layout.plan(odd)
+    dummy = next(device for device in drawing.devices if device.name.startswith("Xdummy_mirror"))
+    ties = [rect for rect in drawing.rects if rect.layer == "li" and rect.net == "vss" and rect.y1 - rect.y0 == 170
+            and rect.x0 <= dummy.x <= rect.x1]
+    assert ties and all(tie.y0 - (dummy.y + 4500 + 20) >= 170 for tie in ties)

@@ -57,10 +57,52 @@ def cmd_tables(args):
         raise tables.TablesError(f"{missed} table figures miss the direct operating point by more than their bound")
 
 
-def cmd_size(args):
-    if not args.hand:
-        raise sizing.SizingError("only the hand sizing (--hand) is built; the optimizer comes later")
+def _every_corner(conditions, config):
+    """The corners of the spec's limits and those that the sign-off configuration adds."""
+    found = [corners.Corner(**table) for table in conditions.corners]
+    if config is not None and Path(config).is_file():
+        found += corners.read(config)
+    names = [corner.name for corner in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise corners.CornerError(f"corner {twice[0]} is named twice between the limits and {config}")
+    return found
+
+
+def cmd_optimize(args, conditions):
+    # the optimizer alone needs optuna and numpy, which the views do without
+    from hazsize import optimize
+
+    out = args.out or Path("designs", conditions.design, "sizing.toml")
+    every_corner = _every_corner(conditions, args.config or Path("signoff", f"{conditions.design}.toml"))
+    text, _ = optimize.size(conditions, args.spec, every_corner, args.tables, Path(args.runs, conditions.design),
+                            args.trials, args.seed, args.workers, sampler_name=args.sampler)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(out)
+
+
+def cmd_record_check(args):
+    from hazsize import recheck
+
+    sizing_record = record.read(args.record or _record_path(args.cell))
     conditions = spec.read(args.spec)
+    every_corner = _every_corner(conditions, args.config or Path("signoff", f"{sizing_record.cell}.toml"))
+    items = recheck.check(sizing_record, conditions, every_corner, Path(args.runs), args.workers)
+    for item in items:
+        verdict = "met" if item.met else "MISSED"
+        print(f"{item.corner:20} {item.figure:14} stored {item.stored:>11.6g} measured {item.measured:>11.6g} "
+              f"allowed {item.allowed:.3g} {verdict}")
+    missed = [f"{item.figure} at {item.corner}" for item in items if not item.met]
+    if missed:
+        raise recheck.RecordCheckError(f"record check missed: {', '.join(missed)}")
+
+
+def cmd_size(args):
+    conditions = spec.read(args.spec)
+    if not args.hand:
+        cmd_optimize(args, conditions)
+        return
     out = args.out or Path("build", conditions.design, "hand", "sizing.toml")
     sized, prediction, log = sizing.size(conditions, args.tables, Path(args.runs, conditions.design))
     for step in log.steps:
@@ -118,7 +160,21 @@ def main(argv=None):
     one.add_argument("--out", type=Path)
     one.add_argument("--tables", type=Path, default=Path("build", "tables"))
     one.add_argument("--runs", type=Path, default=Path("build", "runs", "size"))
+    one.add_argument("--config", type=Path, help="sign-off configuration whose corners join the spec's")
+    one.add_argument("--trials", type=int, default=None, help="trials of the study")
+    one.add_argument("--seed", type=int, default=None, help="seed of the study's sampler")
+    one.add_argument("--workers", type=int, default=None, help="ngspice runs at once; nproc unless given")
+    one.add_argument("--sampler", choices=("tpe", "random"), default="tpe", help="random only for comparison")
     one.set_defaults(run=cmd_size)
+
+    one = commands.add_parser("record-check", help="re-simulate a record's stored figures on its schematic")
+    one.add_argument("--cell", default="miller_opamp")
+    one.add_argument("--record", type=Path)
+    one.add_argument("--spec", default=DEFAULT_SPEC)
+    one.add_argument("--config", type=Path)
+    one.add_argument("--runs", type=Path, default=Path("build", "runs", "record-check"))
+    one.add_argument("--workers", type=int, default=None)
+    one.set_defaults(run=cmd_record_check)
 
     one = commands.add_parser("predict", help="the engine's figures of a record beside ngspice's on its schematic")
     one.add_argument("--cell", default="miller_opamp")

@@ -170,6 +170,12 @@ def half(value):
     return value // 10 * 5
 
 
+def drawn_half(value):
+    """Half a width as the kit's generator draws it, rounded up to the 5 nm grid. A unit 8.995 um wide has its
+    diffusion edge 4.5 um from the centre, and a gate contact placed with half() would sit 5 nm low."""
+    return -(-value // 10) * 5
+
+
 def cut(layer, lower, upper, net=""):
     """The via between two overlapping wires, set in from their overlap on every side."""
     x0, y0 = max(lower.x0, upper.x0) + ENCLOSE, max(lower.y0, upper.y0) + ENCLOSE
@@ -407,7 +413,7 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
                 gates.append(role.gate)
         for role, _, x in units:
             if not role.units:
-                pad_y = centre + half(role.w) + to_contact
+                pad_y = centre + drawn_half(role.w) + to_contact
                 reach = inner[0] - half(RING) if x < half(width) else inner[2] + half(RING)
                 group.add("li", min(x, reach), pad_y - 85, max(x, reach), pad_y + 85, role.gate)
         if len(gates) > 2:
@@ -422,7 +428,7 @@ def mos_group(name, kind, pattern, roles, ring_net, exits):
             for role, _, x in units:
                 if role.gate != net or not role.units:
                     continue
-                pad_y = centre + place * (half(role.w) + to_contact)
+                pad_y = centre + place * (drawn_half(role.w) + to_contact)
                 reach = half(role.l) - 80
                 group.add("mcon", x - reach, pad_y - 85, x + reach, pad_y + 85, net)
                 if pad_y != contact_y:
@@ -566,9 +572,19 @@ def plan(sizing, patterns=None):
     second = second.placed(left=column, top=0)
     capacitor = capacitor.placed(left=column, top=second.extent[1] - CLEAR)
     resistor = resistor.placed(left=column, top=capacitor.extent[1] - CLEAR)
-    # the bias row spans the channel, flush with the right column, so the channel lines reach its trunks
+    # The bias row spans the channel, flush with the right column, so the channel lines reach its trunks.
+    # A short row (few bias units) is moved left until its trunks reach the first channel line.
     right = max(second.extent[2], capacitor.extent[2], resistor.extent[2])
     bias = bias.placed(right=right, bottom=max(pair.extent[3], second.extent[3]) + WELL_GAP)
+    reached = [net for net in channel if net in bias.trunks]
+    first = min(channel[net] for net in reached) - ENCLOSE
+    last = max(channel[net] for net in reached) + LINE + ENCLOSE
+    trunk_left = max(min(trunk.x0 for trunk in bias.trunks[net]) for net in reached)
+    if trunk_left > first:
+        bias = bias.moved(first - trunk_left, 0)
+    trunk_right = min(max(trunk.x1 for trunk in bias.trunks[net]) for net in reached)
+    if trunk_right < last:
+        raise LayoutError(f"the bias row is too short to span the channel of {um(last - first)} um")
     groups = [bias, pair, mirror, second, capacitor, resistor]
 
     rects = [rect for group in groups for rect in group.rects]

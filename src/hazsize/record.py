@@ -27,6 +27,9 @@ PASSIVES = {
 }
 # the engine's figures that a generated record stores, at tt
 PREDICTED = ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "slew_v_per_us", "supply_current_ua", "offset_sigma_mv")
+# the schematic figures that an optimized record stores at each corner, as the benches print them
+MEASURED = ("dc_gain_db", "ugf_mhz", "pm_deg", "rise_v_per_us", "fall_v_per_us", "idd_ua", "vos_mv")
+OFFSET = ("samples", "mean_mv", "sigma_mv")
 INTEGERS = {"units", "k5", "k7"}
 COMMON_CENTROID = ("M1", "M2", "mirror")
 
@@ -63,6 +66,8 @@ class Record:
     rc_l_um: float
     source: str
     predicted: dict | None = None
+    figures: dict | None = None
+    offset: dict | None = None
 
     @property
     def m5(self):
@@ -161,7 +166,7 @@ def parse(text, source="sizing record"):
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{source}: not readable as TOML ({error})") from None
 
-    known = {"cell", "predicted", *GROUPS, *PASSIVES}
+    known = {"cell", "predicted", "figures", "offset", *GROUPS, *PASSIVES}
     for key in data:
         if key not in known:
             raise RecordError(f"{source}: unknown key {key}")
@@ -173,12 +178,16 @@ def parse(text, source="sizing record"):
         values = tables[name]
         return Group(values["unit_w_um"], values["l_um"], values["units"])
 
-    predicted = None
-    if "predicted" in data:
-        predicted = _table(data, "predicted", PREDICTED, source)
-        for key, value in predicted.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise RecordError(f"{source} [predicted]: {key} must be a number, not {value!r}")
+    predicted = _numbers(data, "predicted", PREDICTED, source) if "predicted" in data else None
+    figures = None
+    if "figures" in data:
+        if not isinstance(data["figures"], dict) or not data["figures"]:
+            raise RecordError(f"{source}: [figures] must hold a table for each corner")
+        figures = {corner: _numbers(data["figures"], corner, MEASURED, f"{source} [figures]")
+                   for corner in data["figures"]}
+    offset = _numbers(data, "offset", OFFSET, source) if "offset" in data else None
+    if offset is not None and (not isinstance(offset["samples"], int) or offset["samples"] < 2):
+        raise RecordError(f"{source} [offset]: samples must be a whole number of 2 or more")
 
     bias, cc, rc = tables["bias"], tables["Cc"], tables["Rc"]
     return check(Record(
@@ -197,7 +206,18 @@ def parse(text, source="sizing record"):
         rc_l_um=rc["l_um"],
         source=source,
         predicted=predicted,
+        figures=figures,
+        offset=offset,
     ))
+
+
+def _numbers(data, name, keys, source):
+    """A table of the given keys, each a finite number."""
+    table = _table(data, name, keys, source)
+    for key, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecordError(f"{source} [{name}]: {key} must be a number, not {value!r}")
+    return table
 
 
 def read(path):
@@ -237,4 +257,12 @@ def text(sizing, header):
     if sizing.predicted:
         lines += ["", "# the engine's figures at tt, from the gm/ID tables", "[predicted]"]
         lines += [f"{key} = {_value(float(sizing.predicted[key]))}" for key in PREDICTED]
+    if sizing.figures:
+        lines += ["", "# schematic figures at each corner, which make record-check re-simulates"]
+        for corner, figures in sizing.figures.items():
+            lines += [f"[figures.{corner}]"] + [f"{key} = {_value(float(figures[key]))}" for key in MEASURED]
+    if sizing.offset:
+        lines += ["", "# the offset over fixed-seed mismatch samples at tt", "[offset]",
+                  f"samples = {sizing.offset['samples']}", f"mean_mv = {_value(float(sizing.offset['mean_mv']))}",
+                  f"sigma_mv = {_value(float(sizing.offset['sigma_mv']))}"]
     return "\n".join(lines) + "\n"

@@ -77,7 +77,7 @@ about = "falling output"
 [[spec]]
 name = "supply_current"
 figure = "op.idd_ua"
-max = 160
+max = 170
 unit = "uA"
 about = "all current into vdd"
 

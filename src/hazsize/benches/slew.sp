@@ -10,7 +10,8 @@ Cload out vss @load
 
 .control
 set num_threads=1
-tran 0.5n 20u
+* a 5 ns step reads both slopes within 0.4% of a 0.5 ns one, at a tenth of the time
+tran 5n 14u
 meas tran low find v(out) at=1.9u > /dev/null
 meas tran high find v(out) at=9.9u > /dev/null
 let swing = high - low

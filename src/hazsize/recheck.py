@@ -1,0 +1,65 @@
+"""The record check: the figures stored in a sizing record against a fresh simulation of its schematic."""
+
+import math
+from dataclasses import dataclass
+
+from hazsize import engine, optimize, record
+
+# a stored figure may differ from the new run by this fraction of itself, or by the floor in its unit
+TOLERANCE = 0.005
+FLOORS = {"dc_gain_db": 0.01, "ugf_mhz": 0.001, "pm_deg": 0.01, "rise_v_per_us": 0.001, "fall_v_per_us": 0.001,
+          "idd_ua": 0.01, "vos_mv": 0.005, "mean_mv": 0.005, "sigma_mv": 0.005}
+
+
+class RecordCheckError(engine.EngineError):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    corner: str
+    figure: str
+    stored: float
+    measured: float
+
+    @property
+    def allowed(self):
+        return max(TOLERANCE * abs(self.stored), FLOORS[self.figure])
+
+    @property
+    def met(self):
+        return abs(self.measured - self.stored) <= self.allowed
+
+
+def compare(sizing_record, measured, offset):
+    """Items of the check. Every corner simulated must have stored figures, and every stored corner a simulation."""
+    if not sizing_record.figures:
+        raise RecordCheckError(f"{sizing_record.source}: the record stores no figures")
+    if not sizing_record.offset:
+        raise RecordCheckError(f"{sizing_record.source}: the record stores no offset samples")
+    missing = sorted(set(measured) - set(sizing_record.figures))
+    extra = sorted(set(sizing_record.figures) - set(measured))
+    if missing:
+        raise RecordCheckError(f"{sizing_record.source}: no stored figures at {', '.join(missing)}")
+    if extra:
+        raise RecordCheckError(f"{sizing_record.source}: stored figures at {', '.join(extra)}, a corner not simulated")
+    items = []
+    for corner, figures in measured.items():
+        for figure in record.MEASURED:
+            value = figures.get(figure)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RecordCheckError(f"ngspice gave no {figure} at {corner}")
+            items.append(Item(corner, figure, sizing_record.figures[corner][figure], value))
+    for figure in ("mean_mv", "sigma_mv"):
+        items.append(Item("tt", figure, sizing_record.offset[figure], offset[figure]))
+    return items
+
+
+def check(sizing_record, spec, every_corner, folder, workers=None):
+    measured = optimize.measure(sizing_record, spec, every_corner, folder / "benches", workers)
+    tt = next((corner for corner in every_corner if corner.name == "tt"), None)
+    if tt is None:
+        raise RecordCheckError("the corners must include tt, where the offset samples run")
+    offset = optimize.offset_samples(sizing_record, spec, tt, folder / "samples", sizing_record.offset["samples"]
+                                     if sizing_record.offset else optimize.MISMATCH_SAMPLES, workers)
+    return compare(sizing_record, measured, offset)
