@@ -54,7 +54,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The trial count is set from a run timed on two cores, and no fault reruns the optimizer.
      - a timed 2-core run of .ci/run; the gmII fault's time in the sign-off log
-     - no, comes with the optimizer
+     - yes. The default trial count comes from a size step timed on two cores (doc/optimizer.rst), the gmII fault runs ``make prediction`` on the committed record and never the optimizer, and doc/ci_times.rst has the 2-core run of .ci/run.
    * - R8
      - The engine's phase margin left out the 1/(Rc CI) pole and the mirror's pole-zero pair, so it reads 8 deg high.
      - medium
@@ -66,13 +66,13 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - A failed run scores the trial infeasible with a fixed violation, and the study goes on. Sign-off still fails the row.
      - a test with such a trial
-     - no, comes with the optimizer
+     - yes, tests/test_optimize.py (test_failed_trial_is_infeasible_and_the_study_goes_on)
    * - R10
      - Several workers on one study, or unpinned packages, make the record depend on timing.
      - medium
      - Trials run in sequence in memory, only a trial's runs go to an executor, and versions are pinned.
      - sizing twice gives the same record; one worker against four
-     - pinned lock file only
+     - yes, tests/test_optimize.py (test_same_seed_gives_the_same_record_with_one_worker_and_with_four), with optuna and numpy pinned in requirements.lock
    * - R11
      - The lecture rounds A1 and A2 before multiplying, so an exact engine gives 1111 V/V against 1109.
      - low

@@ -105,7 +105,7 @@ The three specs, each sized with ``--hand`` and checked at tt at commit 1abf6c5 
      - -12.9%
      - -
 
-tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 160 uA:
+tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (160 uA at commit 1abf6c5; the limit was raised later so that this spec's hand sizing meets every corner with the optimizer's margins, which the optimizer's repeatability test needs, and the sized record is the same):
 
 .. list-table::
    :header-rows: 1

@@ -69,7 +69,7 @@ def test_every_port_is_a_labelled_metal_shape():
 
 
 @pytest.mark.parametrize("change", [None, ("units = 4", "units = 1"),
-                                    ("[M2]\nunit_w_um = 12.5", "[M2]\nunit_w_um = 6.25")])
+                                    ("[M2]\nunit_w_um = 8.88", "[M2]\nunit_w_um = 4.44")])
 def test_wires_of_different_nets_keep_apart(change):
     text = RECORD.read_text()
     if change:

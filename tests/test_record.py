@@ -16,8 +16,9 @@ def edited(old, new):
 def test_committed_record_reads():
     sizing = record.read(Path(__file__).parents[1] / "designs/miller_opamp/sizing.toml")
     assert sizing.cell == "miller_opamp"
-    assert (sizing.k5, sizing.k7) == (4, 15)
-    assert sizing.m5.w_um == 4 * sizing.m8.w_um
+    assert (sizing.k5, sizing.k7) == (3, 6)
+    assert sizing.m5.w_um == 3 * sizing.m8.w_um
+    assert set(sizing.figures) == {"tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low"}
 
 
 def test_case_reads():
@@ -152,7 +153,7 @@ def test_garbled_predicted_figures(old, new, words):
 def test_writer_gives_the_committed_record_back():
     path = Path(__file__).parents[1] / "designs/miller_opamp/sizing.toml"
     text = path.read_text()
-    header = [text.splitlines()[0][2:]]
+    header = [line[2:] for line in text.splitlines()[:2]]
     assert record.text(record.read(path), header) == text
 
 

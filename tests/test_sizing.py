@@ -151,7 +151,7 @@ def test_command_writes_a_generated_record(typical_tables, tmp_path, capsys):
     assert "supply current" in capsys.readouterr().out
 
 
-def test_command_without_hand(tmp_path, capsys):
-    assert cli.main(["size", str(SPEC), "--out", str(tmp_path / "sizing.toml")]) == 1
-    assert "only the hand sizing" in capsys.readouterr().err
+def test_optimizer_needs_a_trial(tmp_path, capsys):
+    assert cli.main(["size", str(SPEC), "--trials", "0", "--out", str(tmp_path / "sizing.toml")]) == 1
+    assert "a study needs 1 trial or more" in capsys.readouterr().err
     assert not (tmp_path / "sizing.toml").exists()

@@ -340,11 +340,12 @@ def test_bias_point_of_the_record_from_the_tables(typical):
     sizes = {name: (group.w_um * 1e-6, group.l_um * 1e-6) for name, group in groups.items()}
     points = engine.bias_point(sizes, 10e-6, typical[NFET], typical[PFET], {name: 1.65 for name in sizes})
 
-    assert points["M5"].id == pytest.approx(40e-6) and points["M7"].id == pytest.approx(150e-6)
+    assert points["M5"].id == pytest.approx(sizing.k5 * 10e-6) and points["M7"].id == pytest.approx(sizing.k7 * 10e-6)
     # the bias sources run at one current density, so at one VDS they share VGS
     assert points["M5"].vgs == pytest.approx(points["M8"].vgs, rel=1e-9)
     assert points["M7"].vgs == pytest.approx(points["M8"].vgs, rel=1e-9)
     assert points["M1"].vgs == pytest.approx(points["M2"].vgs, rel=1e-9)
     assert 0.8 < points["M8"].vgs < 1.6
-    found = typical[NFET].at_density(1e-6, 150e-6 / 75e-6, 1.65)
-    assert points["M6"].gm == pytest.approx(found.gm_id * 150e-6, rel=1e-9)
+    current6 = sizing.k7 * 10e-6
+    found = typical[NFET].at_density(sizing.m6.l_um * 1e-6, current6 / (sizing.m6.w_um * 1e-6), 1.65)
+    assert points["M6"].gm == pytest.approx(found.gm_id * current6, rel=1e-9)
