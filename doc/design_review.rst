@@ -18,7 +18,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - spec:offset after RC extraction, -3.72 mV to 3.55 mV as mean plus and minus three sigma (``signoff run signoff/miller_opamp.toml`` at commit 8182e78, doc/signoff.rst). No optimizer yet, but the first cut was sized for a schematic sigma of 1.20 mV over 300 samples, inside the 1.5 mV that the bound allows. The engine's balance condition and Pelgrom sigma exist, with hand checks in tests/test_engine.py, and the committed record meets the balance exactly. The bound itself comes with the optimizer.
+     - yes. The optimizer holds the bound as a constraint, with cases just inside and past it in tests/test_optimize.py (test_just_past_the_offset_bound), and the committed record stores its 30 samples' mean (0.14 mV) and sigma (1.30 mV), which ``make record-check`` re-simulates. spec:offset after RC extraction reads -4.43 mV to 4.52 mV as mean plus and minus three sigma (``.ci/run`` at commit 100c41d, doc/signoff.rst). The hand sizing uses the balance condition (tests/test_sizing.py).
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
@@ -90,7 +90,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - The committed record is frozen. CI builds the views from it and re-simulates its stored figures within a stated tolerance, the optimizer runs only when resizing, and the record is not in [[rebuilt]].
      - a re-simulation check of the record's figures
-     - no, the optimizer is on the pending list with this rule; the first cut's [[rebuilt]] holds only the netlist and the LEF
+     - yes. ``make record-check`` in .ci/run re-simulates the committed record at its six corners and its 30 offset samples, and holds each stored figure to 0.5% or a small floor in its unit (tests/test_optimize.py has cases just past it, a stored corner missing and garbled records). [[rebuilt]] holds only the netlist and the LEF.
    * - F1
      - Sign-off ran on capacitance-only extraction, because signoff/miller_opamp.toml left parasitics at its default "c", while the specification asks for Magic's RC extraction.
      - high

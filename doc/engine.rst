@@ -93,7 +93,7 @@ sigma(vos)² = sigma(dVt12)² + (gm3/gm1)² sigma(dVt34)², with sigma(dVt) = A 
 
 A is the kit's per-device coefficient, read at run time from libs.tech/combined/continuous/models_global.spice of sky130A under $PDK_ROOT (the ``sw_mm_vth0_*`` parameters). The kit divides it by sqrt(l w) with both in um, so its 8.2e-3 for nfet_g5v0d10v5 and 1.2e-2 for pfet_g5v0d10v5 become 8.2e-9 and 12e-9 V m. Each side of the pair and of the mirror has its own area, so one input device at half width raises the pair's share from 0.85 mV to 1.04 mV at the committed sizes.
 
-The systematic offset is zero when (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so that VGS6 equals VGS4 (design review R1). ``balance()`` gives the relative error of that condition. The committed record holds it exactly: 75/10 = 2 x 75/20.
+The systematic offset is zero when (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so that VGS6 equals VGS4 (design review R1). ``balance()`` gives the relative error of that condition. The first cut held it exactly (75/10 = 2 x 75/20). The optimized record does not, because the optimizer bounds the measured offset at tt plus four of the engine's sigmas instead (doc/optimizer.rst).
 
 The lecture's worked example
 ----------------------------

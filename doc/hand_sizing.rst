@@ -16,7 +16,7 @@ The targets at tt lie above the spec's limits, to leave room for the slow corner
      - Reason
    * - unity-gain frequency
      - 1.8 times the limit
-     - the committed record loses 30% of it at ss_hot_low and a little more after extraction
+     - the first cut lost 30% of it at ss_hot_low and a little more after extraction
    * - slew rate
      - 2 times the limit
      - cap high at ss adds 12% to Cc, and the rise slew loses about 13% to extraction
@@ -52,7 +52,7 @@ The default spec
 #. Rc = (1/gmII)(CI + CII + Cc)/Cc = 2381 Ohm, a res_xhigh_po of 1.41 x 1.58 um.
 #. The supply current is (1 + 5 + 15) x 10 uA = 210 uA against the 250 uA limit.
 
-The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units of 13.68/3 um a side, the bias unit 10/2 um with k5 = 5 and k7 = 15, M6 as 4 units of 13.68/1 um, Cc as 4 MiM units of 17.53 um and Rc as 1.41 x 1.58 um. It is close to the committed record, which has a larger pair (16 units), k5 = 4 and a longer Rc.
+The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units of 13.68/3 um a side, the bias unit 10/2 um with k5 = 5 and k7 = 15, M6 as 4 units of 13.68/1 um, Cc as 4 MiM units of 17.53 um and Rc as 1.41 x 1.58 um. It is close to the first cut, which had a larger pair (16 units), k5 = 4 and a longer Rc.
 
 Prediction check
 ----------------
@@ -197,7 +197,7 @@ tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - -8.2%
      - -
 
-The committed record checked at three corners at commit 1abf6c5 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``) misses no bound:
+The first cut, which was the committed record until the optimizer replaced it at commit 100c41d, checked at three corners at commit 1abf6c5 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses no bound:
 
 .. list-table::
    :header-rows: 1
@@ -237,12 +237,12 @@ The committed record checked at three corners at commit 1abf6c5 (``hazsize predi
 
 The hand-sized default record misses none there either. The tables cover tt, ss and ff only, so the engine cannot predict at sf_cold_low and fs_hot_high, and signoff/pending lists that.
 
-Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt give 1.56 mV on the committed schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). At ss_hot_low the DC gain read 6 to 7 dB high before commit 1abf6c5. The devices' own gm and gds, as ngspice reports them, agreed with the engine there, but ngspice's open-loop gain was 77.3 dB against 84.3 dB. The difference is the kit's pfet at 125 C, whose impact-ionization current from drain to body grows fast with VDS and is left out of BSIM4's gds. At ss and 125 C it more than doubles the output conductance of M7. The tables now store its slope beside gds (doc/tables.rst), and the DC gain at ss_hot_low is within 1.5 dB on both records.
+Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt gave 1.56 mV on the first cut's schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). At ss_hot_low the DC gain read 6 to 7 dB high before commit 1abf6c5. The devices' own gm and gds, as ngspice reports them, agreed with the engine there, but ngspice's open-loop gain was 77.3 dB against 84.3 dB. The difference is the kit's pfet at 125 C, whose impact-ionization current from drain to body grows fast with VDS and is left out of BSIM4's gds. At ss and 125 C it more than doubles the output conductance of M7. The tables now store its slope beside gds (doc/tables.rst), and the DC gain at ss_hot_low is within 1.5 dB on both records.
 
 The first cut
 -------------
 
-The committed record (designs/miller_opamp/sizing.toml) was written by hand from the short calculation below, before any simulation of the amplifier and before the engine existed. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. It stays committed until the optimizer replaces it.
+The first cut's record was written by hand from the short calculation below, before any simulation of the amplifier and before the engine existed. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. It was committed as designs/miller_opamp/sizing.toml until the optimizer replaced it at commit 100c41d (doc/optimizer.rst).
 
 Assumed device parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,8 +324,8 @@ The first layout of that record gave an offset sigma of 1.73 mV over 300 mismatc
 
 The layout first drew the mirror as ABAB in one row, which puts the centroids of M3 and M4 one unit pitch apart. It is now drawn ABBA, and the pair as two rows, the second the first reversed, so that each side of both groups shares one centroid (commit 8bdb406). The record therefore takes only even unit counts in M1, M2 and the mirror.
 
-Figures of the committed record
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the schematic, from ``signoff sim signoff/miller_opamp.toml BENCH --schematic`` (BENCH being op, loop and slew) on the record of commit 6755117:
 

@@ -1,10 +1,124 @@
 Sign-off figures
 ================
 
-The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``make`` (``signoff run signoff/miller_opamp.toml``) on a clean clone of commit 8182e78, whose layout has the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 103 s on 8 cores.
+The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``.ci/run`` on a clean clone of commit 100c41d, which holds the optimized record (doc/optimizer.rst) with the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 194 s on 8 cores.
 
 Figures at each corner
 ----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+   * - DC gain (dB)
+     - 79.16
+     - 75.88
+     - 80.16
+     - 80.55
+     - 76.75
+     - 75.88
+   * - UGF (MHz)
+     - 18.23
+     - 12.85
+     - 23.40
+     - 25.55
+     - 12.56
+     - 11.64
+   * - Phase margin (deg)
+     - 79.84
+     - 83.10
+     - 77.11
+     - 78.52
+     - 76.54
+     - 68.14
+   * - Rise slew (V/us)
+     - 7.02
+     - 7.10
+     - 7.20
+     - 7.02
+     - 7.03
+     - 7.37
+   * - Fall slew (V/us)
+     - 10.30
+     - 8.95
+     - 11.87
+     - 10.58
+     - 9.85
+     - 10.52
+   * - Supply (uA)
+     - 100.9
+     - 101.0
+     - 101.8
+     - 99.1
+     - 102.5
+     - 101.0
+
+The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -4.43 mV to 4.52 mV, which is a mean of 0.04 mV and a sigma of 1.49 mV. The layout is 8,762 um2.
+
+Margins
+-------
+
+Each row's worst figure over the corners, and how far it sits inside its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - dc_gain
+     - at least 70 dB
+     - 75.88 dB
+     - ss_hot_low
+     - 5.9 dB
+   * - unity_gain_frequency
+     - at least 10 MHz
+     - 11.64 MHz
+     - ss_hot_low_rc_low
+     - 1.6 MHz (16%)
+   * - phase_margin
+     - at least 60 deg
+     - 68.14 deg
+     - ss_hot_low_rc_low
+     - 8.1 deg
+   * - slew_rise
+     - at least 5 V/us
+     - 7.02 V/us
+     - tt
+     - 2.0 V/us (40%)
+   * - slew_fall
+     - at least 5 V/us
+     - 8.95 V/us
+     - ss_hot_low
+     - 3.9 V/us (79%)
+   * - supply_current
+     - at most 250 uA
+     - 102.5 uA
+     - fs_hot_high
+     - 147.5 uA (59%)
+   * - offset
+     - within 6 mV
+     - 4.52 mV
+     - tt, 30 samples
+     - 1.48 mV
+
+The unity-gain frequency and the phase margin at ss_hot_low_rc_low have the least room, which is where the optimizer's search for less current stopped (doc/optimizer.rst). Against the record's own schematic figures, extraction costs 0.64 MHz of unity-gain frequency and 1.5 deg of phase margin at that corner.
+
+The first cut
+-------------
+
+The hand-written first cut was signed off the same way at commit 8182e78, at 204 uA.
+
+Figures of the first cut at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +175,8 @@ Figures at each corner
 
 The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -3.72 mV to 3.55 mV, which is a mean of -0.09 mV and a sigma of 1.21 mV.
 
-Margins
--------
+Margins of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each row's worst figure over the corners, and how far it sits inside its limit:
 
@@ -113,9 +227,9 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
 The phase margin at ss_hot_low_rc_low has the least room, as it had on the schematic, where it read 70.6 deg (doc/hand_sizing.rst).
 
 RC against capacitance-only extraction
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-To see what the wire resistance costs, the same commit was signed off once more with the ``parasitics`` line taken out, which is capacitance-only extraction (``signoff run signoff/miller_opamp.toml --only spec`` on a clean clone of commit 8182e78 so edited). The worst figures of the two runs:
+This comparison was made on the first cut. To see what the wire resistance costs, commit 8182e78 was signed off once more with the ``parasitics`` line taken out, which is capacitance-only extraction (``signoff run signoff/miller_opamp.toml --only spec`` on a clean clone of commit 8182e78 so edited). The worst figures of the two runs:
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ Corner headers
 
 Every deck that hazsize runs starts with a header built from a corner of the locked table in signoff/miller_opamp.limits.toml. The header takes the lines of the process's section of the kit's sky130.lib.spice and includes each file by its full path instead of calling ``.lib``. Where a corner sets res and cap, the typical resistor and capacitor files of the section are exchanged for those of its level, so ss_hot_low loads parameters_res_high.spice, parameters_cap_high.spice and rescap/res_high__cap_high*.spice (design review R6). The section's own ``.lib tt`` keeps nominal R and C, and the MiM capacitor is about 14% larger at cap high. The header ends with ``.temp`` and ``.param vdd``. A process, a level or a key that the table does not know, a corner with res but no cap, and a kit file that is missing are errors.
 
-The tests in tests/test_corners.py hold the ss_hot_low header to the high files and ff_cold_high to the low ones. They also run the op and loop benches on the committed schematic at ss_hot_low through our runner and through ``signoff sim ... --corner ss_hot_low --schematic --samples 0``. Supply current, offset and unity-gain frequency must agree within 0.5%, and they did in ``make test`` at commit 79551e6. The supply current moves by less than 0.5% between corners, because the reference sets it, so the offset carries the comparison of the op bench. ``signoff sim signoff/miller_opamp.toml op --schematic --samples 0`` gives 0.096774 mV at ss_hot_low and -0.034345 mV at tt, and the loop bench gives 15.582 MHz at ss_hot_low (the same command with loop, at commit 79551e6).
+The tests in tests/test_corners.py hold the ss_hot_low header to the high files and ff_cold_high to the low ones. They also run the op and loop benches on the committed schematic (at commit 79551e6 the first cut) at ss_hot_low through our runner and through ``signoff sim ... --corner ss_hot_low --schematic --samples 0``. Supply current, offset and unity-gain frequency must agree within 0.5%, and they did in ``make test`` at commit 79551e6. The supply current moves by less than 0.5% between corners, because the reference sets it, so the offset carries the comparison of the op bench. ``signoff sim signoff/miller_opamp.toml op --schematic --samples 0`` gives 0.096774 mV at ss_hot_low and -0.034345 mV at tt, and the loop bench gives 15.582 MHz at ss_hot_low (the same command with loop, at commit 79551e6).
 
 Runner
 ------
@@ -36,7 +36,7 @@ Each point stores the columns that the engine reads (doc/engine.rst). The capaci
    * - gsub_id
      - the change of isub over the 10 mV step, over id
 
-That slope matters when the devices are hot. For a 10/2 um pfet at ss and 125 C with 1.8 V across it, the drain current's slope was 2.4 times BSIM4's gds in a one-off ngspice run, and without it the engine read the committed record's DC gain at ss_hot_low 7 dB high (doc/hand_sizing.rst). The engine adds the two, so an operating point's gds is (gds/id + gsub/id) id.
+That slope matters when the devices are hot. For a 10/2 um pfet at ss and 125 C with 1.8 V across it, the drain current's slope was 2.4 times BSIM4's gds in a one-off ngspice run, and without it the engine read the first cut's DC gain at ss_hot_low 7 dB high (doc/hand_sizing.rst). The engine adds the two, so an operating point's gds is (gds/id + gsub/id) id.
 
 The sweep's output is read strictly. A missing file, a point too few, a field that is not a number or a swept VGS off the grid is an error. A point without positive current or gm would be left out and counted in the table's ``dropped`` line, and no point of the current sweep is.
 

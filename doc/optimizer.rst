@@ -1,0 +1,148 @@
+Optimizer
+=========
+
+``hazsize size SPEC`` (``make optimize`` for the default spec) searches for the amplifier with the least supply current that meets every binding row at tt, ss_hot_low, ff_cold_high, sf_cold_low, fs_hot_high and the project's ss_hot_low_rc_low. It starts from the hand sizing (doc/hand_sizing.rst) and writes the best record it finds. The optimizer runs only when a design is resized. Its record is then frozen and committed, and CI never reruns it (design review S2). ``make record-check`` re-simulates the committed record's stored figures instead.
+
+The study
+---------
+
+The study is an in-memory Optuna study with the multivariate TPE sampler, seed 7, and a fixed count of trials, run one after another. Its first three trials are the hand sizing and the hand sizing with k5 and k7 scaled by 0.75 and 0.5, because the hand sizing aims high with its margins and TPE alone seldom finds the narrow feasible region at low current.
+
+Every variable is an integer or a choice, so each record is exact:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Range
+   * - unit width of the pair, the mirror, the bias unit and M6
+     - 7 to 15 um in 5 nm steps
+   * - length of the pair
+     - 1, 1.5, 2, 3 or 4 um
+   * - length of the mirror
+     - 1.5, 2, 3, 4 or 6 um
+   * - length of the bias unit
+     - 1, 1.5, 2, 3 or 4 um
+   * - length of M6
+     - 0.5, 0.6, 0.8, 1, 1.5 or 2 um
+   * - units of the pair and of the mirror, a side
+     - 2 to 20 and 2 to 8, even
+   * - units of M6
+     - 1 to 16
+   * - k5 and k7
+     - 1 to 8 and 2 up to what the supply limit allows with M8 (23 for the default spec)
+   * - MiM units of Cc
+     - 1 to 8, of the hand sizing's side
+   * - length of Rc
+     - 0.5 to 8 um in 5 nm steps, at the hand sizing's width
+
+A trial writes its record and netlist and runs the op, loop and slew benches at the six corners, 18 ngspice runs of one thread each, spread over a process pool of as many workers as ``nproc`` reports, each run in its own folder. The objective is the supply current at the worst corner. The constraints, which Optuna's constraints function takes, are the binding rows with these margins at their worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Held to
+   * - dc_gain
+     - the limit plus 2 dB
+   * - unity_gain_frequency, slew_rise, slew_fall
+     - 10% above the limit
+   * - phase_margin
+     - the limit plus 5 deg
+   * - supply_current
+     - the limit
+   * - offset
+     - abs(vos at tt) plus 4 sigma of the engine's Pelgrom estimate within the limit (design review R1)
+
+The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the command, the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock.
+
+Sizing twice with the same seed and 8 trials gives byte-identical records, with one worker and with four (tests/test_optimize.py, design review R10). The test sizes tests/cases/spec_heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
+
+The committed record
+--------------------
+
+designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892, whose code differs from the present one only in the default trial count. It draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Unit W/L (um)
+   * - M1, M2 (each)
+     - 16
+     - 8.88/1.5
+   * - M3, M4 (each)
+     - 6
+     - 14.735/3
+   * - bias unit (M8 one, M5 three, M7 six)
+     - 10
+     - 7.035/2
+   * - M6
+     - 5
+     - 7.995/0.6
+   * - Cc
+     - 4 MiM units of 17.53 um, 2.5 pF
+     -
+   * - Rc
+     - res_xhigh_po 1.41 x 4.32 um, 6.4 kOhm
+     -
+
+After RC extraction it passes sign-off with 102.5 uA at the worst corner (doc/signoff.rst).
+
+The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. In the 600-trial run, 17 trials drew from 85 to 100.5 uA. 16 of them missed the unity-gain frequency at its worst corner and 12 the phase margin, and the other one missed the gain and the offset bound. The best record itself has room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means trading the unity-gain frequency at ss_hot_low_rc_low against its phase margin with less current in M6, which the search did not find. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
+
+These were the attempts, all with seed 7 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Trials
+     - Best current at the worst corner
+   * - independent TPE, k5 up to 8 and k7 up to 24, the hand sizing alone as the first trial (code before commit 4e00892)
+     - 150
+     - 144.4 uA, found at trial 94
+   * - multivariate TPE, k5 up to 6 and k7 up to 16, the hand sizing alone (code before commit 4e00892)
+     - 400
+     - 136.5 uA, at trial 191
+   * - multivariate TPE with the three warm starts, commit 4e00892
+     - 600
+     - 102.5 uA, at trial 359
+
+signoff/pending keeps the target as an own row with the best figure.
+
+Benchmark
+---------
+
+The default count of 120 trials is set so that the size step ends within 10 minutes on two cores. A first timing at 150 trials took 655 s there (``taskset -c 0,1 hazsize size specs/miller_opamp.toml`` at commit 100c41d with the default raised to 150 for that timing), about 4.2 s a trial, and its record was byte-identical to the one that 8 cores wrote. With 120 trials, on a quiet machine at commit 100c41d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 8 cores
+     - 2 cores
+   * - whole size step, 120 trials, with the hand sizing and the 30 mismatch samples
+     - 203 s
+     - 567 s
+   * - one trial's 18 ngspice runs on the committed record, three times (``optimize.measure``)
+     - 1.5 to 1.6 s
+     - 4.4 to 4.8 s
+
+TPE against Optuna's RandomSampler, both with seed 7, 120 trials and the same three warm starts, in the 150-trial runs at commit 100c41d, of which the first 120 are the same as a 120-trial run, because the samplers draw each trial from the ones before it and not from the count. The 120-trial TPE run above printed the same 120 trial lines as the first 120 of its 150-trial run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampler
+     - First feasible trial
+     - Best current in 120 trials
+   * - multivariate TPE
+     - 26
+     - 141.6 uA, at trial 44
+   * - random
+     - none in 150
+     - none
+
+The 102.5 uA of the committed record needed the longer run of 600 trials. 120 trials find a feasible design but stay at 141.6 uA, so a resize on two cores should be given more trials if the time allows.
