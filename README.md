@@ -2,7 +2,7 @@
 
 hazsize sizes a two-stage Miller op-amp on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po) and carries it through to a signed-off block. A spec in TOML goes in. A sizing record, a SPICE netlist, a Magic layout with its LEF, and ngspice benches come out, and the layout is judged after extraction against the specification table.
 
-In this first cut the sizing record (designs/miller_opamp/sizing.toml) is written from the hand calculation in doc/hand_sizing.rst. The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models, with gm/ID tables swept from the PDK's models by `make tables` (doc/tables.rst). `hazsize size SPEC --hand` sizes a new design from a spec, and the prediction check holds the engine's figures to ngspice's (doc/hand_sizing.rst). The optimizer comes in a later issue, and everything not yet built is listed in signoff/pending.
+The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models, with gm/ID tables swept from the PDK's models by `make tables` (doc/tables.rst). `hazsize size SPEC --hand` sizes a new design from a spec, and the prediction check holds the engine's figures to ngspice's (doc/hand_sizing.rst). `hazsize size SPEC` then optimizes it over every corner with Optuna (doc/optimizer.rst), and the committed sizing record (designs/miller_opamp/sizing.toml) came from it. Everything not yet built is listed in signoff/pending.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` is the main job. It builds every view and the layout from source and runs sign-off. `make test` runs the unit tests. Both create a Python 3.11 virtual environment in .venv on first use, from the pinned packages in requirements.lock.
+`make` is the main job. It builds every view and the layout from source and runs sign-off. `make test` runs the unit tests. The views, the layout, the tables and the prediction check need only Python 3.11's standard library. The tests, the optimizer and the record check run in a virtual environment in .venv, made on first use from the pinned packages in requirements.lock.
 
 The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK under $PDK_ROOT, netgen, KLayout and `signoff`. `signoff` is the project's sign-off command. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -25,7 +25,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | designs/miller_opamp | the sizing record and the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults in tests/faults |
-| doc | hand calculation, equation engine, gm/ID tables and runner, sign-off figures, design review table, CI run times |
+| doc | hand sizing, equation engine, gm/ID tables and runner, optimizer, sign-off figures, design review table, CI run times |
 
 ## Commands
 
