@@ -1,7 +1,7 @@
 CI run times
 ============
 
-Two runs of ``.ci/run`` on clean clones of commit 0b4834c, each beside a link to the shared lock and with an empty HOME. The machine has 8 cores. The second run was held to two of them with ``taskset -c 0,1``. Sign-off runs on Magic's RC extraction since commit 8182e78, which makes the spec check about seven times slower than with capacitance only (doc/signoff.rst).
+Two runs of ``.ci/run`` on clean clones of commit 620205c, each beside a link to the shared lock and with an empty HOME. The machine has 8 cores. The second run was held to two of them with ``taskset -c 0,1``. Sign-off runs on Magic's RC extraction, and the slew bench steps at 5 ns since commit 4e00892, which took the spec check from 82 s to 12 s on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -9,25 +9,28 @@ Two runs of ``.ci/run`` on clean clones of commit 0b4834c, each beside a link to
    * - Step
      - 8 cores (s)
      - 2 cores (s)
-   * - pytest, 332 tests (with the gm/ID sweep and two ``signoff sim`` runs)
-     - 13.2
-     - 15.0
+   * - pytest, 475 tests (with the gm/ID sweeps, two ``signoff sim`` runs and two 8-trial optimizer runs)
+     - 146
+     - 157
+   * - record check, six corners and 30 offset samples (``make record-check`` timed alone at commit fce176f)
+     - 3.4
+     - 7.8
    * - signoff drc
      - 5
-     - 4
+     - 5
    * - signoff lvs and pex
      - 5
-     - 6
+     - 5
    * - signoff spec (six corners, 30 offset samples)
-     - 82
-     - 212
-   * - signoff faults (three)
      - 12
-     - 18
+     - 29
+   * - signoff faults (four)
+     - 38
+     - 44
    * - whole of .ci/run, with the virtual environment's install
-     - 114
-     - 252
+     - 215
+     - 253
 
-The views and the layout take about 3 s together. The budget of the plan is 48 minutes on two cores, and CI uses 4.2 minutes of it. That leaves over 40 minutes for the optimizer's record check, which re-simulates the record's figures at every corner on the schematic, and for the fourth fault, which runs the prediction check at tt.
+The views and the layout take about 3 s together. The budget of the plan is 48 minutes on two cores, and CI uses 4.2 minutes of it. The optimizer is not in CI (doc/optimizer.rst gives its own times).
 
-An earlier pair of runs at commit e41450d, with capacitance-only extraction and 121 tests, took 57 s on 8 cores and 106 s on 2.
+Earlier runs took 57 s and 106 s at commit e41450d (capacitance-only extraction, 121 tests), and 114 s and 252 s at commit 0b4834c (RC extraction with the 0.5 ns slew step, 332 tests).
