@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all tables size optimize record-check prediction views layout signoff test update-views clean
+.PHONY: all tables size optimize record-check prediction views layout layout-check signoff test update-views clean
 
 all: signoff
 
@@ -41,6 +41,10 @@ views:
 
 layout:
 	$(HAZSIZE) layout
+
+# guard rings, dummies and common centroid, read from the built GDS
+layout-check: $(VENV)/installed layout
+	PYTHONPATH=src $(PY) -m hazsize.layout_check --gds $(BUILD)/$(CELL).gds --record designs/$(CELL)/sizing.toml
 
 signoff: views layout
 	signoff run signoff/$(CELL).toml

@@ -24,7 +24,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Every dummy is tied to the net of its own well or substrate, so the pair's dummies go to tail.
      - a planted layout with a pair dummy at vdd fails the layout check; supply current after extraction
-     - The generator ties every dummy to its own well or the substrate (the pair's to tail), and the supply current after extraction is 203.5 uA at tt (the same run). The layout check is not built yet.
+     - yes. ``make layout-check`` reads the GDS and fails a row whose end has no dummy on its well's net, and a pair dummy on vdd by name (tests/test_layout_check.py). The planted fault tests/faults/pair_dummy_vdd.patch ties the pair's dummies to vdd and is a sign-off [[fault]] on the layout check. With the dummies on tail the supply current after extraction is 100.9 uA at tt (``.ci/run`` at commit 100c41d); with the fault it reached 1.44 mA at ff_cold_high in a one-off ``signoff run --only spec`` on the patched copy.
    * - R3
      - Lengths on the 5 nm grid and VDS off the table points left the engine unable to evaluate an optimized record.
      - high

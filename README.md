@@ -25,7 +25,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | designs/miller_opamp | the sizing record and the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults in tests/faults |
-| doc | hand sizing, equation engine, gm/ID tables and runner, optimizer, sign-off figures, design review table, CI run times |
+| doc | hand sizing, equation engine, gm/ID tables and runner, optimizer, layout check, sign-off figures, design review table, CI run times |
 
 ## Commands
 
@@ -38,6 +38,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | `make prediction` | the engine's figures of the committed record beside ngspice's at tt; fails on a miss beyond its bounds |
 | `make views` | writes the netlist into build/miller_opamp/views and the bench decks into build/miller_opamp/benches |
 | `make layout` | writes the Magic Tcl and runs Magic, giving build/miller_opamp/miller_opamp.gds, .mag and .lef |
+| `make layout-check` | reads the built GDS with KLayout and checks the guard rings, the dummies at both ends of every row and the common centroid of the pair and the mirror |
 | `make signoff` | `signoff run signoff/miller_opamp.toml` on what was just built |
 | `make update-views` | copies the built netlist and LEF over the committed ones, after a change to the record or a generator |
 | `make test` | pytest |
