@@ -41,4 +41,6 @@ Three planted faults on the layout generator are sign-off [[fault]] entries that
      - fails the mirror's row
      - every check passes
 
-The last column comes from one ``signoff run signoff/miller_opamp.toml --only drc,lvs,pex,spec`` on a patched copy of each at commit c1e0469 with this check added. Only the missing mirror dummy is caught by the layout check alone.
+The last column comes from one ``signoff run signoff/miller_opamp.toml --only drc,lvs,pex,spec`` on a patched copy of each at commit c1e0469 with this check added, before the layout code was split into its package. Only the missing mirror dummy is caught by the layout check alone.
+
+The generator that the faults patch lives in src/hazsize/layout: geometry.py (rectangles, cuts, pins and blocks), primitives.py (rows of units with their dummies, tap rings, the MiM array and the resistor), floorplan.py (the op-amp's blocks, channel and pins) and magic.py (the Tcl and the Magic run). The kit's numbers are in src/hazsize/kit.py and the devices and nets in src/hazsize/topology.py, which the netlist writer reads as well. The split left the netlist, the LEF and the Magic script byte-identical for the committed record and the three test records.

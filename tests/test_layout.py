@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from hazsize import layout, netlist, record
+from hazsize import kit, layout, netlist, record, topology
+from hazsize.layout import magic
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_opamp" / "sizing.toml"
-SPACING = {"li": 170, "m1": 140, "m2": 140, "m3": 300, "m4": 300}
+SPACING = kit.SPACING
 
 
 def committed(text=None):
@@ -64,7 +65,7 @@ def test_one_generator_call_per_device():
 def test_every_port_is_a_labelled_metal_shape():
     text = layout.tcl(committed())
     pins = {fields[1]: fields[5] for fields in (line.split() for line in text.splitlines()) if fields[:1] == ["pin"]}
-    assert sorted(pins) == sorted(netlist.PORTS)
+    assert sorted(pins) == sorted(topology.PORTS)
     assert set(pins.values()) <= {"m1", "m2", "m3", "m4"}
 
 
@@ -166,7 +167,7 @@ def test_build_gives_the_same_lef_twice(tmp_path):
     outputs = layout.build(sizing, tmp_path / "one")
     assert [path.name for path in outputs] == ["miller_opamp.gds", "miller_opamp.mag", "miller_opamp.lef"]
     lef = (tmp_path / "one" / "miller_opamp.lef").read_text()
-    assert sorted(re.findall(r"^  PIN (\S+)", lef, re.M)) == sorted(netlist.PORTS)
+    assert sorted(re.findall(r"^  PIN (\S+)", lef, re.M)) == sorted(topology.PORTS)
     assert str(tmp_path) not in lef and "/" not in lef.replace('DIVIDERCHAR "/"', "")
     layout.build(sizing, tmp_path / "two")
     assert (tmp_path / "two" / "miller_opamp.lef").read_text() == lef
@@ -174,7 +175,7 @@ def test_build_gives_the_same_lef_twice(tmp_path):
 
 def test_magic_complaint_names_the_log(tmp_path, monkeypatch):
     script = layout.tcl(committed()).replace("rect m2 ", "rect metal9 ", 1)
-    monkeypatch.setattr(layout, "tcl", lambda sizing, patterns=None: script)
+    monkeypatch.setattr(magic, "tcl", lambda sizing, patterns=None: script)
     with pytest.raises(layout.LayoutError, match=r"Unrecognized layer: metal9; see .*miller_opamp\.magic\.log"):
         layout.build(committed(), tmp_path)
     assert not (tmp_path / "miller_opamp.lef").exists()

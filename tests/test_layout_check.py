@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from hazsize import layout, layout_check, record
+from hazsize.layout import primitives
 from hazsize.layout_check import Transistor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,7 +46,7 @@ def test_ring_one_tap_short_of_closed(tmp_path, monkeypatch):
             group.rects.append(layout.Rect(tap, left.x0, left.y0, left.x1, left.y1 - layout.RING, left.net))
         return outer
 
-    monkeypatch.setattr(layout, "ring", short_ring)
+    monkeypatch.setattr(primitives, "ring", short_ring)
     sizing = record.read(RECORDS[1])
     layout.build(sizing, tmp_path)
     items = {(item.group, item.item): item for item in layout_check.check(tmp_path / "miller_opamp.gds", sizing)}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hazsize import netlist, record
+from hazsize import kit, netlist, record
 
 GOOD = (Path(__file__).parent / "cases" / "sizing_ok.toml").read_text()
 
@@ -22,7 +22,7 @@ def test_header_ports_and_kit_devices_only():
     assert ".subckt miller_opamp inp inn out ibias vdd vss" in text
     models = {line.split()[-1] if "sky130" not in line else next(f for f in line.split() if f.startswith("sky130"))
               for line in text.splitlines() if line.startswith("X")}
-    assert models == {netlist.NFET, netlist.PFET, netlist.MIM, netlist.XHIGH_PO}
+    assert models == {kit.NFET, kit.PFET, kit.MIM, kit.XHIGH_PO}
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hazsize import cli, corners, engine, record, sizing, spec, tables
+from hazsize import cli, corners, engine, kit, record, sizing, spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "miller_opamp.toml"
@@ -103,7 +103,7 @@ def test_hand_sizing_gives_a_record_the_layout_takes(sized):
     assert sizing_record.m1 == sizing_record.m2
     assert sizing_record.m1.units % 2 == 0 and sizing_record.mirror.units % 2 == 0
     for group in (sizing_record.m1, sizing_record.mirror, sizing_record.m6):
-        assert group.unit_w_um <= sizing.UNIT_W_MOST_UM and group.l_um in record.LENGTHS_UM
+        assert group.unit_w_um <= sizing.UNIT_W_MOST_UM and group.l_um in kit.LENGTHS_UM
 
 
 def test_hand_sizing_meets_its_own_targets(sized):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from hazsize import cli, engine, gmid, record, tables
-from hazsize.record import LENGTHS_UM
+from hazsize.kit import LENGTHS_UM
 
 ROOT = Path(__file__).resolve().parent.parent
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hazsize.files import read_text
+from hazsize.kit import KIT
 
-KIT = "sky130A"
 LIBRARY = Path("libs.tech", "combined", "sky130.lib.spice")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("low", "high")

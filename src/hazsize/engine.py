@@ -7,12 +7,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hazsize.files import read_text
+from hazsize.kit import KIT
 
 # devices of the amplifier and their polarity
 NMOS = ("M3", "M4", "M6")
 PMOS = ("M1", "M2", "M5", "M7", "M8")
 
-KIT = "sky130A"
 MODELS_GLOBAL = Path("libs.tech", "combined", "continuous", "models_global.spice")
 MISMATCH = re.compile(r"^\+\s*sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([^\s;]+)")
 

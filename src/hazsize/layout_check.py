@@ -6,15 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hazsize import record
+from hazsize.kit import LABELS, LAYERS
+from hazsize.topology import PORTS
 
-# sky130 layers as (layer, datatype)
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "poly": (66, 20),
-    "poly_res": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "capm": (89, 44), "met4": (71, 20),
-}
-LABELS = (70, 5)
-PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
 
 # gates whose centres lie this close in y share a row (nm)
 ROW_TOLERANCE = 1000

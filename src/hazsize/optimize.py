@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 import optuna
 
-from hazsize import amplifier, benches, corners, engine, netlist, ngspice, predict, record, sizing, tables
+from hazsize import amplifier, benches, corners, engine, kit, netlist, ngspice, predict, record, sizing, tables
 
 SEED = 7
 TRIALS = 120
@@ -51,11 +51,11 @@ class OptimizeError(engine.EngineError):
 
 
 def steps(value_um):
-    return round(value_um / record.GRID_UM)
+    return round(value_um / kit.GRID_UM)
 
 
 def um(count):
-    return round(count * record.GRID_UM, 3)
+    return round(count * kit.GRID_UM, 3)
 
 
 def ratios(limits, iref):

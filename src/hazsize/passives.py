@@ -5,7 +5,7 @@ from pathlib import Path
 
 from hazsize import corners, ngspice
 from hazsize.engine import EngineError
-from hazsize.netlist import MIM, XHIGH_PO
+from hazsize.kit import MIM, XHIGH_PO
 
 # a small current through Rc keeps its voltage coefficient out of the figure
 PROBE_CURRENT = 1e-6

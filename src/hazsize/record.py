@@ -5,13 +5,8 @@ import tomllib
 from dataclasses import dataclass
 
 from hazsize.files import read_text
+from hazsize.kit import GRID_UM, LENGTHS_UM, MIM_SIDE_UM, XHIGH_PO_WIDTHS_UM
 
-LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-GRID_UM = 0.005
-
-# MiM units are drawn square; the kit's generator takes 2 um to 30 um on a side
-MIM_SIDE_UM = (2.0, 30.0)
 
 # groups of matched transistors, with the keys each one carries
 GROUPS = {

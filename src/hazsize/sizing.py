@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hazsize import amplifier, corners, engine, passives, record, tables
+from hazsize import amplifier, corners, engine, kit, passives, record, tables
 
 # targets at tt, set above the spec's limits to leave room for the slow corner and the layout
 UGF_MARGIN = 1.8
@@ -69,7 +69,7 @@ def limits(spec):
 
 def snap(value_um):
     """To the kit's 5 nm grid."""
-    return round(round(value_um / record.GRID_UM) * record.GRID_UM, 3)
+    return round(round(value_um / kit.GRID_UM) * kit.GRID_UM, 3)
 
 
 def split(total_um, even):
@@ -93,11 +93,11 @@ def mim_units(target, corner, folder, pdk_root=None):
     units = CC_UNITS
     while True:
         side = snap(math.sqrt(target / units) / slope - widening)
-        if side <= record.MIM_SIDE_UM[1]:
+        if side <= kit.MIM_SIDE_UM[1]:
             break
         units += 2
-    if side < record.MIM_SIDE_UM[0]:
-        raise SizingError(f"Cc = {target:.3g} F needs MiM units under {record.MIM_SIDE_UM[0]} um on a side")
+    if side < kit.MIM_SIDE_UM[0]:
+        raise SizingError(f"Cc = {target:.3g} F needs MiM units under {kit.MIM_SIDE_UM[0]} um on a side")
     return side, units
 
 
@@ -105,7 +105,7 @@ def xhigh_po(target, corner, folder, pdk_root=None):
     """The narrowest res_xhigh_po whose length for the target resistance is at least RC_L_LEAST_UM.
 
     Resistance is linear in length at one width, so two measured lengths give it."""
-    for width in record.XHIGH_PO_WIDTHS_UM:
+    for width in kit.XHIGH_PO_WIDTHS_UM:
         _, r_a = passives.measure(corner, 10.0, 1, width, 2.0, Path(folder, f"rc_{width:g}_a"), pdk_root)
         _, r_b = passives.measure(corner, 10.0, 1, width, 10.0, Path(folder, f"rc_{width:g}_b"), pdk_root)
         per_um = (r_b - r_a) / 8.0
@@ -187,7 +187,7 @@ def _trial(length, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, 
             f"W = I5/2 / (id/W) = {w1:.2f} um")
 
     # mirror in strong inversion at the next length up, for its share of the offset, then wider if the offset asks
-    mirror_length = next(choice for choice in record.LENGTHS_UM if choice > length)
+    mirror_length = next(choice for choice in kit.LENGTHS_UM if choice > length)
     mirror = nmos.at_gm_id(mirror_length * 1e-6, MIRROR_GM_ID, SIZING_VDS)
     w3 = (i5 / 2) / mirror.id_w * 1e6
     gm1, gm3 = pair_gm_id * i5 / 2, MIRROR_GM_ID * i5 / 2

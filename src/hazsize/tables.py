@@ -6,8 +6,8 @@ from pathlib import Path
 
 from hazsize import corners, gmid, ngspice
 from hazsize.engine import EngineError
-from hazsize.netlist import NFET, PFET, mos
-from hazsize.record import LENGTHS_UM
+from hazsize.kit import LENGTHS_UM, NFET, PFET
+from hazsize.netlist import mos
 
 # devices and the sign of their terminal voltages
 DEVICES = {"nfet_g5v0d10v5": (NFET, 1), "pfet_g5v0d10v5": (PFET, -1)}
