@@ -147,3 +147,27 @@ def test_command_exit_codes(built, tmp_path, capsys):
     # a record whose counts differ from the drawing fails on the gate counts
     assert layout_check.main(["--gds", str(gds), "--record", str(RECORDS[2])]) == 1
     assert "layout check failed" in capsys.readouterr().err
+
+
+def test_command_with_a_garbled_record(built, tmp_path, capsys):
+    gds, _ = built["sizing_pair4"]
+    garbled = tmp_path / "sizing.toml"
+    garbled.write_text(RECORDS[1].read_text().replace("units = 4\n", "units = four\n", 1))
+    assert layout_check.main(["--gds", str(gds), "--record", str(garbled)]) == 1
+    assert "layout check:" in capsys.readouterr().err
+
+
+def test_gds_without_a_port_label(built, tmp_path):
+    db = layout_check._klayout()
+    gds, _ = built["sizing_pair4"]
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    top = drawn.top_cell()
+    labels = top.shapes(drawn.find_layer(70, 5))
+    for shape in list(labels.each()):
+        if shape.is_text() and shape.text.string == "ibias":
+            labels.erase(shape)
+    path = tmp_path / "no_ibias.gds"
+    drawn.write(str(path))
+    with pytest.raises(layout_check.LayoutCheckError, match="no net labelled ibias"):
+        layout_check.read(path)
