@@ -242,7 +242,7 @@ Two figures are only reported. The offset sigma from 30 samples scatters by abou
 The first cut
 -------------
 
-The first cut's record was written by hand from the short calculation below, before any simulation of the amplifier and before the engine existed. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. It was committed as designs/miller_opamp/sizing.toml until the optimizer replaced it at commit 100c41d (doc/optimizer.rst).
+The first cut's record was not generated. It came from the short calculation below, before any simulation of the amplifier and before the engine existed. It uses the square law with parameters we assume for the 5 V devices, and the formulas of Operational Amplifiers II, Part 7.C and Part 7.A. It was committed as designs/miller_opamp/sizing.toml until the optimizer replaced it at commit 100c41d (doc/optimizer.rst).
 
 Assumed device parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -116,7 +116,7 @@ def test_units_of_the_predicted_figures():
         "supply_current": pytest.approx(200.0), "offset_sigma": pytest.approx(1.2)}
 
 
-# the passives against the kit's model, worked by hand
+# the passives against the kit model's formulas
 
 def test_passives_of_a_record_against_the_kit_formulas(tmp_path):
     sizing = record.read(ROOT / "tests" / "cases" / "sizing_ok.toml")

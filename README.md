@@ -33,7 +33,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | Command | Does |
 |---|---|
 | `make tables` | sweeps the gm/ID tables of both 5 V devices into build/tables and checks two points of each against direct operating points |
-| `make size` | sizes the default spec by hand with the engine and the tables into build/miller_opamp/hand/sizing.toml |
+| `make size` | runs the hand sizing (`hazsize size --hand`) of the default spec with the engine and the tables, into build/miller_opamp/hand/sizing.toml |
 | `make optimize` | the optimizer: sizes the default spec from the hand sizing over every corner and writes designs/miller_opamp/sizing.toml; CI never runs it |
 | `make record-check` | re-simulates the committed record at every corner on its schematic and holds its stored figures to 0.5% |
 | `make prediction` | the engine's figures of the committed record beside ngspice's at tt; fails on a miss beyond its bounds |
