@@ -126,7 +126,7 @@ The default count of 120 trials is set so that the size step ends within 10 minu
    * - whole size step, 120 trials, with the hand sizing and the 30 mismatch samples
      - 203 s
      - 567 s
-   * - one trial's 18 ngspice runs on the committed record, three times (``optimize.measure``)
+   * - one trial's 18 ngspice runs on the committed record, three times (``optimize.measure`` at commit 100c41d, since moved to ``schematic.measure``)
      - 1.5 to 1.6 s
      - 4.4 to 4.8 s
 

@@ -195,3 +195,26 @@ def test_bad_seed(table, seed):
 def test_section_without_a_mismatch_switch():
     with pytest.raises(corners.CornerError, match="no MC_MM_SWITCH"):
         corners.header(corners.Corner("fs", "fs", 27, None), SHORT_KIT, seed=1)
+
+
+# the corners of a spec and of the sign-off configuration
+
+def test_every_corner_of_the_spec_and_the_configuration():
+    conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
+    names = [corner.name for corner in corners.every(conditions, ROOT / "signoff" / "miller_opamp.toml")]
+    assert names == ["tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low"]
+
+
+def test_configuration_missing_or_repeating_a_corner(tmp_path):
+    conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
+    with pytest.raises(corners.CornerError, match="cannot read"):
+        corners.every(conditions, tmp_path / "none.toml")
+    with pytest.raises(corners.CornerError, match="corner ff_cold_high is named twice between"):
+        corners.every(conditions, LIMITS)
+
+
+def test_spec_corner_with_an_unknown_key():
+    conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
+    broken = conditions.__class__(**{**conditions.__dict__, "corners": [dict(conditions.corners[0], volt=1)]})
+    with pytest.raises(corners.CornerError, match="corner 1 has unknown key volt"):
+        corners.of_spec(broken)

@@ -4,7 +4,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from hazsize import corners, ngspice, optimize, record, recheck, spec, tables
+from hazsize import corners, ngspice, optimize, record, recheck, schematic, spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "miller_opamp.toml"
@@ -90,7 +90,7 @@ def test_supply_limit_without_room_for_the_ratios():
 
 # the study loop, with the benches replaced by a formula so that it runs in a moment
 
-def fake_measure(sizing_record, spec_, every_corner, folder, workers=None):
+def fake_measure(sizing_record, spec_, every_corner, folder, workers=None, generator="", pdk_root=None):
     current = (1 + sizing_record.k5 + sizing_record.k7) * 10.0
     if sizing_record.k5 == 3:
         raise ngspice.NgspiceError(f"{folder}/tt_loop/tt_loop.log: no value printed for ugf_mhz")
@@ -101,7 +101,7 @@ def fake_measure(sizing_record, spec_, every_corner, folder, workers=None):
 
 @pytest.fixture()
 def quick_study(monkeypatch, tmp_path_factory):
-    monkeypatch.setattr(optimize, "measure", fake_measure)
+    monkeypatch.setattr(schematic, "measure", fake_measure)
     monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 1.0)
     folder = tmp_path_factory.mktemp("quick_tables")
     tables.sweep(folder / "tables", folder / "runs", processes=("tt",), temps=(27,))
@@ -244,8 +244,7 @@ def test_same_seed_gives_the_same_record_with_one_worker_and_with_four(tmp_path)
     # the heavy-load spec, whose hand sizing is feasible already, so that 8 trials write a record
     tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
     conditions = spec.read(ROOT / "tests" / "cases" / "spec_heavy_load.toml")
-    every_corner = [corners.Corner(**table) for table in conditions.corners]
-    every_corner += corners.read(ROOT / "signoff" / "miller_opamp.toml")
+    every_corner = corners.every(conditions, ROOT / "signoff" / "miller_opamp.toml")
     texts = []
     for workers in (1, 4):
         text, _ = optimize.size(conditions, "tests/cases/spec_heavy_load.toml", every_corner, tmp_path / "tables",

@@ -99,10 +99,14 @@ def predict(sizing, nmos, pmos, conditions, cc, rc, mismatch):
                           points["M7"], cc=cc, rc=rc, c_i=c_i, c_ii=c_ii, c_mirror=c_mirror)
     figures = engine.evaluate(amp)
 
-    dimensions = sizes(sizing)
-    area = {name: w * l for name, (w, l) in dimensions.items()}
-    pair = engine.pair_sigma(mismatch[PFET], area["M1"], area["M2"])
-    load = engine.pair_sigma(mismatch[NFET], area["M3"], area["M4"])
-    sigma = engine.offset_sigma(pair, load, points["M1"].gm, points["M3"].gm)
+    sigma = offset_sigma(sizing, points, mismatch)
     supply = sum(points[name].id for name in ("M5", "M7", "M8"))
     return Prediction(figures, points, nodes, cc, rc, c_i, c_ii, c_mirror, supply, sigma)
+
+
+def offset_sigma(sizing, points, mismatch):
+    """Pelgrom sigma of the input offset (V) from the gate areas and the bias point's gm1 and gm3."""
+    area = {name: w * l for name, (w, l) in sizes(sizing).items()}
+    pair = engine.pair_sigma(mismatch[PFET], area["M1"], area["M2"])
+    load = engine.pair_sigma(mismatch[NFET], area["M3"], area["M4"])
+    return engine.offset_sigma(pair, load, points["M1"].gm, points["M3"].gm)

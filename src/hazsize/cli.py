@@ -57,24 +57,12 @@ def cmd_tables(args):
         raise tables.TablesError(f"{missed} table figures miss the direct operating point by more than their bound")
 
 
-def _every_corner(conditions, config):
-    """The corners of the spec's limits and those that the sign-off configuration adds."""
-    found = [corners.Corner(**table) for table in conditions.corners]
-    if config is not None and Path(config).is_file():
-        found += corners.read(config)
-    names = [corner.name for corner in found]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise corners.CornerError(f"corner {twice[0]} is named twice between the limits and {config}")
-    return found
-
-
 def cmd_optimize(args, conditions):
     # the optimizer alone needs optuna and numpy, which the views do without
     from hazsize import optimize
 
     out = args.out or Path("designs", conditions.design, "sizing.toml")
-    every_corner = _every_corner(conditions, args.config or Path("signoff", f"{conditions.design}.toml"))
+    every_corner = corners.every(conditions, args.config or Path("signoff", f"{conditions.design}.toml"))
     text, _ = optimize.size(conditions, args.spec, every_corner, args.tables, Path(args.runs, conditions.design),
                             args.trials, args.seed, args.workers, sampler_name=args.sampler)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -87,7 +75,7 @@ def cmd_record_check(args):
 
     sizing_record = record.read(args.record or _record_path(args.cell))
     conditions = spec.read(args.spec)
-    every_corner = _every_corner(conditions, args.config or Path("signoff", f"{sizing_record.cell}.toml"))
+    every_corner = corners.every(conditions, args.config or Path("signoff", f"{sizing_record.cell}.toml"))
     items = recheck.check(sizing_record, conditions, every_corner, Path(args.runs), args.workers)
     for item in items:
         verdict = "met" if item.met else "MISSED"

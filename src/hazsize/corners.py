@@ -66,11 +66,17 @@ def parse(text, source="corners"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{source}: not readable as TOML ({error})") from None
-    tables = data.get("corner")
+    return from_tables(data.get("corner"), source)
+
+
+def from_tables(tables, source="corners"):
+    """Corners from [[corner]] tables already read from TOML, each checked as parse() does."""
     if not isinstance(tables, list) or not tables:
         raise CornerError(f"{source}: no [[corner]] table")
     corners = []
     for index, table in enumerate(tables, 1):
+        if not isinstance(table, dict):
+            raise CornerError(f"{source}: corner {index} is not a table")
         unknown = sorted(set(table) - KEYS)
         if unknown:
             raise CornerError(f"{source}: corner {index} has unknown key {unknown[0]}")
@@ -90,6 +96,21 @@ def parse(text, source="corners"):
 
 def read(path):
     return parse(read_text(path, CornerError), str(path))
+
+
+def of_spec(spec):
+    """The corners of a spec's limits."""
+    return from_tables(spec.corners, f"{spec.source}: limits")
+
+
+def every(spec, config):
+    """The corners of a spec's limits followed by those that a sign-off configuration adds; a name may not repeat."""
+    found = of_spec(spec) + read(config)
+    names = [corner.name for corner in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CornerError(f"corner {twice[0]} is named twice between {spec.source} and {config}")
+    return found
 
 
 def find(corners, name):

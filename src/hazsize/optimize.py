@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import statistics
 import sys
 import warnings
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy
 import optuna
 
-from hazsize import amplifier, benches, corners, engine, kit, netlist, ngspice, predict, record, sizing, tables
+from hazsize import amplifier, corners, engine, kit, ngspice, record, schematic, sizing, tables
 
 SEED = 7
 TRIALS = 120
@@ -125,22 +124,6 @@ def suggest(trial, hand, bounds):
         cc_units=cc_units, rc_l_um=rc_l, predicted=None, figures=None, offset=None, source="hazsize size"))
 
 
-def measure(sizing_record, spec, every_corner, folder, workers=None):
-    """{corner: {figure: value}} from the op, loop and slew benches on the record's schematic at each corner."""
-    values = benches.conditions(spec, sizing_record.cell)
-    cell = netlist.subcircuit(sizing_record, "hazsize size")
-    runs = []
-    for corner in every_corner:
-        header = corners.header(corner)
-        for bench, expect in predict.BENCH_FIGURES.items():
-            text = benches.fill(benches.template(bench), values, f"{bench}.sp")
-            runs.append(ngspice.Run(f"{corner.name}_{bench}", ngspice.deck(text, header, cell), expect))
-    results = ngspice.run_all(runs, folder, workers)
-    return {corner.name: {name: results[f"{corner.name}_{bench}"][name]
-                          for bench, expect in predict.BENCH_FIGURES.items() for name in expect}
-            for corner in every_corner}
-
-
 def worst(figures):
     """The worst figure of each row over the corners: the least for a lower limit, the greatest for an upper one."""
     found = {}
@@ -169,11 +152,7 @@ def constraints(figures, limits, offset_mv):
 def offset_bound(sizing_record, figures, nmos, pmos, conditions, mismatch):
     """abs(vos at tt) plus OFFSET_SIGMAS engine sigmas, in mV (design review R1)."""
     points, _ = amplifier.bias(sizing_record, nmos, pmos, conditions)
-    dimensions = amplifier.sizes(sizing_record)
-    area = {name: w * l for name, (w, l) in dimensions.items()}
-    pair = engine.pair_sigma(mismatch[amplifier.PFET], area["M1"], area["M2"])
-    load = engine.pair_sigma(mismatch[amplifier.NFET], area["M3"], area["M4"])
-    sigma = engine.offset_sigma(pair, load, points["M1"].gm, points["M3"].gm)
+    sigma = amplifier.offset_sigma(sizing_record, points, mismatch)
     return abs(figures["tt"]["vos_mv"]) + sizing.OFFSET_SIGMAS * sigma * 1e3
 
 
@@ -218,7 +197,8 @@ def study(spec, hand, every_corner, tables_folder, folder, trials=TRIALS, seed=S
     def objective(trial):
         candidate = suggest(trial, hand, bounds)
         try:
-            figures = measure(candidate, spec, every_corner, Path(folder, f"trial_{trial.number}"), workers)
+            figures = schematic.measure(candidate, spec, every_corner, Path(folder, f"trial_{trial.number}"), workers,
+                                        "hazsize size")
             offset = offset_bound(candidate, figures, nmos, pmos, conditions, mismatch)
         except (ngspice.NgspiceError, engine.EngineError) as error:
             trial.set_user_attr("constraints", [FAILED_VIOLATION] * (len(MARGINS) + 1))
@@ -239,18 +219,6 @@ def study(spec, hand, every_corner, tables_folder, folder, trials=TRIALS, seed=S
     if best["record"] is None:
         raise OptimizeError(f"no feasible trial in {trials}")
     return best["record"], best["figures"], search
-
-
-def offset_samples(sizing_record, spec, corner, folder, samples=MISMATCH_SAMPLES, workers=None):
-    """Mean and sigma of vos (mV) over fixed-seed mismatch samples of the op bench."""
-    values = benches.conditions(spec, sizing_record.cell)
-    cell = netlist.subcircuit(sizing_record, "hazsize size")
-    op = benches.fill(benches.template("op"), values, "op.sp")
-    runs = [ngspice.Run(f"sample_{seed}", ngspice.deck(op, corners.header(corner, seed=seed), cell),
-                        predict.BENCH_FIGURES["op"]) for seed in range(1, samples + 1)]
-    results = ngspice.run_all(runs, folder, workers)
-    offsets = [results[f"sample_{seed}"]["vos_mv"] for seed in range(1, samples + 1)]
-    return {"samples": samples, "mean_mv": statistics.mean(offsets), "sigma_mv": statistics.stdev(offsets)}
 
 
 def versions():
@@ -274,7 +242,8 @@ def size(spec, spec_path, every_corner, tables_folder, folder, trials=None, seed
     best, figures, _ = study(spec, hand, every_corner, tables_folder, Path(folder, "trials"), trials, seed, workers,
                              out, sampler_name=sampler_name)
     tt = corners.find(every_corner, "tt")
-    offset = offset_samples(best, spec, tt, Path(folder, "samples"), MISMATCH_SAMPLES, workers)
+    offset = schematic.offset_samples(best, spec, tt, Path(folder, "samples"), MISMATCH_SAMPLES, workers,
+                                      "hazsize size")
     offset = {"samples": offset["samples"], "mean_mv": float(f"{offset['mean_mv']:.6g}"),
               "sigma_mv": float(f"{offset['sigma_mv']:.6g}")}
     best = dataclasses.replace(best, figures=rounded(figures), offset=offset)

@@ -1,15 +1,12 @@
 """The prediction check: the engine's figures of a record beside what ngspice measures on its schematic."""
 
 import math
-import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from hazsize import amplifier, benches, corners, engine, netlist, ngspice, passives, tables
+from hazsize import amplifier, corners, engine, passives, schematic, tables
 
 SAMPLES = 30
-BENCH_FIGURES = {"op": ("idd_ua", "vos_mv"), "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
-                 "slew": ("rise_v_per_us", "fall_v_per_us")}
 
 # figure: unit, measured figure, and the bound (relative or in the figure's unit), None where it is only reported
 ROWS = (
@@ -120,23 +117,13 @@ def engine_side(sizing, spec, corner, tables_folder, folder, pdk_root=None):
 
 def ngspice_side(sizing, spec, corner, folder, samples=SAMPLES, pdk_root=None, workers=None):
     """op, loop and slew on the record's schematic at a corner, and op over mismatch samples for the offset sigma."""
-    values = benches.conditions(spec, sizing.cell)
-    cell = netlist.subcircuit(sizing, "hazsize predict")
-    header = corners.header(corner, pdk_root)
-    runs = []
-    for bench, expect in BENCH_FIGURES.items():
-        text = benches.fill(benches.template(bench), values, f"{bench}.sp")
-        runs.append(ngspice.Run(bench, ngspice.deck(text, header, cell), expect))
-    op = benches.fill(benches.template("op"), values, "op.sp")
-    for seed in range(1, samples + 1):
-        runs.append(ngspice.Run(f"op_sample_{seed}", ngspice.deck(op, corners.header(corner, pdk_root, seed), cell),
-                                BENCH_FIGURES["op"]))
-    results = ngspice.run_all(runs, folder, workers)
-
-    measured = {f"{bench}.{name}": results[bench][name] for bench, expect in BENCH_FIGURES.items() for name in expect}
+    figures = schematic.measure(sizing, spec, [corner], Path(folder, "benches"), workers, "hazsize predict", pdk_root)
+    measured = {f"{bench}.{name}": figures[corner.name][name]
+                for bench, expect in schematic.BENCH_FIGURES.items() for name in expect}
     if samples >= 2:
-        offsets = [results[f"op_sample_{seed}"]["vos_mv"] for seed in range(1, samples + 1)]
-        measured["op.vos_mv.sigma"] = statistics.stdev(offsets)
+        offset = schematic.offset_samples(sizing, spec, corner, Path(folder, "samples"), samples, workers,
+                                          "hazsize predict", pdk_root)
+        measured["op.vos_mv.sigma"] = offset["sigma_mv"]
     return measured
 
 
@@ -147,4 +134,4 @@ def check(sizing, spec, corner, tables_folder, folder, samples=SAMPLES, pdk_root
 
 
 def find_corner(spec, name):
-    return corners.find([corners.Corner(**table) for table in spec.corners], name)
+    return corners.find(corners.of_spec(spec), name)

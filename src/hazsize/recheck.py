@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from hazsize import engine, optimize, record
+from hazsize import engine, record, schematic
 
 # a stored figure may differ from the new run by this fraction of itself, or by the floor in its unit
 TOLERANCE = 0.005
@@ -56,10 +56,12 @@ def compare(sizing_record, measured, offset):
 
 
 def check(sizing_record, spec, every_corner, folder, workers=None):
-    measured = optimize.measure(sizing_record, spec, every_corner, folder / "benches", workers)
+    measured = schematic.measure(sizing_record, spec, every_corner, folder / "benches", workers, "hazsize record-check")
     tt = next((corner for corner in every_corner if corner.name == "tt"), None)
     if tt is None:
         raise RecordCheckError("the corners must include tt, where the offset samples run")
-    offset = optimize.offset_samples(sizing_record, spec, tt, folder / "samples", sizing_record.offset["samples"]
-                                     if sizing_record.offset else optimize.MISMATCH_SAMPLES, workers)
+    if not sizing_record.offset:
+        raise RecordCheckError(f"{sizing_record.source}: the record stores no offset samples")
+    offset = schematic.offset_samples(sizing_record, spec, tt, folder / "samples", sizing_record.offset["samples"],
+                                      workers, "hazsize record-check")
     return compare(sizing_record, measured, offset)

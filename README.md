@@ -19,7 +19,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 | Path | Holds |
 |---|---|
-| src/hazsize | the package: the kit's facts (kit.py), the amplifier's topology (topology.py), spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, prediction check, optimizer, record check, netlist writer, bench writer, layout check, ngspice runner, command line |
+| src/hazsize | the package: the kit's facts (kit.py), the amplifier's topology (topology.py), spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, bench runs on a record's schematic, prediction check, optimizer, record check, netlist writer, bench writer, layout check, ngspice runner, command line |
 | src/hazsize/layout | the layout generator: geometry, primitives (unit rows with dummies, rings, MiM array, resistor), the op-amp's floorplan, and the Magic back end |
 | src/hazsize/benches | bench templates (op, loop, slew) |
 | specs/miller_opamp.toml | the default spec, with the bench conditions |
