@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from hazsize import engine
+from hazsize import engine, topology
 
 # fixed-point steps of the node voltages; the VDS of each device moves its VGS only a little
 BIAS_STEPS = 6
@@ -54,8 +54,7 @@ class Prediction:
 
 def sizes(sizing):
     """(W, L) of M1 to M8 in metres."""
-    groups = {"M1": sizing.m1, "M2": sizing.m2, "M3": sizing.mirror, "M4": sizing.mirror, "M5": sizing.m5,
-              "M6": sizing.m6, "M7": sizing.m7, "M8": sizing.m8}
+    groups = {name: topology.units(sizing, name) for name in topology.TRANSISTORS}
     return {name: (group.w_um * 1e-6, group.l_um * 1e-6) for name, group in groups.items()}
 
 

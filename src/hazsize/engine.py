@@ -332,10 +332,11 @@ def output_range(vdd, vss, vov6, vov7):
 
 # offset
 
-def kit_mismatch(path=None):
-    """Per-device threshold mismatch coefficients of the kit, in V m, by device name."""
+def kit_mismatch(path=None, pdk_root=None):
+    """Per-device threshold mismatch coefficients of the kit, in V m, by device name, from the given file or the
+    kit under pdk_root or PDK_ROOT."""
     if path is None:
-        root = os.environ.get("PDK_ROOT")
+        root = pdk_root or os.environ.get("PDK_ROOT")
         if not root:
             raise EngineError("PDK_ROOT is not set, so the kit's mismatch coefficients cannot be read")
         path = Path(root, KIT, MODELS_GLOBAL)

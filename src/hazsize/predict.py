@@ -111,7 +111,7 @@ def engine_side(sizing, spec, corner, tables_folder, folder, pdk_root=None):
     nmos = tables.load(amplifier.NFET, corner.process, corner.temp, tables_folder)
     pmos = tables.load(amplifier.PFET, corner.process, corner.temp, tables_folder)
     cc, rc = passives.of_record(sizing, corner, Path(folder, "passives"), pdk_root)
-    mismatch = engine.kit_mismatch(None if pdk_root is None else Path(pdk_root, engine.KIT, engine.MODELS_GLOBAL))
+    mismatch = engine.kit_mismatch(pdk_root=pdk_root)
     return amplifier.predict(sizing, nmos, pmos, conditions_of(spec, corner), cc, rc, mismatch)
 
 

@@ -124,7 +124,7 @@ def size(spec, tables_folder, folder, pdk_root=None):
     tt = corners.Corner("tt_nominal", "tt", 27, spec.vdd_nom)
     nmos = tables.load(amplifier.NFET, "tt", 27, tables_folder)
     pmos = tables.load(amplifier.PFET, "tt", 27, tables_folder)
-    mismatch = engine.kit_mismatch(None if pdk_root is None else Path(pdk_root, engine.KIT, engine.MODELS_GLOBAL))
+    mismatch = engine.kit_mismatch(pdk_root=pdk_root)
     conditions = amplifier.Conditions(spec.vdd_nom, bench["common_mode"], load, iref)
 
     # Cc from the load
