@@ -82,10 +82,10 @@ designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.tom
      - 5
      - 7.995/0.6
    * - Cc
-     - 4 MiM units of 17.53 um, 2.5 pF
+     - 4 MiM units of 17.53 um, 2.501 pF at tt (the hand sizing's measurement of the same units, ``make size`` at commit 1abf6c5)
      -
    * - Rc
-     - res_xhigh_po 1.41 x 4.32 um, 6.4 kOhm
+     - res_xhigh_po 1.41 x 4.32 um, 6.43 kOhm at tt (``passives.of_record`` in a one-off run at commit 100c41d)
      -
 
 After RC extraction it passes sign-off with 102.5 uA at the worst corner (doc/signoff.rst).
