@@ -105,6 +105,44 @@ def test_rise_and_fall_are_told_apart(measure):
     assert figures["rise_v_per_us"] > 2 * figures["fall_v_per_us"]
 
 
+# slew measured past feed-through
+
+
+def test_slew_reads_the_ramp_after_a_spike(conditions, tmp_path):
+    case = expectation("spike")
+    figures = ngspice.run(bench_deck(conditions, "slew", "spike"), tmp_path, FIGURES["slew"], "slew")
+    for name, value in case["expected"].items():
+        assert figures[name] == pytest.approx(value, rel=0.005), name
+        assert figures[name] == pytest.approx(case["ramp"][name], rel=0.1), name
+
+
+def ramp_deck(conditions, rise_time, fall_time):
+    text = bench_deck(conditions, "slew", "ramp")
+    line = ".param rise_time=200n fall_time=250n"
+    assert text.count(line) == 1
+    return text.replace(line, f".param rise_time={rise_time} fall_time={fall_time}")
+
+
+def test_slew_of_a_plain_ramp(conditions, tmp_path):
+    figures = ngspice.run(ramp_deck(conditions, "200n", "250n"), tmp_path, FIGURES["slew"], "slew")
+    assert figures == pytest.approx({"rise_v_per_us": 5.0, "fall_v_per_us": 4.0}, rel=1e-3)
+
+
+# The input edge moves 1 V in 1 ns, so an output ramp of 0.99 ns reads 1010 V/us, just past the
+# 1000 V/us that the bench takes as the fastest real slope, and one of 1.01 ns reads 990 V/us.
+@pytest.mark.parametrize("rise_time, fall_time, edge", [("0.99n", "200n", "rising"), ("200n", "0.99n", "falling")])
+def test_slope_faster_than_the_input_edge_is_an_error(rise_time, fall_time, edge, conditions, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match=rf"slew\.log:\d+: Error: slew bench: {edge} slope of 10[01]\d"):
+        ngspice.run(ramp_deck(conditions, rise_time, fall_time), tmp_path, FIGURES["slew"], "slew")
+
+
+@pytest.mark.parametrize("rise_time, fall_time", [("1.01n", "200n"), ("200n", "1.01n")])
+def test_slope_just_below_the_input_edge_is_read(rise_time, fall_time, conditions, tmp_path):
+    figures = ngspice.run(ramp_deck(conditions, rise_time, fall_time), tmp_path, FIGURES["slew"], "slew")
+    fast = "rise_v_per_us" if rise_time == "1.01n" else "fall_v_per_us"
+    assert figures[fast] == pytest.approx(1 / 1.01e-9 / 1e6, rel=0.01)
+
+
 def test_stand_in_margins(conditions):
     margins = {standin: closed_form(expectation(standin)["parameters"], conditions.bench)["loop.pm_deg"]
                for standin in STANDINS}
