@@ -1,10 +1,15 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from hazsize import layout, layout_check, record
 from hazsize.layout import primitives
-from hazsize.layout_check import Transistor
+from hazsize.layout_check import ROW_TOLERANCE, Ring, Transistor
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORDS = [ROOT / "designs" / "miller_opamp" / "sizing.toml", ROOT / "tests" / "cases" / "sizing_pair4.toml",
@@ -55,6 +60,102 @@ def test_ring_one_tap_short_of_closed(tmp_path, monkeypatch):
     assert items[("mirror", "ring")].met and items[("bias", "ring")].met
 
 
+def test_planted_floating_ring_fails_on_m6(tmp_path):
+    """The planted fault p_ring_floating, applied to a copy of the generator, fails M6's ring and nothing else."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / "p_ring_floating.patch")],
+                   cwd=copy, check=True)
+    build = "import sys; from hazsize import layout, record; layout.build(record.read(sys.argv[1]), sys.argv[2])"
+    subprocess.run([sys.executable, "-c", build, str(RECORDS[0]), str(tmp_path / "built")], cwd=copy,
+                   env={**os.environ, "PYTHONPATH": str(copy / "src")}, check=True)
+    items = layout_check.check(tmp_path / "built" / "miller_opamp.gds", record.read(RECORDS[0]))
+    failed = [item for item in items if not item.met]
+    assert [(item.group, item.item) for item in failed] == [("M6", "ring")]
+    assert re.fullmatch(r"the ring's taps reach \$\d+ through their contacts and metal, not vss", failed[0].detail)
+
+
+# rings built from boxes
+
+def ring_around(kind, net, box, width=410):
+    """A closed ring of the given band width around box (x0, y0, x1, y1), with contacts on every side."""
+    db = layout_check._klayout()
+    x0, y0, x1, y1 = box
+    outer = db.Polygon(db.Box(x0 - width, y0 - width, x1 + width, y1 + width))
+    outer.insert_hole(db.Box(x0, y0, x1, y1))
+    return Ring(kind, net, outer, db.Polygon(db.Box(x0, y0, x1, y1)), {"left": 4, "right": 4, "bottom": 8, "top": 8})
+
+
+def second_stage():
+    return [Transistor("NMOS", x, 0, "stage1", "vss", "out", "vss") for x in (0, 2000, 4000)]
+
+
+@pytest.mark.parametrize("net", ["substrate", "$12", "vdd"])
+def test_p_ring_off_vss_fails_naming_its_net(net):
+    item = layout_check.check_ring("M6", second_stage(), [ring_around("P+", net, (-2000, -2000, 6000, 2000))])
+    assert not item.met and f"reach {net} through" in item.detail
+
+
+def test_p_ring_on_vss_passes():
+    item = layout_check.check_ring("M6", second_stage(), [ring_around("P+", "vss", (-2000, -2000, 6000, 2000))])
+    assert item.met and "on vss with 24 contacts" in item.detail
+
+
+@pytest.mark.parametrize("net", ["substrate", "$3"])
+def test_resistor_ring_off_vss_fails_naming_its_net(net):
+    item = layout_check.check_resistor_ring([(0, 0)], [ring_around("P+", net, (-3000, -5000, 3000, 5000))])
+    assert not item.met and f"P+ on {net}, not P+ on vss" in item.detail
+
+
+def test_resistor_ring_on_vss_passes():
+    assert layout_check.check_resistor_ring([(0, 0)], [ring_around("P+", "vss", (-3000, -5000, 3000, 5000))]).met
+
+
+# The inner ring's wide band has more area than the outer ring's band, so only the openings rank the two.
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("inner_net, outer_net, met", [("vss", "$3", True), ("$3", "vss", False)])
+def test_smallest_enclosing_ring_is_judged(reverse, inner_net, outer_net, met):
+    inner = ring_around("P+", inner_net, (-2000, -2000, 6000, 2000), width=5000)
+    outer = ring_around("P+", outer_net, (-20000, -20000, 24000, 20000))
+    rings = [outer, inner] if reverse else [inner, outer]
+    assert layout_check.check_ring("M6", second_stage(), rings).met is met
+    assert layout_check.check_resistor_ring([(2000, 0)], rings).met is met
+
+
+# groups and rows
+
+def nmos(x, y, gate, source, drain):
+    return Transistor("NMOS", x, y, gate, source, drain, "vss")
+
+
+def mirror_and_second(offset):
+    """The mirror's row at y = 0, M6's row at 20 um, and a dummy at the right end of M6's row, offset in y."""
+    mirror = [nmos(x, 0, "mirror", "vss", drain) for x, drain in ((2000, "mirror"), (4000, "stage1"))]
+    second = [nmos(x, 20000, "stage1", "vss", "out") for x in (2000, 4000)]
+    dummy = nmos(6000, 20000 + offset, "vss", "vss", "vss")
+    return mirror, second, dummy
+
+
+@pytest.mark.parametrize("offset", [300, -300, 900, -900, ROW_TOLERANCE, -ROW_TOLERANCE])
+def test_gate_a_little_off_its_row_counts_in_it(offset):
+    mirror, second, dummy = mirror_and_second(offset)
+    found = layout_check.groups_of(mirror + second + [dummy])
+    assert found["M6"] == second + [dummy] and found["mirror"] == mirror
+
+
+@pytest.mark.parametrize("offset", [ROW_TOLERANCE + 1, -ROW_TOLERANCE - 1])
+def test_gate_just_past_the_row_tolerance_is_another_row(offset):
+    mirror, second, dummy = mirror_and_second(offset)
+    found = layout_check.groups_of(mirror + second + [dummy])
+    assert found["M6"] == second and dummy in found["mirror"]
+
+
+@pytest.mark.parametrize("drop, count", [(ROW_TOLERANCE, 1), (ROW_TOLERANCE + 1, 2)])
+def test_rows_split_just_past_the_row_tolerance(drop, count):
+    gates = [tied("tail", 0), Transistor("PMOS", 3000, -drop, "tail", "tail", "tail", "tail")]
+    assert len(layout_check.rows(gates)) == count
+
+
 # dummies and centroids on drawn positions
 
 def row_of(*ends, bulk="tail"):
@@ -101,6 +202,29 @@ def test_centroids_one_pitch_apart_fail_in_both_orders(first, second):
     a, b = units(first, (0, 4000)), units(second, (2000, 6000))
     item = layout_check.check_centroid("pair", a, b, ("M1", "M2"))
     assert not item.met and "more than a tenth" in item.detail
+
+
+# gates from 50 um on, where a pitch taken as a sum of positions would be far too wide
+@pytest.mark.parametrize("first_xs, second_xs", [((50000, 54000), (52000, 56000)), ((52000, 56000), (50000, 54000))])
+def test_centroids_one_pitch_apart_away_from_the_origin_fail(first_xs, second_xs):
+    item = layout_check.check_centroid("pair", units("inn", first_xs), units("inp", second_xs), ("M1", "M2"))
+    assert not item.met and "more than a tenth of the 2.000 um pitch" in item.detail
+
+
+# a pitch of 2 um, so a bound of 200 nm; the far M1 gate moves right by twice the shift
+@pytest.mark.parametrize("shift, met", [(199, True), (200, True), (201, False)])
+def test_centroid_bound_in_x(shift, met):
+    a, b = units("inn", (50000, 56000 + 2 * shift)), units("inp", (52000, 54000))
+    item = layout_check.check_centroid("pair", a, b, ("M1", "M2"))
+    assert item.met is met and "2.000 um pitch" in item.detail
+
+
+@pytest.mark.parametrize("shift, met", [(199, True), (200, True), (201, False)])
+def test_centroid_bound_in_y(shift, met):
+    a = [Transistor("PMOS", x, shift, "inn", "tail", "mirror", "tail") for x in (50000, 56000)]
+    b = units("inp", (52000, 54000))
+    item = layout_check.check_centroid("pair", a, b, ("M1", "M2"))
+    assert item.met is met and "2.000 um pitch" in item.detail
 
 
 def test_common_centroid_passes():

@@ -87,6 +87,51 @@ def read(gds):
         if layout.find_layer(number, datatype) is None:
             raise LayoutCheckError(f"{gds}: no layer {name} ({number}/{datatype})")
 
+    l2n, drawn, derived = _extract(db, layout, top, through_substrate=True)
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    named = {net.name for net in circuit.each_net() if net.name}
+    missing = [port for port in PORTS if port not in named]
+    if missing:
+        raise LayoutCheckError(f"{gds}: no net labelled {', '.join(missing)}")
+
+    def name_of(net):
+        if net is None:
+            return "(none)"
+        return net.name or net.expanded_name()
+
+    transistors = []
+    for device in circuit.each_device():
+        centre = device.trans.disp
+        terminals = [name_of(device.net_for_terminal(terminal)) for terminal in ("G", "S", "D", "B")]
+        transistors.append(Transistor(device.device_class().name, round(centre.x / layout.dbu),
+                                      round(centre.y / layout.dbu), *terminals))
+
+    # In the first extraction every P+ tap joins the one substrate net, so a P+ ring without a wire of its own
+    # would share the net of the rings wired to vss. A P+ ring's net comes from a second extraction, in which the
+    # P+ taps reach only licon and the metal above it. An N+ ring keeps its net from the first, to compare with
+    # the PMOS wells there.
+    own, _, own_derived = _extract(db, layout, top, through_substrate=False)
+    rings = []
+    for kind, name in (("N+", "ntap"), ("P+", "ptap")):
+        for polygon in derived[name].merged().each():
+            if polygon.holes() != 1:
+                continue
+            box = polygon.bbox()
+            probe = db.Point(box.left + RING_PROBE, box.center().y)
+            if kind == "N+":
+                net = l2n.probe_net(derived[name], probe)
+            else:
+                net = own.probe_net(own_derived[name], probe)
+            hole = db.Polygon([point for point in polygon.each_point_hole(0)])
+            contacts = _contacts(db, polygon, drawn["licon"])
+            rings.append(Ring(kind, name_of(net), polygon, hole, contacts))
+    resistors = [polygon.bbox().center() for polygon in drawn["poly_res"].merged().each()]
+    return transistors, rings, [(point.x, point.y) for point in resistors]
+
+
+def _extract(db, layout, top, through_substrate):
+    """Nets of the top cell, with the kit's layers connected as Magic's extraction connects them.
+    through_substrate adds the MOS devices and joins every P+ tap to the global substrate net."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     drawn = {name: l2n.make_layer(layout.find_layer(*pair), name) for name, pair in LAYERS.items()}
     labels = l2n.make_text_layer(layout.find_layer(*LABELS), "labels")
@@ -109,12 +154,16 @@ def read(gds):
     for name, region in derived.items():
         l2n.register(region, name)
 
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
-                        {"SD": derived["psd"], "G": derived["pgate"], "P": derived["conductor_poly"], "W": drawn["nwell"]})
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
-                        {"SD": derived["nsd"], "G": derived["ngate"], "P": derived["conductor_poly"], "W": derived["bulk"]})
+    if through_substrate:
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
+                            {"SD": derived["psd"], "G": derived["pgate"], "P": derived["conductor_poly"],
+                             "W": drawn["nwell"]})
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"),
+                            {"SD": derived["nsd"], "G": derived["ngate"], "P": derived["conductor_poly"],
+                             "W": derived["bulk"]})
 
-    conductors = [derived[name] for name in ("psd", "nsd", "conductor_poly", "ntap", "ptap", "bulk", "via3_met3", "via3_capm")]
+    conductors = [derived[name] for name in ("psd", "nsd", "conductor_poly", "ntap", "ptap", "bulk", "via3_met3",
+                                             "via3_capm")]
     conductors += [drawn[name] for name in ("nwell", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
                                             "capm", "met4")]
     for layer in conductors:
@@ -129,41 +178,12 @@ def read(gds):
     l2n.connect(drawn["capm"], derived["via3_capm"])
     l2n.connect(derived["via3_capm"], drawn["met4"])
     l2n.connect(drawn["nwell"], derived["ntap"])
-    l2n.connect(derived["bulk"], derived["ptap"])
-    l2n.connect_global(derived["bulk"], "substrate")
+    if through_substrate:
+        l2n.connect(derived["bulk"], derived["ptap"])
+        l2n.connect_global(derived["bulk"], "substrate")
     l2n.connect(drawn["met3"], labels)
     l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    named = {net.name for net in circuit.each_net() if net.name}
-    missing = [port for port in PORTS if port not in named]
-    if missing:
-        raise LayoutCheckError(f"{gds}: no net labelled {', '.join(missing)}")
-
-    def name_of(net):
-        if net is None:
-            return "(none)"
-        return net.name or net.expanded_name()
-
-    transistors = []
-    for device in circuit.each_device():
-        centre = device.trans.disp
-        terminals = [name_of(device.net_for_terminal(terminal)) for terminal in ("G", "S", "D", "B")]
-        transistors.append(Transistor(device.device_class().name, round(centre.x / layout.dbu),
-                                      round(centre.y / layout.dbu), *terminals))
-
-    rings = []
-    for kind, name in (("N+", "ntap"), ("P+", "ptap")):
-        for polygon in derived[name].merged().each():
-            if polygon.holes() != 1:
-                continue
-            box = polygon.bbox()
-            net = l2n.probe_net(derived[name], db.Point(box.left + RING_PROBE, box.center().y))
-            hole = db.Polygon([point for point in polygon.each_point_hole(0)])
-            contacts = _contacts(db, polygon, drawn["licon"])
-            rings.append(Ring(kind, name_of(net), polygon, hole, contacts))
-    resistors = [polygon.bbox().center() for polygon in drawn["poly_res"].merged().each()]
-    return transistors, rings, [(point.x, point.y) for point in resistors]
+    return l2n, drawn, derived
 
 
 def _contacts(db, ring, licon):
@@ -188,15 +208,10 @@ def groups_of(transistors):
     for one in transistors:
         if one.kind == "PMOS":
             found["bias" if one.bulk == "vdd" else "pair"].append(one)
-    nmos = [one for one in transistors if one.kind == "NMOS"]
-    second_rows = {_row_key(one) for one in nmos if "out" in (one.source, one.drain)}
-    for one in nmos:
-        found["M6" if _row_key(one) in second_rows else "mirror"].append(one)
+    for row in rows([one for one in transistors if one.kind == "NMOS"]):
+        drives_out = any("out" in (one.source, one.drain) for one in row)
+        found["M6" if drives_out else "mirror"] += row
     return found
-
-
-def _row_key(transistor):
-    return round(transistor.y / ROW_TOLERANCE)
 
 
 def rows(transistors):
@@ -226,15 +241,15 @@ def check_ring(name, members, rings):
     enclosing = [ring for ring in rings if all(ring.hole.inside(_point(one)) for one in members)]
     if not enclosing:
         return Item(name, "ring", False, f"no closed {kind} ring encloses its {len(members)} gates")
-    ring = min(enclosing, key=lambda ring: ring.outer.area())
+    ring = min(enclosing, key=lambda ring: ring.hole.area())
     problems = []
     if ring.kind != kind:
         problems.append(f"the ring is {ring.kind}, not {kind}")
     wanted = members[0].bulk if kind == "N+" else None
     if kind == "N+" and ring.net != wanted:
         problems.append(f"the ring is on {ring.net}, not on the well's net {wanted}")
-    if kind == "P+" and ring.net not in ("vss", "substrate"):
-        problems.append(f"the ring is on {ring.net}, not on vss")
+    if kind == "P+" and ring.net != "vss":
+        problems.append(f"the ring's taps reach {ring.net} through their contacts and metal, not vss")
     if name == "pair" and ring.net == "vdd":
         problems.append("the pair's ring is on vdd (design review R2)")
     bare = [side for side, count in ring.contacts.items() if count == 0]
@@ -302,22 +317,24 @@ def check(gds, sizing):
     diodes = [one for one in mirror if one.gate in (one.source, one.drain)]
     items.append(check_centroid("mirror", diodes, [one for one in mirror if one not in diodes], ("M3", "M4")))
 
-    # Rc in its own P+ ring on vss
-    if len(resistors) != 1:
-        items.append(Item("Rc", "ring", False, f"{len(resistors)} resistor bodies where one belongs"))
-    else:
-        x, y = resistors[0]
-        enclosing = [ring for ring in rings if ring.hole.inside(_raw_point(x, y))]
-        ring = min(enclosing, key=lambda ring: ring.outer.area()) if enclosing else None
-        if ring is None:
-            items.append(Item("Rc", "ring", False, "no closed P+ ring encloses the resistor"))
-        elif ring.kind != "P+" or ring.net not in ("vss", "substrate") or not all(ring.contacts.values()):
-            items.append(Item("Rc", "ring", False, f"its ring is {ring.kind} on {ring.net} with contacts "
-                                                   f"{ring.contacts}"))
-        else:
-            items.append(Item("Rc", "ring", True, f"closed P+ ring on {ring.net} with "
-                                                  f"{sum(ring.contacts.values())} contacts on all four sides"))
+    items.append(check_resistor_ring(resistors, rings))
     return items
+
+
+def check_resistor_ring(resistors, rings):
+    """Rc sits in its own closed P+ ring on vss, with contacts all round."""
+    if len(resistors) != 1:
+        return Item("Rc", "ring", False, f"{len(resistors)} resistor bodies where one belongs")
+    x, y = resistors[0]
+    enclosing = [ring for ring in rings if ring.hole.inside(_raw_point(x, y))]
+    if not enclosing:
+        return Item("Rc", "ring", False, "no closed P+ ring encloses the resistor")
+    ring = min(enclosing, key=lambda ring: ring.hole.area())
+    if ring.kind != "P+" or ring.net != "vss" or not all(ring.contacts.values()):
+        return Item("Rc", "ring", False, f"its ring is {ring.kind} on {ring.net}, not P+ on vss, with contacts "
+                                         f"{ring.contacts}")
+    return Item("Rc", "ring", True, f"closed P+ ring on vss with {sum(ring.contacts.values())} contacts on all "
+                                    f"four sides")
 
 
 def _point(transistor):
