@@ -1,5 +1,7 @@
+import json
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -134,11 +136,26 @@ def test_typical_section_of_the_short_kit_passes():
 SIGNOFF_CORNER = "ss_hot_low"
 
 
-def signoff_sim(bench, corner):
-    """The figures that signoff sim prints for a bench at a corner, without mismatch."""
+def configuration(folder):
+    """The project's sign-off configuration with its limits and schematic, and its benches in a folder of ours,
+    so that the test leaves build/ alone."""
+    project = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())
     conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
-    benches.write(conditions, conditions.design, ROOT / "build" / conditions.design / "benches")
-    command = ["signoff", "sim", "signoff/miller_opamp.toml", bench, "--corner", corner, "--schematic", "--samples", "0"]
+    written = benches.write(conditions, conditions.design, folder / "benches")
+    library = project["library"]
+    lines = [f"include = {json.dumps(project['include'])}", "", "[library]",
+             f"cells = {json.dumps(library['cells'])}", f"schematic = {json.dumps(library['schematic'])}"]
+    for path in written:
+        lines += ["", "[[bench]]", f"name = {json.dumps(path.stem)}", f"deck = {json.dumps(str(path))}"]
+    path = folder / "miller_opamp.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def signoff_sim(bench, corner, folder):
+    """The figures that signoff sim prints for a bench at a corner, without mismatch."""
+    command = ["signoff", "sim", str(configuration(folder)), bench, "--corner", corner, "--schematic", "--samples", "0",
+               "--out", str(folder / "signoff")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ))
     assert result.returncode == 0, result.stdout + result.stderr
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")]
@@ -159,7 +176,7 @@ def ours(table, bench, corner, folder):
 
 
 def test_op_point_agrees_with_signoff_sim(table, tmp_path):
-    theirs = signoff_sim("op", SIGNOFF_CORNER)
+    theirs = signoff_sim("op", SIGNOFF_CORNER, tmp_path)
     mine = ours(table, "op", SIGNOFF_CORNER, tmp_path)
     assert set(theirs) == {"idd_ua", "vos_mv"}
     for figure in theirs:
@@ -172,7 +189,7 @@ def test_op_point_agrees_with_signoff_sim(table, tmp_path):
 
 
 def test_loop_agrees_with_signoff_sim_where_cap_is_high(table, tmp_path):
-    theirs = signoff_sim("loop", SIGNOFF_CORNER)
+    theirs = signoff_sim("loop", SIGNOFF_CORNER, tmp_path)
     mine = ours(table, "loop", SIGNOFF_CORNER, tmp_path)
     assert mine["ugf_mhz"] == pytest.approx(theirs["ugf_mhz"], rel=0.005)
 

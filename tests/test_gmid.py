@@ -78,6 +78,41 @@ def test_by_density(table):
     assert table.at_density(1 * UM, 100 * 0.225**2 * 1.165, 1.65).gm_id == pytest.approx(2 / 0.225, rel=1e-9)
 
 
+# lookups between two grid rows at L = 1 um and VDS = 1.65 V
+
+def square_law_id_w(vov):
+    return KP / 2 / UM * vov**2 * 1.165
+
+
+def between_rows(vov, below, above):
+    """The lookup of a point between rows of overdrive below and above: the step in log(id/W) is the step in
+    log(VOV), and the other columns follow it linearly."""
+    fraction = math.log(vov / below) / math.log(above / below)
+    return {"vgs": VT + below + fraction * (above - below), "vdsat": below + fraction * (above - below)}
+
+
+@pytest.mark.parametrize("key", ["id_w", "gm_id"])
+@pytest.mark.parametrize("vov, below, above", [
+    (0.07, 0.05, 0.1),
+    (0.22, 0.2, 0.25),
+    (1.78, 1.75, 1.8),
+], ids=["two lowest rows", "middle rows", "two highest rows"])
+def test_lookup_between_rows(table, key, vov, below, above):
+    if key == "id_w":
+        point = table.at_density(1 * UM, square_law_id_w(vov), 1.65)
+    else:
+        point = table.at_gm_id(1 * UM, 2 / vov, 1.65)
+    expected = between_rows(vov, below, above)
+    assert point.id_w == pytest.approx(square_law_id_w(vov), rel=1e-9)
+    assert point.gm_id == pytest.approx(2 / vov, rel=1e-9)
+    assert point.vgs == pytest.approx(expected["vgs"], rel=1e-9)
+    assert point.vdsat == pytest.approx(expected["vdsat"], rel=1e-9)
+
+    # Log is concave, so a step in log(VOV) reads VOV a little high between the rows and low on a neighbouring
+    # interval stretched to the same point.
+    assert 0 < point.vdsat - vov < 0.005
+
+
 def test_operating_point_matches_the_square_law(table):
     # the table's current includes (1 + lambda VDS), so the square law gets kp x 1.165 at VDS = 1.65 V
     point = table.operating_point(20 * UM, 1 * UM, 93.2e-6, 1.65)

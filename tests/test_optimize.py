@@ -217,6 +217,98 @@ def test_record_check_missing_measurement():
         recheck.compare(stored(), values, {"mean_mv": 0.1, "sigma_mv": 1.2})
 
 
+OFFSET = {"mean_mv": 0.1, "sigma_mv": 1.2}
+
+
+@pytest.mark.parametrize("factor, met", [(1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False)])
+def test_record_check_tolerance_on_both_sides(factor, met):
+    items = recheck.compare(stored(), measured(items=[("tt", "dc_gain_db", 72.0 * factor)]), OFFSET)
+    assert [item.met for item in items if (item.corner, item.figure) == ("tt", "dc_gain_db")] == [met]
+    assert all(item.met for item in items if (item.corner, item.figure) != ("tt", "dc_gain_db"))
+
+
+@pytest.mark.parametrize("stored_sigma, sigma, met", [
+    # below 1 mV the floor of 5 uV is the wider bound
+    (0.8, 0.8049, True), (0.8, 0.8051, False), (0.8, 0.7951, True), (0.8, 0.7949, False),
+    # above it 0.5% of the stored sigma is
+    (1.2, 1.2059, True), (1.2, 1.2061, False), (1.2, 1.1941, True), (1.2, 1.1939, False),
+])
+def test_record_check_sigma_against_its_floor(stored_sigma, sigma, met):
+    sizing_record = stored(offset={"samples": 30, "mean_mv": 0.1, "sigma_mv": stored_sigma})
+    items = recheck.compare(sizing_record, measured(), {"mean_mv": 0.1, "sigma_mv": sigma})
+    assert [item.figure for item in items if not item.met] == ([] if met else ["sigma_mv"])
+
+
+def test_record_check_stored_corner_not_simulated():
+    sizing_record = stored()
+    sizing_record.figures["ff_cold_high"] = dict(EDGE)
+    with pytest.raises(recheck.RecordCheckError, match="stored figures at ff_cold_high, a corner not simulated"):
+        recheck.compare(sizing_record, measured(), OFFSET)
+
+
+def test_record_check_needs_offset_samples():
+    with pytest.raises(recheck.RecordCheckError, match="stores no offset samples"):
+        recheck.compare(stored(offset=None), measured(), OFFSET)
+
+
+@pytest.mark.parametrize("values, offset, message", [
+    (measured(items=[("ss_hot_low", "ugf_mhz", float("nan"))]), OFFSET, "ngspice gave no ugf_mhz at ss_hot_low"),
+    (measured(), {"mean_mv": 0.1, "sigma_mv": float("nan")}, "ngspice gave no sigma_mv over the offset samples"),
+    (measured(), {"mean_mv": 0.1}, "ngspice gave no sigma_mv over the offset samples"),
+])
+def test_record_check_nan_measured(values, offset, message):
+    with pytest.raises(recheck.RecordCheckError, match=message):
+        recheck.compare(stored(), values, offset)
+
+
+def test_record_check_nan_stored():
+    sizing_record = stored()
+    sizing_record.figures["tt"]["pm_deg"] = float("nan")
+    with pytest.raises(recheck.RecordCheckError, match=r"sizing_ok\.toml \[figures\.tt\]: pm_deg is nan, not a number"):
+        recheck.compare(sizing_record, measured(), OFFSET)
+    with pytest.raises(recheck.RecordCheckError, match=r"\[offset\]: sigma_mv is nan, not a number"):
+        recheck.compare(stored(offset={"samples": 30, "mean_mv": 0.1, "sigma_mv": float("nan")}), measured(), OFFSET)
+
+
+# the record check's runs, with the benches replaced
+
+TWO_CORNERS = [corners.Corner("tt", "tt", 27, 3.3), corners.Corner("ss_hot_low", "ss", 125, 3.0, "high", "high")]
+
+
+def no_simulation(*arguments, **keywords):
+    raise AssertionError("the record check simulated a record that it must refuse")
+
+
+@pytest.mark.parametrize("sizing_record, every_corner, message", [
+    (stored(), TWO_CORNERS[1:], "the corners must include tt"),
+    (stored(offset=None), TWO_CORNERS, "stores no offset samples"),
+    (stored(), TWO_CORNERS[:1], "stored figures at ss_hot_low, a corner not simulated"),
+    (stored(), TWO_CORNERS + [corners.Corner("ff_cold_high", "ff", -40, 3.6, "low", "low")],
+     "no stored figures at ff_cold_high"),
+])
+def test_record_check_refuses_before_simulating(monkeypatch, tmp_path, sizing_record, every_corner, message):
+    monkeypatch.setattr(schematic, "measure", no_simulation)
+    monkeypatch.setattr(schematic, "offset_samples", no_simulation)
+    with pytest.raises(recheck.RecordCheckError, match=message):
+        recheck.check(sizing_record, spec.read(SPEC), every_corner, tmp_path)
+
+
+def test_record_check_runs_the_corners_and_the_samples_at_tt(monkeypatch, tmp_path):
+    calls = []
+
+    def offset_samples(sizing_record, spec_, corner, folder, samples, workers=None, generator=""):
+        calls.append((corner.name, samples))
+        return {"samples": samples, "mean_mv": 0.1, "sigma_mv": 1.2061}
+
+    monkeypatch.setattr(schematic, "measure", fake_measure)
+    monkeypatch.setattr(schematic, "offset_samples", offset_samples)
+    sizing_record = stored(figures=fake_measure(stored(), None, TWO_CORNERS, tmp_path))
+    items = recheck.check(sizing_record, spec.read(SPEC), TWO_CORNERS, tmp_path)
+    assert calls == [("tt", 30)]
+    assert len(items) == 2 * len(record.MEASURED) + 2
+    assert [item.figure for item in items if not item.met] == ["sigma_mv"]
+
+
 FIGURES_TEXT = "\n[figures.tt]\n" + "\n".join(f"{key} = {value}" for key, value in EDGE.items()) + \
     "\n\n[offset]\nsamples = 30\nmean_mv = 0.1\nsigma_mv = 1.2\n"
 
@@ -230,6 +322,7 @@ def test_record_with_figures_reads_and_writes_back():
 @pytest.mark.parametrize("old, new, words", [
     ("pm_deg = 65.0\n", "", r"\[figures\] \[tt\]: missing key pm_deg"),
     ("pm_deg = 65.0", "pm_deg = \"wide\"", "pm_deg must be a number"),
+    ("pm_deg = 65.0", "pm_deg = nan", "pm_deg must be a number, not nan"),
     ("samples = 30", "samples = 1", "samples must be a whole number of 2 or more"),
     ("[figures.tt]", "[figures]\ntt = 1\n[figures.ss]", "must be a table"),
 ])

@@ -103,3 +103,92 @@ def test_step_levels_out_of_order(high):
 def test_positive_conditions(key, old):
     with pytest.raises(spec.SpecError, match=rf"\[bench\] {key} must be positive"):
         edited(f'{key} = "{old}"', f'{key} = "0 {old.split()[1]}"')
+
+
+# corners of the limits against the spec's ranges
+
+def test_corners_on_the_ends_of_the_ranges():
+    conditions = spec.read(SPEC)
+    assert min(corner["vdd"] for corner in conditions.corners) == conditions.vdd_min == 3.0
+    assert max(corner["vdd"] for corner in conditions.corners) == conditions.vdd_max == 3.6
+    assert min(corner["temp"] for corner in conditions.corners) == conditions.temp_min == -40
+    assert max(corner["temp"] for corner in conditions.corners) == conditions.temp_max == 125
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('vdd_min = "3.0 V"', 'vdd_min = "3.001 V"',
+     r"corner ss_hot_low has vdd 3.0, outside the supply range of edited \(3.001 to 3.6 V\)"),
+    ('vdd_max = "3.6 V"', 'vdd_max = "3.599 V"',
+     r"corner ff_cold_high has vdd 3.6, outside the supply range of edited \(3 to 3.599 V\)"),
+    ("min_c = -40", "min_c = -39.999",
+     r"corner ff_cold_high has temp -40, outside the temperature range of edited \(-39.999 to 125 C\)"),
+    ("max_c = 125", "max_c = 124.999",
+     r"corner ss_hot_low has temp 125, outside the temperature range of edited \(-40 to 124.999 C\)"),
+])
+def test_corner_just_past_an_end_of_a_range(old, new, message):
+    with pytest.raises(spec.SpecError, match=r"miller_opamp\.limits\.toml: " + message):
+        edited(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('vdd_min = "3.0 V"', 'vdd_min = "3.601 V"', r"edited: \[supply\] vdd_min must be positive and at most vdd_max"),
+    ("min_c = -40", "min_c = 125.001", r"edited: \[temperature\] min_c is above max_c"),
+    ('topology = "two_stage_miller"', 'topology = "folded_cascode"',
+     r"edited: topology 'folded_cascode' is not one of \['two_stage_miller'\]"),
+    ("[supply]", "[supply", "edited: not readable as TOML"),
+])
+def test_ranges_out_of_order_and_unknown_topology(old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        edited(old, new)
+
+
+# the limits file
+
+LIMITS_TEXT = (SPEC.parent / "../signoff/miller_opamp.limits.toml").read_text()
+
+
+def without(text, header):
+    """The text without its tables of one header, each up to the next table."""
+    kept, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("["):
+            dropping = line.strip() == header
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def with_limits(folder, text):
+    (folder / "case.limits.toml").write_text(text)
+    return spec.parse(TEXT.replace("../signoff/miller_opamp.limits.toml", "case.limits.toml"), "case.toml", folder)
+
+
+def test_limits_read_from_another_folder(tmp_path):
+    conditions = with_limits(tmp_path, LIMITS_TEXT)
+    assert len(conditions.corners) == 5 and conditions.rows[0]["name"] == "dc_gain"
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIMITS_TEXT.replace("[[corner]]", "[[corner]", 1), r"case\.limits\.toml: not readable as TOML"),
+    (without(LIMITS_TEXT, "[[corner]]"), r"case\.limits\.toml: missing key corner"),
+    (without(LIMITS_TEXT, "[[spec]]"), r"case\.limits\.toml: missing key spec"),
+    ("corner = [3.3]\n" + without(LIMITS_TEXT, "[[corner]]"),
+     r"case\.limits\.toml: corner must hold \[\[corner\]\] tables only"),
+    (LIMITS_TEXT.replace("vdd = 3.3\n", "vdd = true\n", 1),
+     r"case\.limits\.toml: corner tt has vdd True, not a number"),
+    (LIMITS_TEXT.replace("temp = 27\n", 'temp = "27 C"\n', 1),
+     r"case\.limits\.toml: corner tt has temp '27 C', not a number"),
+])
+def test_garbled_limits(tmp_path, text, message):
+    with pytest.raises(spec.SpecError, match=message):
+        with_limits(tmp_path, text)
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"case\.toml: limits \S*none\.limits\.toml cannot be read \(No such file"):
+        spec.parse(TEXT.replace("../signoff/miller_opamp.limits.toml", "none.limits.toml"), "case.toml", tmp_path)
+
+
+def test_missing_spec_file(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"none\.toml: cannot read \(No such file or directory\)"):
+        spec.read(tmp_path / "none.toml")

@@ -1,5 +1,9 @@
 import math
+import os
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -306,7 +310,8 @@ def test_lookup_between_vds_points_against_a_direct_point(typical, device, vds, 
 
 
 def listed_miss(reason, *values):
-    return pytest.param(*values, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
+    return pytest.param(*values, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                          reason=f"listed miss: {reason}"))
 
 
 # Listed misses between VDS points: design review R3 asks for 2%, which gds misses even in saturation; near the
@@ -324,10 +329,51 @@ def test_gds_between_vds_points(typical, device, vds, bound, tmp_path):
 
 # Listed miss: at L = 1 um the kit's nfet scales gds with width far from linearly inside one width bin, so the
 # 10 um table misses a 7.5 um unit (the record's M6) by about 15%.
-@pytest.mark.xfail(strict=True, reason="listed miss: nfet gds per width at L = 1 um, W = 7.5 um, 15% low")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: nfet gds per width at L = 1 um, W = 7.5 um, 15% low")
 def test_nfet_at_one_micron_scales_with_width(typical, tmp_path):
     _, comparisons = run_check(typical[NFET], NFET, 7.5, tmp_path, l_um=1.0)
     assert all(one.met for one in comparisons), comparisons
+
+
+# a listed miss whose check cannot run
+
+SWEPT_TABLES = '''\
+"""Serves the tables that the parent test swept, so that the child pytest runs only the listed miss's check."""
+import shutil
+from pathlib import Path
+
+from hazsize import tables
+
+
+def pytest_configure(config):
+    def copied(out, batch, *arguments, **keywords):
+        shutil.copytree({folder!r}, out)
+        return sorted(Path(out).glob("*.csv"))
+
+    tables.sweep = copied
+'''
+
+
+@pytest.mark.parametrize("ngspice_on_path, outcome", [(True, "xfailed"), (False, "failed")])
+def test_listed_miss_fails_when_its_check_cannot_run(swept, tmp_path, ngspice_on_path, outcome):
+    # The listed miss above runs again in a child pytest. Without ngspice on PATH its direct point raises
+    # NgspiceError, which must fail the run rather than pass as the miss.
+    root, _ = swept
+    (tmp_path / "swept_tables.py").write_text(SWEPT_TABLES.format(folder=str(root / "tables")))
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT / "src")]),
+                       PATH=os.environ["PATH"] if ngspice_on_path else str(empty))
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "swept_tables",
+               "--basetemp", str(tmp_path / "child"),
+               f"{Path(__file__).resolve()}::test_nfet_at_one_micron_scales_with_width"]
+    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600)
+    printed = result.stdout + result.stderr
+    assert re.search(rf"^1 {outcome} in ", printed.splitlines()[-1]), printed
+    if not ngspice_on_path:
+        assert result.returncode == 1
+        assert "NgspiceError" in printed and "ngspice cannot be started" in printed, printed
 
 
 # the tables behind the engine's bias point

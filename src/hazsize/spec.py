@@ -88,6 +88,9 @@ def _limits(path, spec_source):
         raise SpecError(f"{path}: missing key corner")
     if not rows or not isinstance(rows, list):
         raise SpecError(f"{path}: missing key spec")
+    for key, tables in (("corner", corners), ("spec", rows)):
+        if not all(isinstance(table, dict) for table in tables):
+            raise SpecError(f"{path}: {key} must hold [[{key}]] tables only")
     return corners, rows
 
 
@@ -124,13 +127,17 @@ def parse(text, source="spec", base=Path(".")):
 
     limits = Path(base, data["limits"])
     corners, rows = _limits(limits, source)
+    ranges = {"vdd": ("supply", supply["vdd_min"], supply["vdd_max"], "V"),
+              "temp": ("temperature", temperature["min_c"], temperature["max_c"], "C")}
     for corner in corners:
         name = corner.get("name", "?")
-        vdd, temp = corner.get("vdd"), corner.get("temp")
-        if not isinstance(vdd, (int, float)) or not supply["vdd_min"] <= vdd <= supply["vdd_max"]:
-            raise SpecError(f"{limits}: corner {name} has vdd {vdd!r} outside the spec's supply range")
-        if not isinstance(temp, (int, float)) or not temperature["min_c"] <= temp <= temperature["max_c"]:
-            raise SpecError(f"{limits}: corner {name} has temp {temp!r} outside the spec's temperature range")
+        for key, (kind, low, high, unit) in ranges.items():
+            value = corner.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                raise SpecError(f"{limits}: corner {name} has {key} {value!r}, not a number")
+            if not low <= value <= high:
+                raise SpecError(f"{limits}: corner {name} has {key} {value!r}, outside the {kind} range of {source} "
+                                f"({low:g} to {high:g} {unit})")
 
     return Spec(
         design=data["design"],
