@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -67,8 +68,35 @@ def test_empty_batch(tmp_path):
     assert ngspice.run_all([], tmp_path, workers=1) == {}
 
 
-def test_cores_is_what_nproc_reports():
-    assert ngspice.cores() == int(subprocess.run(["nproc"], capture_output=True, text=True).stdout)
+# nproc honours these too, so the tests clear them to count the affinity mask alone
+OPENMP = ("OMP_NUM_THREADS", "OMP_THREAD_LIMIT")
+
+
+def test_cores_are_the_processors_of_the_affinity_mask(monkeypatch):
+    for name in OPENMP:
+        monkeypatch.delenv(name, raising=False)
+    assert ngspice.cores() == len(os.sched_getaffinity(0))
+
+
+def test_cores_follow_a_narrowed_affinity_mask():
+    allowed = sorted(os.sched_getaffinity(0))
+    chosen = set(allowed[:2])
+    environment = {name: value for name, value in os.environ.items() if name not in OPENMP}
+    environment["PYTHONPATH"] = os.pathsep.join([str(Path(ngspice.__file__).parents[1]),
+                                                 environment.get("PYTHONPATH", "")])
+    result = subprocess.run([sys.executable, "-c", "from hazsize import ngspice; print(ngspice.cores())"],
+                            env=environment, capture_output=True, text=True,
+                            preexec_fn=lambda: os.sched_setaffinity(0, chosen))
+    assert result.returncode == 0, result.stderr
+    assert int(result.stdout) == len(chosen)
+
+
+def test_cores_as_a_stand_in_nproc_prints(monkeypatch, tmp_path):
+    fake = tmp_path / "nproc"
+    fake.write_text("#!/bin/sh\necho 5\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    assert ngspice.cores() == 5
 
 
 def test_cores_without_nproc(monkeypatch, tmp_path):
@@ -84,3 +112,69 @@ def test_cores_with_a_garbled_nproc(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(ngspice.NgspiceError, match="nproc printed 'many'"):
         ngspice.cores()
+
+
+# hung tools: a stand-in that starts a child which never ends and waits on it
+
+def hung(folder, name):
+    """An executable stand-in called name in folder that never ends. Each start appends its own id and its
+    child's to the file returned."""
+    folder.mkdir(exist_ok=True)
+    ids = folder / f"{name}.ids"
+    script = folder / name
+    script.write_text(f"#!/bin/sh\nsleep 100000 &\necho $$ $! >> '{ids}'\nwait\n")
+    script.chmod(0o755)
+    return ids
+
+
+def running(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def left_running(ids):
+    """The stand-ins' processes still running after up to 50 looks 0.1 s apart."""
+    import time
+
+    pids = [int(word) for word in ids.read_text().split()]
+    for _ in range(50):
+        alive = [pid for pid in pids if running(pid)]
+        if not alive:
+            break
+        time.sleep(0.1)
+    return alive
+
+
+@pytest.fixture
+def hung_ngspice(monkeypatch, tmp_path):
+    ids = hung(tmp_path / "bin", "ngspice")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "TIME_LIMIT", 1)
+    return ids
+
+
+def test_hung_ngspice_is_stopped_and_names_its_log(hung_ngspice, tmp_path):
+    stopped = r"hung[/\\]hung\.log: ngspice ran past its 1 s limit and was stopped"
+    with pytest.raises(ngspice.NgspiceError, match=stopped):
+        ngspice.run(divider("hung", "1k", "1k").deck, tmp_path / "hung", ("vout",), "hung")
+    assert len(hung_ngspice.read_text().split()) == 2
+    assert left_running(hung_ngspice) == []
+
+
+def test_hung_runs_fail_their_batch(hung_ngspice, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match=r"2 of 2 runs failed: .*first\.log: ngspice ran past .*second\.log"):
+        ngspice.run_all([divider("first", "1k", "1k"), divider("second", "1k", "1k")], tmp_path / "batch", workers=2)
+    assert len(hung_ngspice.read_text().split()) == 4
+    assert left_running(hung_ngspice) == []
+
+
+def test_hung_nproc_is_stopped(monkeypatch, tmp_path):
+    ids = hung(tmp_path / "bin", "nproc")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "NPROC_LIMIT", 1)
+    with pytest.raises(ngspice.NgspiceError, match="nproc ran past its 1 s limit and was stopped"):
+        ngspice.cores()
+    assert left_running(ids) == []

@@ -2,6 +2,7 @@
 
 import os
 import re
+import signal
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -11,6 +12,11 @@ FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
+# Limits (s) that only a hung tool reaches. The slowest runs we timed, three at once, took about 2 s (a slew
+# bench), 1 s (a table sweep) and 0.4 s (a mismatch sample).
+TIME_LIMIT = 600
+NPROC_LIMIT = 60
+
 
 class NgspiceError(RuntimeError):
     pass
@@ -18,6 +24,22 @@ class NgspiceError(RuntimeError):
 
 def _error(line):
     return line.lstrip().lower().startswith("error")
+
+
+def limited(command, limit, **options):
+    """subprocess.run in a process group of its own. At the limit (s) the whole group is killed and
+    subprocess.TimeoutExpired is raised; the group is killed on any other exception too."""
+    with subprocess.Popen(command, start_new_session=True, **options) as process:
+        try:
+            output, errors = process.communicate(timeout=limit)
+        except BaseException:
+            # the group, because a tool's children would keep running and hold its output open
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            raise
+    return subprocess.CompletedProcess(command, process.returncode, output, errors)
 
 
 def deck(bench, header, netlist):
@@ -60,11 +82,11 @@ def run(deck_text, folder, expect=(), name="deck"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
 
-    # Batch mode ends by itself and stdin is closed, so no time-out is set.
     try:
         with log.open("w") as output:
-            result = subprocess.run(
+            result = limited(
                 ["ngspice", "-b", path.name],
+                TIME_LIMIT,
                 cwd=folder,
                 env=environment,
                 stdin=subprocess.DEVNULL,
@@ -73,6 +95,8 @@ def run(deck_text, folder, expect=(), name="deck"):
             )
     except OSError as error:
         raise NgspiceError(f"{log}: ngspice cannot be started ({error.strerror})") from None
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{log}: ngspice ran past its {TIME_LIMIT:g} s limit and was stopped") from None
 
     text = log.read_text(errors="replace")
     if result.returncode != 0:
@@ -98,9 +122,14 @@ class Run:
 def cores():
     """The count of cores that nproc reports."""
     try:
-        result = subprocess.run(["nproc"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
+        result = limited(["nproc"], NPROC_LIMIT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, text=True)
+    except OSError as error:
         raise NgspiceError(f"nproc cannot tell the count of cores ({error})") from None
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"nproc ran past its {NPROC_LIMIT:g} s limit and was stopped") from None
+    if result.returncode != 0:
+        raise NgspiceError(f"nproc cannot tell the count of cores (exit status {result.returncode})")
     text = result.stdout.strip()
     if not text.isdigit() or int(text) < 1:
         raise NgspiceError(f"nproc printed {text!r}, not a count of cores")

@@ -8,10 +8,14 @@ from pathlib import Path
 
 from hazsize.layout.floorplan import plan
 from hazsize.layout.geometry import LayoutError, um_text
+from hazsize.ngspice import limited
 
 MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
 FINISHED = "hazsize: layout written"
 STOPPED = "hazsize: Magic stopped"
+
+# limit (s) that only a hung Magic reaches; the build of the committed record takes about 1.5 s
+TIME_LIMIT = 900
 
 # Magic prints most of its complaints and goes on, so the log is searched for them
 COMPLAINT = re.compile(r"(?i)\berror|unrecognized|must be|couldn't|can't|cannot|not found|no such|invalid|illegal")
@@ -110,17 +114,20 @@ def build(sizing, folder, patterns=None):
         path.unlink(missing_ok=True)
 
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(Path(kit) / MAGIC_RC), str(source.resolve())]
-    # Magic in batch ends with the script's quit and reads nothing from stdin, so no time-out is set
-    run = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True)
-    log.write_text(run.stdout)
+    try:
+        with log.open("w") as output:
+            run = limited(command, TIME_LIMIT, cwd=work, stdin=subprocess.DEVNULL, stdout=output,
+                          stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"Magic ran past its {TIME_LIMIT:g} s limit and was stopped; see {log}") from None
+    text = log.read_text(errors="replace")
 
-    problems = [line for line in run.stdout.splitlines() if line.startswith(STOPPED) or COMPLAINT.search(line)]
+    problems = [line for line in text.splitlines() if line.startswith(STOPPED) or COMPLAINT.search(line)]
     if run.returncode != 0:
         raise LayoutError(f"Magic exited with {run.returncode}; see {log}")
     if problems:
         raise LayoutError(f"Magic: {problems[0]}; see {log}")
-    if FINISHED not in run.stdout:
+    if FINISHED not in text:
         raise LayoutError(f"Magic stopped before the end of {source}; see {log}")
     for path in outputs:
         made = work / path.name
