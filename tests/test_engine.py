@@ -1,4 +1,5 @@
 import cmath
+import dataclasses
 import math
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hazsize import engine, record
+from hazsize import amplifier, engine, record
 from hazsize.engine import EngineError, OperatingPoint, SquareLaw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -387,6 +388,20 @@ def test_offset_sigma_of_the_committed_sizes():
     # one input device at half width: 12 mV um x sqrt(1/400 + 1/200) um-1
     assert engine.pair_sigma(pfet, 200e-12, 400e-12) == pytest.approx(1.03923e-3, rel=1e-5)
     assert engine.pair_sigma(pfet, 400e-12, 200e-12) == pytest.approx(1.03923e-3, rel=1e-5)
+
+
+def test_amplifier_offset_sigma_against_a_hand_calculation():
+    # M1 100/2 um and M2 80/2 um, unequal so that a swapped area shows, and the mirror 30/4 um a side
+    sizing = record.read(CASES / "sizing_ok.toml")
+    sizing = dataclasses.replace(sizing, m2=record.Group(10.0, 2.0, 8), mirror=record.Group(10.0, 4.0, 3))
+    points = {"M1": device(gm=0.25e-3), "M3": device(gm=0.15e-3)}
+    mismatch = {"pfet_g5v0d10v5": 12e-9, "nfet_g5v0d10v5": 8.2e-9}
+
+    # sigma12 = 12 mV um x sqrt(1/200 + 1/160) um-1, sigma34 = 8.2 mV um x sqrt(2/120) um-1, gm3/gm1 = 0.6
+    pair = 12 * math.sqrt(1 / 200 + 1 / 160)
+    mirror = 8.2 * math.sqrt(2 / 120)
+    hand = math.sqrt(pair ** 2 + (0.15 / 0.25 * mirror) ** 2)
+    assert amplifier.offset_sigma(sizing, points, mismatch) * 1e3 == pytest.approx(hand, rel=0.01)
 
 
 def test_balance_of_the_first_cut():

@@ -15,7 +15,7 @@ MEASURED = {"loop.dc_gain_db": 86.1, "loop.ugf_mhz": 21.9, "loop.pm_deg": 86.0, 
             "slew.fall_v_per_us": 14.3, "op.idd_ua": 203.5, "op.vos_mv.sigma": 1.5}
 SOURCES = {name: source for name, _, source, _ in predict.ROWS}
 EXACT = {name: MEASURED[source] for name, source in SOURCES.items()}
-BOUNDED = {"ugf", "phase_margin", "slew_rise", "slew_fall"}
+RELATIVE = {"ugf": 0.25, "slew_rise": 0.25, "slew_fall": 0.25, "supply_current": 0.10, "offset_sigma": 0.35}
 
 
 def missed(predicted):
@@ -26,12 +26,27 @@ def test_exact_figures_meet_every_bound():
     assert missed(EXACT) == set()
 
 
-@pytest.mark.parametrize("name", ["ugf", "slew_rise", "slew_fall"])
-@pytest.mark.parametrize("factor, met", [(1.249, True), (1.251, False), (0.751, True), (0.749, False),
-                                         (0.5, False), (2.0, False)])
-def test_relative_bounds(name, factor, met):
-    predicted = dict(EXACT, **{name: EXACT[name] * factor})
+@pytest.mark.parametrize("name, bound", RELATIVE.items())
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("past, met", [(-0.001, True), (0.001, False)])
+def test_relative_bounds(name, bound, sense, past, met):
+    predicted = dict(EXACT, **{name: EXACT[name] * (1 + sense * (bound + past))})
     assert missed(predicted) == (set() if met else {name})
+
+
+@pytest.mark.parametrize("name", RELATIVE)
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_relative_bounds_catch_a_factor_of_two(name, factor):
+    assert missed(dict(EXACT, **{name: EXACT[name] * factor})) == {name}
+
+
+def test_swapped_pelgrom_arguments_miss_the_offset_bound():
+    # the committed record at tt: 1.345 mV from the engine, 0.68 mV with two arguments of the Pelgrom call
+    # swapped (design review T4), and 1.30 mV over 30 samples
+    measured = dict(MEASURED, **{"op.vos_mv.sigma": 1.30})
+    for sigma, met in ((1.345, True), (0.68, False)):
+        rows = {row.name: row for row in predict.compare(dict(EXACT, offset_sigma=sigma), measured)}
+        assert rows["offset_sigma"].met == met
 
 
 @pytest.mark.parametrize("shift, met", [(7.9, True), (8.1, False), (-7.9, True), (-8.1, False)])
@@ -45,9 +60,16 @@ def test_phase_margin_halved_and_doubled():
     assert missed(dict(EXACT, phase_margin=EXACT["phase_margin"] * 2)) == {"phase_margin"}
 
 
-@pytest.mark.parametrize("name", ["dc_gain", "supply_current", "offset_sigma"])
-def test_reported_figures_have_no_bound(name):
-    assert missed(dict(EXACT, **{name: EXACT[name] * 3})) == set()
+@pytest.mark.parametrize("shift, met", [(2.99, True), (3.01, False), (-2.99, True), (-3.01, False)])
+def test_dc_gain_bound(shift, met):
+    predicted = dict(EXACT, dc_gain=EXACT["dc_gain"] + shift)
+    assert missed(predicted) == (set() if met else {"dc_gain"})
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_dc_gain_off_by_a_factor_of_two(factor):
+    # 6.02 dB either way
+    assert missed(dict(EXACT, dc_gain=EXACT["dc_gain"] + 20 * math.log10(factor))) == {"dc_gain"}
 
 
 def hand_point(swap=False):
@@ -107,6 +129,13 @@ def test_table_marks_each_miss():
     assert len(lines) == 1 and lines[0].startswith("ugf") and "+100.0%" in lines[0]
 
 
+def test_table_shows_each_bound():
+    lines = predict.table(predict.compare(EXACT, MEASURED), "tt").splitlines()[2:]
+    ends = {line.split()[0]: line.rstrip()[-6:].strip() for line in lines}
+    assert ends == {"dc_gain": "3 dB", "ugf": "25%", "phase_margin": "8 deg", "slew_rise": "25%", "slew_fall": "25%",
+                    "supply_current": "10%", "offset_sigma": "35%"}
+
+
 def test_units_of_the_predicted_figures():
     figures = dataclasses.replace(hand_point(), omega_c=2 * math.pi * 1e6, slew_rate=5e6, gain=1000.0)
     prediction = type("Prediction", (), {"figures": figures, "gain_db": 60.0, "phase_margin_deg": 70.0,
@@ -152,9 +181,16 @@ def committed_at_tt(tmp_path_factory):
 def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
     _, rows = committed_at_tt
     assert [row.name for row in rows if not row.met] == []
-    # the phase margin with the 1/(Rc CI) pole and the mirror's pair, within 8 deg (design review R8)
-    margin = next(row for row in rows if row.name == "phase_margin")
-    assert abs(margin.difference) <= 8
+
+
+def test_committed_record_against_its_stored_figures(committed_at_tt):
+    # the engine against the figures that the optimizer's simulation stored in the record, apart from this run
+    prediction, _ = committed_at_tt
+    stored = record.read(RECORD)
+    predicted = predict.predicted_figures(prediction)
+    # the phase margin with the 1/(Rc CI) pole and the mirror's pair (design review R8)
+    assert predicted["phase_margin"] == pytest.approx(stored.figures["tt"]["pm_deg"], abs=8)
+    assert predicted["offset_sigma"] == pytest.approx(stored.offset["sigma_mv"], rel=0.35)
 
 
 def test_committed_record_bias_point(committed_at_tt):

@@ -44,10 +44,6 @@ class Prediction:
         return engine.decibels(self.figures.gain)
 
     @property
-    def ugf_hz(self):
-        return self.figures.omega_u / (2 * math.pi)
-
-    @property
     def phase_margin_deg(self):
         return math.degrees(self.figures.phase_margin)
 

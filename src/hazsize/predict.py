@@ -8,15 +8,17 @@ from hazsize import amplifier, corners, engine, passives, schematic, tables
 
 SAMPLES = 30
 
-# figure: unit, measured figure, and the bound (relative or in the figure's unit), None where it is only reported
+# figure: unit, measured figure, and the bound (relative, or absolute in the figure's unit)
+# A sigma from 30 mismatch samples scatters by about 13%, so the offset's bound is the widest, yet it still
+# catches a factor of 2 either way.
 ROWS = (
-    ("dc_gain", "dB", "loop.dc_gain_db", None),
+    ("dc_gain", "dB", "loop.dc_gain_db", ("absolute", 3.0)),
     ("ugf", "MHz", "loop.ugf_mhz", ("relative", 0.25)),
     ("phase_margin", "deg", "loop.pm_deg", ("absolute", 8.0)),
     ("slew_rise", "V/us", "slew.rise_v_per_us", ("relative", 0.25)),
     ("slew_fall", "V/us", "slew.fall_v_per_us", ("relative", 0.25)),
-    ("supply_current", "uA", "op.idd_ua", None),
-    ("offset_sigma", "mV", "op.vos_mv.sigma", None),
+    ("supply_current", "uA", "op.idd_ua", ("relative", 0.10)),
+    ("offset_sigma", "mV", "op.vos_mv.sigma", ("relative", 0.35)),
 )
 MISSED = "prediction missed"
 
@@ -31,19 +33,17 @@ class Row:
     unit: str
     predicted: float
     measured: float
-    bound: tuple | None
+    bound: tuple
 
     @property
     def difference(self):
-        """Relative for a relative bound and for the reported figures, in the unit for an absolute bound or dB."""
-        if self.bound and self.bound[0] == "absolute" or self.unit == "dB":
+        """Relative for a relative bound, in the figure's unit for an absolute one."""
+        if self.bound[0] == "absolute":
             return self.predicted - self.measured
         return self.predicted / self.measured - 1
 
     @property
     def met(self):
-        if self.bound is None:
-            return True
         return abs(self.difference) <= self.bound[1]
 
 
@@ -72,7 +72,7 @@ def compare(predicted, measured):
         for side, value in (("predicted", predicted[name]), ("measured", measured[source])):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise PredictionError(f"{side} {name} = {value!r} is not a number")
-        if measured[source] == 0 and not (bound and bound[0] == "absolute") and unit != "dB":
+        if measured[source] == 0 and bound[0] == "relative":
             raise PredictionError(f"measured {name} is zero, so no relative difference can be taken")
         rows.append(Row(name, unit, float(predicted[name]), float(measured[source]), bound))
     return rows
@@ -81,16 +81,12 @@ def compare(predicted, measured):
 def table(rows, corner_name):
     lines = [f"prediction at {corner_name}", f"{'figure':16} {'predicted':>11} {'measured':>11} {'difference':>11} {'bound':>9}"]
     for row in rows:
-        if row.bound and row.bound[0] == "absolute" or row.unit == "dB":
+        if row.bound[0] == "absolute":
             difference = f"{row.difference:+.2f} {row.unit}"
+            bound = f"{row.bound[1]:g} {row.unit}"
         else:
             difference = f"{row.difference:+.1%}"
-        if row.bound is None:
-            bound = "-"
-        elif row.bound[0] == "relative":
             bound = f"{row.bound[1]:.0%}"
-        else:
-            bound = f"{row.bound[1]:g} {row.unit}"
         verdict = "" if row.met else f"  {MISSED}"
         lines.append(f"{row.name:16} {row.predicted:>11.4g} {row.measured:>11.4g} {difference:>11} {bound:>9}{verdict}")
     return "\n".join(lines)
