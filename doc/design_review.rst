@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would.
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - Every dummy is tied to the net of its own well or substrate, so the pair's dummies go to tail.
      - a planted layout with a pair dummy at vdd fails the layout check; supply current after extraction
-     - yes. ``make layout-check`` reads the GDS and fails a row whose end has no dummy on its well's net, and a pair dummy on vdd by name (tests/test_layout_check.py). The planted fault tests/faults/pair_dummy_vdd.patch ties the pair's dummies to vdd and is a sign-off [[fault]] on the layout check. With the dummies on tail the supply current after extraction is 100.9 uA at tt (``.ci/run`` at commit 100c41d); with the fault it reached 1.44 mA at ff_cold_high in a one-off ``signoff run --only spec`` on the patched copy.
+     - yes. ``make layout-check`` reads the GDS and fails a row whose end has no dummy on its well's net, and a pair dummy on vdd by name (tests/test_layout_check.py). The planted fault tests/faults/pair_dummy_vdd.patch ties the pair's dummies to vdd and is a sign-off [[fault]] on the layout check. With the dummies on tail the supply current after extraction is 100.9 uA at tt (``.ci/run`` at commit 100c41d); with the fault it reached 1.44 mA at ff_cold_high (``signoff run signoff/miller_opamp.toml --only lvs,pex,drc,spec`` on a copy of commit a45e413 with the patch applied, which also failed LVS, DRC, the gain, the phase margin and the offset).
    * - R3
      - Lengths on the 5 nm grid and VDS off the table points left the engine unable to evaluate an optimized record.
      - high
@@ -60,7 +60,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - The engine adds both terms.
      - the prediction check at tt within 8 deg
-     - yes. tests/test_predict.py (test_committed_record_meets_every_bound_at_tt) holds the engine's phase margin of the committed record to ngspice's loop bench at tt within 8 deg, and ``make prediction`` gave 86.2 deg against 86.0 deg at commit 02b144d. tests/test_engine.py holds the formula to a hand calculation.
+     - yes. tests/test_predict.py (test_committed_record_meets_every_bound_at_tt) holds the engine's phase margin of the committed record to ngspice's loop bench at tt within 8 deg, and ``make prediction`` on the committed record gave 83.12 deg against 82.83 deg at commit ba302b7 (doc/hand_sizing.rst has the whole table at three corners). tests/test_engine.py holds the formula to a hand calculation.
    * - R9
      - A failed measure in a start-up trial stopped the whole Optuna study.
      - medium
@@ -103,3 +103,33 @@ Each finding of the plan's design review is kept here with the test or run that 
      - The mirror is drawn ABBA in one row and the pair as two rows, the second the first reversed. The generator refuses a placement whose centroids differ by more than a tenth of a unit pitch, and the record refuses an odd unit count in M1, M2 or the mirror.
      - a test of the centroids from the unit positions of the placement, on the committed record and two other even counts, with hand-made placements one pitch apart that must fail
      - yes, tests/test_layout.py (the centroid tests) and tests/test_record.py (the odd counts)
+   * - T1
+     - The slew bench read feed-through as slew. At 100 fF the falling output dropped past both measuring levels within 3 ns through Cc, rebounded, and only then slewed, so the 20% to 80% measure read 508 V/us where the block slews at about 11 V/us. Some optimizer trials printed -0.65 V/us and were taken as real.
+     - high
+     - Each edge runs from the first crossing of the near level to the last crossing of the far level, and a slope that is not between zero and the input edge's own is a bench error with no figure.
+     - stand-ins of a spike followed by a slow ramp on both edges; the fixed bench at 100 fF; sign-off on the fixed bench
+     - yes. tests/test_benches.py reads a spike-and-ramp stand-in within 0.5% of the slope worked out from its breakpoints, and gives a bench error for a 0.99 ns ramp on either edge. At 100 fF on the extracted block at tt the fixed bench reads 9.55 V/us rising and 10.72 V/us falling against I5/(Cc + CI) = 10.99 V/us (doc/signoff.rst). At 5 pF it reads the same figures as before at every corner, and sign-off passes on it.
+   * - T2
+     - The layout check accepted a P+ ring whose net was ``substrate``, the name every bulk gets, and every P+ tap joins the substrate, so a ring with no wire to vss passed.
+     - medium
+     - A P+ ring takes its net from a second extraction in which taps reach only their contacts and metal, and it must be vss.
+     - a planted floating-ring fault on the layout check
+     - yes. tests/faults/p_ring_floating.patch leaves out the via from M6's vss trunk to its ring. It is a sign-off [[fault]] on ``make layout-check``, which fails the ring of M6 alone. LVS, DRC, extraction and every spec row pass on it (doc/layout_check.rst), so the layout check is the only check that catches it.
+   * - T3
+     - The listed misses in tests/test_tables.py were marked xfail(strict=True) without raises=, so a missing ngspice or a crash inside the check reported as the listed miss.
+     - medium
+     - Every listed miss names the exception that its miss raises.
+     - a test where a crash inside a listed miss fails
+     - yes. Each of the four listed misses names AssertionError, and tests/test_tables.py reruns one of them in a child pytest with ngspice off PATH, where it must fail rather than report the miss.
+   * - T4
+     - A mutation that swapped two arguments of the Pelgrom call put the predicted offset sigma 48% low, and every check passed, because the prediction check only reported the offset sigma, the DC gain and the supply current.
+     - medium
+     - The prediction check bounds the DC gain to 3 dB, the supply current to 10% and the offset sigma to 35%.
+     - cases just past each bound; amplifier.offset_sigma against a hand calculation
+     - yes. tests/test_predict.py has cases just inside and past each bound, and tests/test_engine.py holds amplifier.offset_sigma to a closed-form Pelgrom sum with unequal areas within 1%. The swap now reads 0.677 mV against 1.30 mV and misses (doc/hand_sizing.rst).
+   * - T5
+     - ngspice and Magic ran with no time-out, so a hung tool hung CI.
+     - medium
+     - Every ngspice, nproc and Magic run has a limit that only a hang reaches (600 s, 60 s and 900 s against runs of 2 s or less), in a process group of its own that is killed at the limit, and the error names the run's log.
+     - a stand-in that never ends
+     - yes. tests/test_runner.py and tests/test_layout.py run stand-ins of ngspice, nproc and Magic that never end, with the limit set to 1 s, and check the error and that no process is left.

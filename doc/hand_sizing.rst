@@ -34,7 +34,7 @@ The steps are then:
 #. I5 = k5 Iref is the larger of the slew current 2 SR (Cc + 0.15 Cc) and 2 gmI / 14, which keeps the pair's gm/ID at 14 /V or less, out of weak inversion where the tables end.
 #. The pair's gm/ID is gmI / (I5/2). For each length in turn (1, 1.5, 2, 3 and 4 um), the pair is sized from the table's id/W at that gm/ID, and the mirror from gm/ID = 8 /V at the next table length up. If the Pelgrom sigma, sqrt(sigma12^2 + (gm3/gm1 x sigma34)^2), is above target, both gate areas grow by the square of the ratio.
 #. gmII puts p2 = gmII Cc / (Cc CI + Cc CII + CI CII) at 2 omega_u. M6 has L = 1 um to keep CI small, and the balance condition (W/L)6 = 2 (k7/k5)(W/L)4 fixes its current density, so its gm/ID comes from the table and k7 = gmII / (gm/ID Iref), rounded up. CI and CII follow from the table's capacitances, and the step is repeated until they settle.
-#. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity, and in a trial run of it (not committed) the default spec came out at 55 deg predicted at tt, under its 60 deg limit.
+#. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity. On the default spec's hand sizing at commit a45e413 the engine predicts 57.9 deg at tt with Rc = 1/gmII (765 Ohm) against 77.1 deg with the drawn 2.38 kOhm, so the first value falls under the 60 deg limit (``amplifier.predict`` with the resistor replaced, in a one-off script on the record of ``hazsize size specs/miller_opamp.toml --hand``).
 #. The engine evaluates the sized record at its bias point. The first length whose gain and offset sigma meet their targets is kept, and the supply current (1 + k5 + k7) Iref must stay within its limit.
 
 Widths are split into units of at most 15 um on the 5 nm grid, with an even count in the pair and the mirror. Each unit then lies in the 7 to 15 um width bin of the table, except where a small device needs fewer units.
@@ -57,9 +57,9 @@ The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units 
 Prediction check
 ----------------
 
-``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). Both slew figures are compared with min(I5/(Cc + CI), I6/(Cc + CII)). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, or the phase margin more than 8 deg. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5).
+``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). Both slew figures are compared with min(I5/(Cc + CI), I6/(Cc + CII)). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, the phase margin more than 8 deg, the DC gain more than 3 dB, the supply current more than 10%, or the offset sigma more than 35%. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5).
 
-The three specs, each sized with ``--hand`` and checked at tt at commit 1abf6c5 (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
+The three specs, each sized with ``--hand`` and checked at tt at commit ba302b7 (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ The three specs, each sized with ``--hand`` and checked at tt at commit 1abf6c5 
      - 85.38
      - 86.78
      - -1.39 dB
-     - -
+     - 3 dB
    * - UGF (MHz)
      - 17.24
      - 16.94
@@ -86,24 +86,24 @@ The three specs, each sized with ``--hand`` and checked at tt at commit 1abf6c5 
      - 8 deg
    * - Rise slew (V/us)
      - 18.26
-     - 16.57
+     - 16.56
      - +10.2%
      - 25%
    * - Fall slew (V/us)
      - 18.26
-     - 18.5
-     - -1.3%
+     - 18.41
+     - -0.8%
      - 25%
    * - Supply current (uA)
      - 210
      - 213.2
      - -1.5%
-     - -
+     - 10%
    * - Offset sigma (mV)
      - 1.443
      - 1.656
      - -12.9%
-     - -
+     - 35%
 
 tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (160 uA at commit 1abf6c5; the limit was raised later so that this spec's hand sizing meets every corner with the optimizer's margins, which the optimizer's repeatability test needs, and the sized record is the same):
 
@@ -119,7 +119,7 @@ tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (16
      - 84.84
      - 86.14
      - -1.30 dB
-     - -
+     - 3 dB
    * - UGF (MHz)
      - 7.095
      - 6.852
@@ -144,12 +144,12 @@ tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (16
      - 155
      - 158.8
      - -2.4%
-     - -
+     - 10%
    * - Offset sigma (mV)
      - 1.442
      - 1.581
      - -8.8%
-     - -
+     - 35%
 
 tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
 
@@ -165,7 +165,7 @@ tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - 85.38
      - 86.81
      - -1.43 dB
-     - -
+     - 3 dB
    * - UGF (MHz)
      - 38.78
      - 38.55
@@ -178,24 +178,70 @@ tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - 8 deg
    * - Rise slew (V/us)
      - 39.23
-     - 38.2
+     - 38.18
      - +2.7%
      - 25%
    * - Fall slew (V/us)
      - 39.23
-     - 43.96
-     - -10.8%
+     - 43.7
+     - -10.2%
      - 25%
    * - Supply current (uA)
      - 250
      - 254.3
      - -1.7%
-     - -
+     - 10%
    * - Offset sigma (mV)
      - 1.444
      - 1.573
      - -8.2%
-     - -
+     - 35%
+
+The committed record (designs/miller_opamp/sizing.toml, doc/optimizer.rst), checked at three corners at commit ba302b7 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses one bound. The engine gives one slew rate for both edges, the lesser of I5/(Cc + CI) and I6/(Cc + CII), and at ff_cold_high it predicts 8.27 V/us against a falling slew of 11.34 V/us, 27.1% low against the 25% bound. The falling edge of this record is set by the first stage, while the prediction takes the output stage's term. signoff/pending lists the miss, and ``make prediction`` checks tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - Bound
+   * - DC gain (dB)
+     - -0.25
+     - -0.12
+     - -0.23
+     - 3 dB
+   * - UGF
+     - -5.9%
+     - -3.1%
+     - -7.3%
+     - 25%
+   * - Phase margin (deg)
+     - +0.29
+     - -0.95
+     - +0.63
+     - 8 deg
+   * - Rise slew
+     - +13.8%
+     - +7.1%
+     - +15.0%
+     - 25%
+   * - Fall slew
+     - -20.0%
+     - -12.5%
+     - -27.1%
+     - 25%
+   * - Supply current
+     - -0.9%
+     - -1.0%
+     - -1.8%
+     - 10%
+   * - Offset sigma
+     - +3.5%
+     - -0.6%
+     - +10.1%
+     - 35%
 
 The first cut, which was the committed record until the optimizer replaced it at commit 100c41d, checked at three corners at commit 1abf6c5 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses no bound:
 
@@ -237,7 +283,7 @@ The first cut, which was the committed record until the optimizer replaced it at
 
 The hand-sized default record misses none there either. The tables cover tt, ss and ff only, so the engine cannot predict at sf_cold_low and fs_hot_high, and signoff/pending lists that.
 
-Two figures are only reported. The offset sigma from 30 samples scatters by about 13% (one sigma), and our samples are those of ``signoff sim``, whose 30 samples at tt gave 1.56 mV on the first cut's schematic. The engine's 1.16 mV sits near the 1.20 mV that 300 schematic samples gave for the same record (the first cut's section below). At ss_hot_low the DC gain read 6 to 7 dB high before commit 1abf6c5. The devices' own gm and gds, as ngspice reports them, agreed with the engine there, but ngspice's open-loop gain was 77.3 dB against 84.3 dB. The difference is the kit's pfet at 125 C, whose impact-ionization current from drain to body grows fast with VDS and is left out of BSIM4's gds. At ss and 125 C it more than doubles the output conductance of M7. The tables now store its slope beside gds (doc/tables.rst), and the DC gain at ss_hot_low is within 1.5 dB on both records.
+Every figure is bounded. The offset sigma from 30 samples scatters by about 13% (one sigma), so its bound of 35% is the widest, and a mutation that swapped two arguments of the Pelgrom call (0.677 mV predicted against 1.30 mV measured on the committed record, design review T4) now misses it at -47.9% (``hazsize predict`` on a copy of the tree of commit ba302b7 with the swap applied). At ss_hot_low the DC gain read 6 to 7 dB high before commit 1abf6c5. The devices' own gm and gds, as ngspice reports them, agreed with the engine there, but ngspice's open-loop gain was 77.3 dB against 84.3 dB. The difference is the kit's pfet at 125 C, whose impact-ionization current from drain to body grows fast with VDS and is left out of BSIM4's gds. At ss and 125 C it more than doubles the output conductance of M7. The tables now store its slope beside gds (doc/tables.rst), and the DC gain at ss_hot_low is within 1.5 dB on both records.
 
 The first cut
 -------------

@@ -112,6 +112,33 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
 
 The unity-gain frequency and the phase margin at ss_hot_low_rc_low have the least room, which is where the optimizer's search for less current stopped (doc/optimizer.rst). Against the record's own schematic figures, extraction costs 0.64 MHz of unity-gain frequency and 1.5 deg of phase margin at that corner.
 
+Slew measurement
+----------------
+
+The slew bench steps the unity-gain buffer between 0.4 V and 1.4 V with 1 ns edges and reads each edge between the 20% and 80% levels of the output's step. Each edge runs from the first crossing of the near level to the last crossing of the far level before the input's next edge. A fast output can overshoot both levels through Cc within a few nanoseconds of the input edge and rebound before it slews (design review T1). With first crossings on both levels, that spike was read as the slew rate. With the last crossing of the far level, the reading includes the slow slope that follows. A slope that is zero, negative or not below the input edge's own (1000 V/us) is printed as a bench error and no figure, so the row fails.
+
+At 5 pF the two measures agree. Both give 7.017 V/us rising and 10.30 V/us falling at tt on the extracted netlist, and the record check read every stored slew figure unchanged at all six corners (``make record-check`` at commit a45e413). At 100 fF they part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure at tt, extracted, 100 fF
+     - Rising (V/us)
+     - Falling (V/us)
+   * - first crossing of both levels (before commit a45e413)
+     - 9.55
+     - 508
+   * - first crossing of the near level to the last of the far level
+     - 9.55
+     - 10.72
+   * - I5/(Cc + CI) from the engine's bias point (30 uA, 2.501 pF and 0.229 pF)
+     - 10.99
+     - 10.99
+
+At 100 fF the falling output drops from 1.40 V to 0.57 V within 3 ns of the input edge, rebounds to 1.05 V and then slews at about 11 V/us down to 0.4 V. The falling figure lies 2.5% under the first stage's I5/(Cc + CI), and the rising one 13% under it. These runs used the slew deck of each commit with the load changed to 100 fF, on sign-off's extracted netlist and tt header from ``.ci/run`` on a clean clone of commit b8273a3. The bench's 5 ns print step reads both slopes within 0.04% of a 0.5 ns step at 5 pF, and within 0.9% at 100 fF, in the same runs.
+
+The bench's own tests run it on stand-ins. A clamp current into the load must read as I/C within 2% (tests/test_benches.py). A spike past both levels followed by a ramp of 5 V/us rising and 4 V/us falling must read the values worked out from its breakpoints (5.28 and 4.25 V/us) within 0.5%. Ramps of 0.99 ns, just faster than the input edge, must give a bench error on either edge, and ramps of 1.01 ns must be read.
+
 The first cut
 -------------
 

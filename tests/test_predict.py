@@ -183,6 +183,23 @@ def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
     assert [row.name for row in rows if not row.met] == []
 
 
+# the engine gives both slew edges one rate, the lesser of its two terms, and at ff_cold_high the
+# falling edge of the committed record is set by the first stage's larger term
+@pytest.mark.parametrize("corner_name", [
+    "ss_hot_low",
+    pytest.param("ff_cold_high", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: falling slew at ff_cold_high predicted 8.27 V/us against 11.34 V/us, -27.1% against 25%"))),
+])
+def test_committed_record_meets_every_bound_at_other_corners(corner_name, tmp_path):
+    from hazsize import tables
+    process, temp = {"ss_hot_low": ("ss", 125), "ff_cold_high": ("ff", -40)}[corner_name]
+    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=(process,), temps=(temp,))
+    conditions = spec.read(SPEC)
+    corner = predict.find_corner(conditions, corner_name)
+    _, rows = predict.check(record.read(RECORD), conditions, corner, tmp_path / "tables", tmp_path / "check")
+    assert [row.name for row in rows if not row.met] == []
+
+
 def test_committed_record_against_its_stored_figures(committed_at_tt):
     # the engine against the figures that the optimizer's simulation stored in the record, apart from this run
     prediction, _ = committed_at_tt

@@ -2,7 +2,7 @@
 
 hazsize sizes a two-stage Miller op-amp on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po) and carries it through to a signed-off block. A spec in TOML goes in. A sizing record, a SPICE netlist, a Magic layout with its LEF, and ngspice benches come out, and the layout is judged after extraction against the specification table.
 
-The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models, with gm/ID tables swept from the PDK's models by `make tables` (doc/tables.rst). `hazsize size SPEC --hand` sizes a new design from a spec, and the prediction check holds the engine's figures to ngspice's (doc/hand_sizing.rst). `hazsize size SPEC` then optimizes it over every corner with Optuna (doc/optimizer.rst), and the committed sizing record (designs/miller_opamp/sizing.toml) came from it. Everything not yet built is listed in signoff/pending.
+The equation engine (doc/engine.rst) evaluates the amplifier from square-law or gm/ID device models, with gm/ID tables swept from the PDK's models by `make tables` (doc/tables.rst). `hazsize size SPEC --hand` sizes a new design from a spec, and the prediction check holds each of the engine's figures (gain, unity-gain frequency, phase margin, both slew rates, supply current and offset sigma) to ngspice's at tt within a stated bound (doc/hand_sizing.rst). `hazsize size SPEC` then optimizes it over every corner with Optuna (doc/optimizer.rst), and the committed sizing record (designs/miller_opamp/sizing.toml) came from it. Everything not yet built is listed in signoff/pending.
 
 ## Set-up
 
