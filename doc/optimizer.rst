@@ -61,7 +61,7 @@ Sizing twice with the same seed and 8 trials gives byte-identical records, with 
 The committed record
 --------------------
 
-designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892, whose code differs from the present one only in the default trial count. It draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
+designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892. The code has been reorganised since then (the bench runs moved to schematic.py, the kit's facts to kit.py and the topology to topology.py), and the slew bench changed at commit a45e413, which reads the same figures at 5 pF (doc/signoff.rst). The same command rerun at commit 4e00892 under ``taskset -c 0-3`` wrote a byte-identical record. The present code has not been run for 600 trials. It draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.tom
 
 After RC extraction it passes sign-off with 102.5 uA at the worst corner (doc/signoff.rst).
 
-The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. In the 600-trial run, 17 trials drew from 85 to 100.5 uA. 16 of them missed the unity-gain frequency at its worst corner and 12 the phase margin, and the other one missed the gain and the offset bound. The best record itself has room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means trading the unity-gain frequency at ss_hot_low_rc_low against its phase margin with less current in M6, which the search did not find. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
+The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. The rerun's trial folders hold every corner's figures, and 17 of its trials drew from 85 to 100.5 uA (15 with k5 + k7 = 8 and two with 7). Held to the optimizer's margins, 16 of them missed the unity-gain frequency, whose worst corner was ss_hot_low in 15 and ss_hot_low_rc_low in one. 14 missed the rise slew, mostly at ss_hot_low, and 12 the phase margin, each at ss_hot_low_rc_low. Trial 295 (k5 = 3, k7 = 5, 96.3 uA) met every frequency and slew row with its margin and missed only the gain's margin (71.3 dB at fs_hot_high against 72 dB) and the offset bound (6.38 mV against 6 mV). The best record itself has room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means holding the unity-gain frequency at ss_hot_low and the phase margin at ss_hot_low_rc_low with less current in M6 and the tail, which the search did not find, or a larger pair for trial 295's offset. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
 
 These were the attempts, all with seed 7 on 8 cores:
 
