@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import re
 from collections import defaultdict
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 from hazsize import kit, layout, netlist, record, topology
 from hazsize.layout import magic
+from standins import hung, left_running
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_opamp" / "sizing.toml"
@@ -275,26 +277,11 @@ def test_gate_contacts_follow_the_generator_rounding():
     assert ties and all(tie.y0 - (dummy.y + 4500 + 20) >= 170 for tie in ties)
 
 
-# a hung Magic: a stand-in that starts a child which never ends and waits on it
-
-def running(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except FileNotFoundError:
-        return False
-    return state != "Z"
-
+# a hung Magic
 
 def test_hung_magic_is_stopped_and_names_its_log(tmp_path, monkeypatch):
-    import os
-    import time
-
-    ids = tmp_path / "magic.ids"
-    standin = tmp_path / "bin" / "magic"
-    standin.parent.mkdir()
-    standin.write_text(f"#!/bin/sh\nsleep 100000 &\necho $$ $! > '{ids}'\nwait\n")
-    standin.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{standin.parent}{os.pathsep}{os.environ['PATH']}")
+    ids = hung(tmp_path / "bin", "magic")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr(magic, "TIME_LIMIT", 1)
 
     stopped = r"Magic ran past its 1 s limit and was stopped; see .*miller_opamp\.magic\.log"
@@ -302,13 +289,5 @@ def test_hung_magic_is_stopped_and_names_its_log(tmp_path, monkeypatch):
         layout.build(committed(), tmp_path / "out")
     assert (tmp_path / "out" / "miller_opamp.magic.log").is_file()
     assert not (tmp_path / "out" / "miller_opamp.gds").exists()
-
-    # the stand-in and its child, after up to 50 looks 0.1 s apart
-    pids = [int(word) for word in ids.read_text().split()]
-    assert len(pids) == 2
-    for _ in range(50):
-        alive = [pid for pid in pids if running(pid)]
-        if not alive:
-            break
-        time.sleep(0.1)
-    assert alive == []
+    assert len(ids.read_text().split()) == 2
+    assert left_running(ids) == []
