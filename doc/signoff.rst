@@ -1,7 +1,7 @@
 Sign-off figures
 ================
 
-The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``.ci/run`` on a clean clone of commit 100c41d, which holds the optimized record (doc/optimizer.rst) with the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 194 s on 8 cores.
+The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``.ci/run`` on a clean clone of commit 100c41d, which holds the optimized record (doc/optimizer.rst) with the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 194 s on 8 cores. ``.ci/run`` on a clean clone of commit 865f02b, with the slew bench that reads past feed-through (below) and the floating-ring fault added, gave the same figures to the digits shown and SIGNOFF PASS, with all eight faults caught.
 
 Figures at each corner
 ----------------------
