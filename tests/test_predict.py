@@ -170,11 +170,15 @@ def test_passives_need_whole_units(tmp_path):
 
 @pytest.fixture(scope="module")
 def committed_at_tt(tmp_path_factory):
+    return check_committed("tt", tmp_path_factory.mktemp("predict"))
+
+
+def check_committed(corner_name, root):
+    """The prediction check of the committed record at a corner, on tables swept for that corner alone."""
     from hazsize import tables
-    root = tmp_path_factory.mktemp("predict")
-    tables.sweep(root / "tables", root / "sweep", processes=("tt",), temps=(27,))
     conditions = spec.read(SPEC)
-    corner = predict.find_corner(conditions, "tt")
+    corner = predict.find_corner(conditions, corner_name)
+    tables.sweep(root / "tables", root / "sweep", processes=(corner.process,), temps=(corner.temp,))
     return predict.check(record.read(RECORD), conditions, corner, root / "tables", root / "check")
 
 
@@ -191,12 +195,7 @@ def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
         "listed miss: falling slew at ff_cold_high predicted 8.27 V/us against 11.34 V/us, -27.1% against 25%"))),
 ])
 def test_committed_record_meets_every_bound_at_other_corners(corner_name, tmp_path):
-    from hazsize import tables
-    process, temp = {"ss_hot_low": ("ss", 125), "ff_cold_high": ("ff", -40)}[corner_name]
-    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=(process,), temps=(temp,))
-    conditions = spec.read(SPEC)
-    corner = predict.find_corner(conditions, corner_name)
-    _, rows = predict.check(record.read(RECORD), conditions, corner, tmp_path / "tables", tmp_path / "check")
+    _, rows = check_committed(corner_name, tmp_path)
     assert [row.name for row in rows if not row.met] == []
 
 
