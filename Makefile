@@ -1,5 +1,8 @@
-CELL := miller_opamp
-BUILD := build/$(CELL)
+DESIGN := miller_opamp
+# a design's spec is specs/DESIGN.toml, or for the test designs tests/cases/DESIGN.toml
+SPEC = $(if $(wildcard specs/$(DESIGN).toml),specs/$(DESIGN).toml,tests/cases/$(DESIGN).toml)
+BUILD = build/$(DESIGN)
+CONFIG = signoff/$(DESIGN).toml
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -19,43 +22,44 @@ $(VENV)/installed: requirements.lock
 tables:
 	$(HAZSIZE) tables
 
-# the hand sizing of the default spec, beside the committed record rather than over it
+# the hand sizing, into the build folder beside the committed record rather than over it
 size: tables
-	$(HAZSIZE) size specs/$(CELL).toml --hand --out $(BUILD)/hand/sizing.toml
+	$(HAZSIZE) size $(SPEC) --hand
 
 # the optimizer, from the hand sizing to the committed record; CI never runs it
 optimize: $(VENV)/installed tables
-	PYTHONPATH=src $(PY) -m hazsize.cli size specs/$(CELL).toml
+	PYTHONPATH=src $(PY) -m hazsize.cli size $(SPEC)$(if $(TRIALS), --trials $(TRIALS))
 
 # the committed record's stored figures against a new simulation of its schematic at every corner
 record-check: $(VENV)/installed
-	PYTHONPATH=src $(PY) -m hazsize.cli record-check
+	PYTHONPATH=src $(PY) -m hazsize.cli record-check $(SPEC)
 
 # the engine's figures of the committed record against ngspice at tt
 prediction: tables
-	$(HAZSIZE) predict
+	$(HAZSIZE) predict $(SPEC)
 
 views:
-	$(HAZSIZE) netlist --out $(BUILD)/views/$(CELL).spice
-	$(HAZSIZE) benches
+	$(HAZSIZE) netlist $(SPEC)
+	$(HAZSIZE) benches $(SPEC)
 
 layout:
-	$(HAZSIZE) layout
+	$(HAZSIZE) layout $(SPEC)
 
 # guard rings, dummies and common centroid, read from the built GDS
 layout-check: $(VENV)/installed layout
-	PYTHONPATH=src $(PY) -m hazsize.layout_check --gds $(BUILD)/$(CELL).gds --record designs/$(CELL)/sizing.toml
+	PYTHONPATH=src $(PY) -m hazsize.cli layout-check $(SPEC)
 
 signoff: views layout
-	signoff run signoff/$(CELL).toml
+	$(HAZSIZE) configuration $(SPEC)
+	signoff run $(CONFIG)
 
 test: $(VENV)/installed
 	PYTHONPATH=src $(PY) -m pytest -q
 
 # after a change to the record or a generator, refresh the committed views
 update-views: views layout
-	cp $(BUILD)/views/$(CELL).spice designs/$(CELL)/$(CELL).spice
-	cp $(BUILD)/$(CELL).lef designs/$(CELL)/$(CELL).lef
+	cp $(BUILD)/views/$(DESIGN).spice designs/$(DESIGN)/$(DESIGN).spice
+	cp $(BUILD)/$(DESIGN).lef designs/$(DESIGN)/$(DESIGN).lef
 
 clean:
 	rm -rf build

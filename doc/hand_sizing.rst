@@ -35,7 +35,49 @@ The steps are then:
 #. The pair's gm/ID is gmI / (I5/2). For each length in turn (1, 1.5, 2, 3 and 4 um), the pair is sized from the table's id/W at that gm/ID, and the mirror from gm/ID = 8 /V at the next table length up. If the Pelgrom sigma, sqrt(sigma12^2 + (gm3/gm1 x sigma34)^2), is above target, both gate areas grow by the square of the ratio.
 #. gmII puts p2 = gmII Cc / (Cc CI + Cc CII + CI CII) at 2 omega_u. M6 has L = 1 um to keep CI small, and the balance condition (W/L)6 = 2 (k7/k5)(W/L)4 fixes its current density, so its gm/ID comes from the table and k7 = gmII / (gm/ID Iref), rounded up. CI and CII follow from the table's capacitances, and the step is repeated until they settle.
 #. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity. On the default spec's hand sizing at commit a45e413 the engine predicts 57.9 deg at tt with Rc = 1/gmII (765 Ohm) against 77.1 deg with the drawn 2.38 kOhm, so the first value falls under the 60 deg limit (``amplifier.predict`` with the resistor replaced, in a one-off script on the record of ``hazsize size specs/miller_opamp.toml --hand``).
-#. The engine evaluates the sized record at its bias point. The first length whose gain and offset sigma meet their targets is kept, and the supply current (1 + k5 + k7) Iref must stay within its limit.
+#. The engine evaluates the sized record at its bias point. The first length whose gain and offset sigma meet their targets is kept, and the supply current is (1 + k5 + k7) Iref.
+
+The steps above are the procedure's first choice. Its fixed rules (Cc = 0.5 CL, M6 at the mirror's density, p2 = 2 omega_u and the first length that meets gain and offset) suit the default spec, but a heavy load at low power or a light load at high speed can miss a row with them. So the sizing prints the first choice's steps and the engine's figures at tt against every row, and where a row misses, it tries the other free choices before it gives up.
+
+A row counts as met at tt when the prediction clears the limit by a margin that leaves room for the corners and the layout. The margins come from the committed record's spread between tt and its worst corner and from the engine's own bounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Met at tt when the prediction is
+   * - dc_gain
+     - at least the limit plus 6 dB
+   * - unity_gain_frequency
+     - at least 1.6 times the limit
+   * - phase_margin
+     - at least the limit plus 15 deg
+   * - slew_rise, slew_fall
+     - at least 1.3 times the limit
+   * - supply_current
+     - at most 0.95 times the limit
+   * - offset
+     - four engine sigmas at most the limit
+
+The other choices are every combination of these, 2880 in all, evaluated with the engine in about 10 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Values
+   * - Cc against CL
+     - 0.5, 0.4, 0.3, 0.2, 0.6, 0.8, 1.0, 1.2
+   * - M6's gm/ID
+     - at the mirror's density (the first choice), or 8, 12, 15, 18 /V with the mirror's W/L set by the balance condition (W/L)4 = (k5 / 2 k7)(W/L)6
+   * - length of the pair
+     - the first that meets gain and offset, or 1, 1.5, 2, 3, 4 um
+   * - length of M6
+     - 1, 0.5, 2 um
+   * - p2 against omega_u
+     - 2, 1.5, 2.5, 3
+
+A smaller Cc lowers gmI and I5 for one unity-gain frequency, and M6 further into weak inversion lowers I6 for one gmII, which is what a heavy load at low power needs. A larger Cc or p2 further above omega_u buys phase margin, which a light load at high speed needs. Where M6's gm/ID is chosen, the mirror follows it through the balance, so the mirror's share of the offset changes with it, and only the pair grows if the offset asks. Of the choices that meet every row, the one with the least supply current is kept. Where none does, the one whose largest shortfall against its target is least is kept (ties go to the least sum of shortfalls). ``hazsize size SPEC --hand`` then writes that record with a ``Predicted miss`` line in its header for each row, prints what to try, and exits with status 1. The optimizer takes the record as its first trial either way.
 
 Widths are split into units of at most 15 um on the 5 nm grid, with an even count in the pair and the mirror. Each unit then lies in the 7 to 15 um width bin of the table, except where a small device needs fewer units.
 
@@ -105,7 +147,7 @@ The three specs, each sized with ``--hand`` and checked at tt at commit ba302b7 
      - -12.9%
      - 35%
 
-tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (160 uA at commit 1abf6c5; the limit was raised later so that this spec's hand sizing meets every corner with the optimizer's margins, which the optimizer's repeatability test needs, and the sized record is the same):
+tests/cases/heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (160 uA at commit 1abf6c5; the limit was raised later so that this spec's hand sizing meets every corner with the optimizer's margins, which the optimizer's repeatability test needs, and the sized record is the same):
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +193,7 @@ tests/cases/spec_heavy_load.toml, 10 pF load, 5 uA reference, at most 170 uA (16
      - -8.8%
      - 35%
 
-tests/cases/spec_light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
+tests/cases/light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ A trial writes its record and netlist and runs the op, loop and slew benches at 
 
 The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the command, the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock.
 
-Sizing twice with the same seed and 8 trials gives byte-identical records, with one worker and with four (tests/test_optimize.py, design review R10). The test sizes tests/cases/spec_heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
+Sizing twice with the same seed and 8 trials gives byte-identical records, with one worker and with four (tests/test_optimize.py, design review R10). The test sizes tests/cases/heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
 
 The committed record
 --------------------

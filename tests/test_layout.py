@@ -187,7 +187,8 @@ def test_cli_reports_a_layout_error(tmp_path, monkeypatch, capsys):
     from hazsize import cli
 
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    assert cli.main(["layout", "--record", str(RECORD), "--build", str(tmp_path / "build")]) == 1
+    spec_path = ROOT / "specs" / "miller_opamp.toml"
+    assert cli.main(["layout", str(spec_path), "--record", str(RECORD), "--build", str(tmp_path / "build")]) == 1
     assert "PDK_ROOT does not hold" in capsys.readouterr().err
 
 

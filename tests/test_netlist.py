@@ -98,5 +98,6 @@ def test_garbled_record_writes_nothing(tmp_path):
     bad = tmp_path / "sizing.toml"
     bad.write_text(GOOD.replace("k7 = 15", "k7 = fifteen"))
     out = tmp_path / "out.spice"
-    assert cli.main(["netlist", "--record", str(bad), "--out", str(out)]) == 1
+    spec_path = Path(__file__).resolve().parent.parent / "specs" / "miller_opamp.toml"
+    assert cli.main(["netlist", str(spec_path), "--record", str(bad), "--out", str(out)]) == 1
     assert not out.exists()

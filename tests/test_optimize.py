@@ -1,10 +1,12 @@
+import dataclasses
 import io
+import re
 from pathlib import Path
 
 import optuna
 import pytest
 
-from hazsize import corners, ngspice, optimize, record, recheck, schematic, spec, tables
+from hazsize import corners, ngspice, optimize, record, recheck, schematic, sizing, spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "miller_opamp.toml"
@@ -18,6 +20,7 @@ EDGE = {"dc_gain_db": 72.0, "ugf_mhz": 11.0, "pm_deg": 65.0, "rise_v_per_us": 5.
 BOUNDS = {"k5": (1, 8), "k7": (2, 23)}
 FIGURE_OF = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_deg", "slew_rise": "rise_v_per_us",
              "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
+TWO_CORNERS = [corners.Corner("tt", "tt", 27, 3.3), corners.Corner("ss_hot_low", "ss", 125, 3.0, "high", "high")]
 
 
 def violations(figures, offset=6.0):
@@ -99,66 +102,450 @@ def fake_measure(sizing_record, spec_, every_corner, folder, workers=None, gener
     return {corner.name: dict(figures) for corner in every_corner}
 
 
-@pytest.fixture()
-def quick_study(monkeypatch, tmp_path_factory):
-    monkeypatch.setattr(schematic, "measure", fake_measure)
-    monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 1.0)
+def graded_measure(sizing_record, spec_, every_corner, folder, workers=None, generator="", pdk_root=None):
+    """Figures that follow most of the search variables, each corner a little worse than the one before, so that
+    TPE has a landscape to learn. The hand sizing of tests/cases/sizing_ok.toml is feasible on it."""
+    if sizing_record.m6.units == 13:
+        raise ngspice.NgspiceError(f"{folder}/tt_op/tt_op.log: no value printed for idd_ua")
+    figures = {}
+    for index, corner in enumerate(every_corner):
+        slew = 1.5 * sizing_record.k5 * (1 - 0.02 * index)
+        figures[corner.name] = {
+            "dc_gain_db": 60.0 + 4 * sizing_record.m1.l_um + 2 * sizing_record.mirror.l_um - index,
+            "ugf_mhz": 0.5 * sizing_record.m1.w_um / sizing_record.cc_units * (1 - 0.05 * index),
+            "pm_deg": 45.0 + 2 * sizing_record.m6.units + 3 * sizing_record.cc_units - index,
+            "rise_v_per_us": slew,
+            "fall_v_per_us": slew + 0.05 * sizing_record.k7,
+            "idd_ua": (10.0 * (1 + sizing_record.k5 + sizing_record.k7) + 0.1 * sizing_record.m6.units)
+            * (1 + 0.01 * index),
+            "vos_mv": 0.1,
+        }
+    return figures
+
+
+@pytest.fixture(scope="module")
+def quick_tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("quick_tables")
     tables.sweep(folder / "tables", folder / "runs", processes=("tt",), temps=(27,))
     return folder / "tables"
 
 
+@pytest.fixture()
+def quick_study(monkeypatch, quick_tables):
+    monkeypatch.setattr(schematic, "measure", fake_measure)
+    monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 1.0)
+    return quick_tables
+
+
+class Calls:
+    """The benches and the hand sizing replaced, with a count of each call."""
+
+    def __init__(self, monkeypatch, tables_folder, misses=()):
+        self.tables = tables_folder
+        self.measured = 0
+        self.sampled = 0
+        self.misses = list(misses)
+        monkeypatch.setattr(schematic, "measure", self.measure)
+        monkeypatch.setattr(schematic, "offset_samples", self.offset_samples)
+        monkeypatch.setattr(sizing, "size", self.size)
+        monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 1.0)
+
+    def measure(self, *arguments, **keywords):
+        self.measured += 1
+        return graded_measure(*arguments, **keywords)
+
+    def offset_samples(self, sizing_record, spec_, corner, folder, samples, workers=None, generator=""):
+        self.sampled += 1
+        return {"samples": samples, "mean_mv": 0.1, "sigma_mv": 1.2}
+
+    def size(self, conditions, tables_folder, folder, pdk_root=None):
+        hand = dataclasses.replace(record.read(HAND), cell=conditions.design)
+        return sizing.Result(record=hand, prediction=None, log=sizing.Log(), misses=self.misses)
+
+
+@pytest.fixture()
+def calls(monkeypatch, quick_tables):
+    return Calls(monkeypatch, quick_tables)
+
+
+def run(tables_folder, folder, storage, trials, spec_path=SPEC, **options):
+    out = io.StringIO()
+    text, _ = optimize.size(spec.read(spec_path), spec_path, TWO_CORNERS, tables_folder, folder, storage, trials,
+                            out=out, **options)
+    return text, out.getvalue()
+
+
+def stored_trials(storage, name="miller_opamp_tpe_seed7"):
+    return optuna.load_study(study_name=name, storage=f"sqlite:///{storage}").get_trials(deepcopy=False)
+
+
+def without_resumes(text):
+    return [line for line in text.splitlines() if not line.startswith("# Resumed at")]
+
+
+def interrupt(storage, name="miller_opamp_tpe_seed7"):
+    """A trial asked for and left running, as a killed run leaves it."""
+    search = optuna.load_study(study_name=name, storage=f"sqlite:///{storage}")
+    trial = search.ask()
+    optimize.suggest(trial, record.read(HAND), BOUNDS)
+    return trial.number
+
+
 def test_failed_trial_is_infeasible_and_the_study_goes_on(quick_study, tmp_path):
     hand = record.read(HAND)
-    every_corner = [corners.Corner("tt", "tt", 27, 3.3), corners.Corner("ss_hot_low", "ss", 125, 3.0, "high", "high")]
     out = io.StringIO()
     params = dict(optimize.start(hand, BOUNDS), k5=3)
     sampler_trials = 12
-    best, figures, search = optimize.study(spec.read(SPEC), hand, every_corner, quick_study, tmp_path,
-                                           trials=sampler_trials, out=out, first=[params])
+    search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+                            tmp_path / "study.sqlite3", trials=sampler_trials, out=out, first=[params])
     failed = [trial for trial in search.trials if "failure" in trial.user_attrs]
     assert failed and failed[0].number == 0
     assert failed[0].value == optimize.FAILED_CURRENT_UA
-    assert failed[0].user_attrs["constraints"] == [optimize.FAILED_VIOLATION] * (len(optimize.MARGINS) + 1)
+    assert failed[0].user_attrs["constraints"] == [optimize.FAILED_VIOLATION] * len(optimize.ROWS)
     assert len(search.trials) == sampler_trials
     lines = out.getvalue().splitlines()
-    assert lines[0].startswith("trial 0: failed (") and lines[0].endswith("infeasible")
-    assert len(lines) == sampler_trials
+    assert lines[0] == f"a new study miller_opamp_tpe_seed7 in {tmp_path / 'study.sqlite3'}, with 1 warm start"
+    assert lines[1].startswith("trial 0: failed (") and lines[1].endswith("infeasible")
+    assert len(lines) == sampler_trials + 1
     # slew at 2 V/us per unit of k5 must reach 5.5 V/us, so the best current has k5 = 3 excluded and k5 >= 3
-    assert best.k5 >= 4 and figures["tt"]["idd_ua"] == (1 + best.k5 + best.k7) * 10.0
-
-
-def test_no_feasible_trial_is_an_error(quick_study, tmp_path, monkeypatch):
-    hand = record.read(HAND)
-    monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 7.0)
-    with pytest.raises(optimize.OptimizeError, match="no feasible trial in 3"):
-        optimize.study(spec.read(SPEC), hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study, tmp_path,
-                       trials=3, out=io.StringIO())
+    best = optimize.best_trial(search.trials)
+    assert best.params["k5"] >= 4 and best.user_attrs["worst"]["supply_current"] == (1 + best.params["k5"] +
+                                                                                      best.params["k7"]) * 10.0
 
 
 def test_random_sampler_for_comparison(quick_study, tmp_path):
     hand = record.read(HAND)
-    best, _, search = optimize.study(spec.read(SPEC), hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
-                                     tmp_path, trials=6, out=io.StringIO(), sampler_name="random")
+    search = optimize.study(spec.read(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
+                            tmp_path / "runs", tmp_path / "study.sqlite3", trials=6, out=io.StringIO(),
+                            sampler_name="random")
     assert isinstance(search.sampler, optuna.samplers.RandomSampler) and len(search.trials) == 6
+    assert search.study_name == "miller_opamp_random_seed7"
     with pytest.raises(optimize.OptimizeError, match="sampler 'grid' is neither tpe nor random"):
-        optimize.study(spec.read(SPEC), hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study, tmp_path,
-                       trials=1, out=io.StringIO(), sampler_name="grid")
+        optimize.study(spec.read(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
+                       tmp_path / "runs", tmp_path / "study.sqlite3", trials=1, out=io.StringIO(),
+                       sampler_name="grid")
 
 
 def test_corners_without_tt(quick_study, tmp_path):
     with pytest.raises(optimize.OptimizeError, match="must include tt"):
-        optimize.study(spec.read(SPEC), record.read(HAND), [corners.Corner("ss", "ss", 125, 3.0)], quick_study,
-                       tmp_path, trials=1, out=io.StringIO())
+        optimize.study(spec.read(SPEC), SPEC, record.read(HAND), [corners.Corner("ss", "ss", 125, 3.0)], quick_study,
+                       tmp_path / "runs", tmp_path / "study.sqlite3", trials=1, out=io.StringIO())
+    assert not (tmp_path / "study.sqlite3").exists()
+
+
+# the progress line
+
+FOUND = {"dc_gain": 80.0, "ugf": 12.345, "phase_margin": 66.0, "slew_rise": 6.0, "slew_fall": 7.0,
+         "supply_current": 123.4}
+MET = [-0.1, -0.2, -0.05, -0.3, -0.3, -0.4, -0.25]
 
 
 def test_trial_line():
-    found = {"dc_gain": 80.0, "ugf": 12.345, "phase_margin": 66.0, "slew_rise": 6.0, "slew_fall": 7.0,
-             "supply_current": 123.4}
-    assert optimize.line(5, found, 4.5, True, 120.0) == (
-        "trial 5: gain 80.0 dB, ugf 12.35 MHz, pm 66.0 deg, rise 6.00, fall 7.00 V/us, idd 123.4 uA, "
-        "offset bound 4.50 mV, feasible, best 120.0 uA")
-    assert optimize.line(6, found, 6.5, False, None).endswith("offset bound 6.50 mV, infeasible, best none yet")
+    assert optimize.line(5, FOUND, 4.5, MET, 120.0) == (
+        "trial 5: worst phase_margin -5.0%, gain 80.0 dB, ugf 12.35 MHz, pm 66.0 deg, rise 6.00, fall 7.00 V/us, "
+        "idd 123.4 uA, offset bound 4.50 mV, feasible, best 120.0 uA")
+    broken = MET[:-1] + [0.0833]
+    assert optimize.line(6, FOUND, 6.5, broken, None) == (
+        "trial 6: worst offset +8.3%, gain 80.0 dB, ugf 12.35 MHz, pm 66.0 deg, rise 6.00, fall 7.00 V/us, "
+        "idd 123.4 uA, offset bound 6.50 mV, infeasible, best none yet")
+
+
+@pytest.mark.parametrize("ugf, supply, row", [(0.12, 0.03, "ugf"), (0.03, 0.12, "supply_current")])
+def test_trial_line_names_the_larger_of_two_violations(ugf, supply, row):
+    violations = list(MET)
+    violations[optimize.ROWS.index("ugf")] = ugf
+    violations[optimize.ROWS.index("supply_current")] = supply
+    assert optimize.worst_margin(violations) == (row, 0.12)
+    assert optimize.line(7, FOUND, 1.0, violations, 150.0).startswith(f"trial 7: worst {row} +12.0%, ")
+    assert optimize.line(7, FOUND, 1.0, violations, 150.0).endswith(", infeasible, best 150.0 uA")
+
+
+def test_trial_line_on_equal_violations_names_the_first_row():
+    violations = [0.05, 0.05] + MET[2:]
+    assert optimize.worst_margin(violations) == ("dc_gain", 0.05)
+
+
+# the picks from stored trials
+
+def frozen(number, violations, value=100.0):
+    trial = optuna.trial.create_trial(state=optuna.trial.TrialState.COMPLETE, value=value,
+                                      user_attrs={"constraints": violations})
+    trial.number = number
+    return trial
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_violating_takes_the_least_largest_violation(order):
+    trials = [frozen(0, [0.30, 0.0, -0.1]), frozen(1, [0.05, 0.05, 0.05])]
+    assert optimize.least_violating([trials[index] for index in order]).number == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_violating_tie_on_the_largest_goes_to_the_least_sum(order):
+    trials = [frozen(0, [0.1, 0.08, -0.5]), frozen(1, [0.1, 0.02, 0.01])]
+    assert optimize.least_violating([trials[index] for index in order]).number == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_violating_tie_on_both_goes_to_the_lower_trial(order):
+    trials = [frozen(4, [0.1, 0.05, -0.5]), frozen(9, [0.05, 0.1, -0.2])]
+    assert optimize.least_violating([trials[index] for index in order]).number == 4
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_best_trial_least_current_then_lower_trial(order):
+    trials = [frozen(3, [-0.1], value=120.0), frozen(5, [-0.1], value=120.0), frozen(1, [0.01], value=90.0)]
+    assert optimize.best_trial([trials[index] for index in order]).number == 3
+    assert optimize.best_trial([frozen(1, [0.01], value=90.0)]) is None
+
+
+@pytest.mark.parametrize("row, value, corner, limit, violation, text", [
+    ("ugf", 9.81, "ss_hot_low", 10.0, 0.119,
+     "ugf: 9.81 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +11.9% of the limit"),
+    ("dc_gain", 71.3, "fs_hot_high", 70.0, 0.01,
+     "dc_gain: 71.3 dB at fs_hot_high against 72 dB (the limit 70 dB plus 2 dB), +1.0% of the limit"),
+    ("supply_current", 260.3, "fs_hot_high", 250.0, 0.0412,
+     "supply_current: 260.3 uA at fs_hot_high against 250 uA (the limit), +4.1% of the limit"),
+    ("offset", 6.38, "tt", 6.0, 0.0633,
+     "offset: bound 6.38 mV, abs(vos) at tt plus 4 sigma, against the limit 6 mV, +6.3% of the limit"),
+])
+def test_blocking_row_text(row, value, corner, limit, violation, text):
+    assert optimize.blocking(row, value, corner, limit, violation) == text
+
+
+def stored_trial(hand, figures, offset, value):
+    """A finished trial of an in-memory study, with the attributes that the study stores."""
+    search = optuna.create_study()
+    search.enqueue_trial(optimize.start(hand, BOUNDS))
+    trial = search.ask()
+    optimize.suggest(trial, hand, BOUNDS)
+    found = optimize.worst_corners(figures)
+    for key, attr in (("figures", figures), ("offset_bound", offset),
+                      ("constraints", optimize.constraints(figures, LIMITS, offset)),
+                      ("worst", {row: pair[0] for row, pair in found.items()}),
+                      ("worst_corners", {row: pair[1] for row, pair in found.items()})):
+        trial.set_user_attr(key, attr)
+    search.tell(trial, value)
+    return search.trials[0]
+
+
+def test_infeasible_names_each_blocking_row_with_its_figure():
+    hand = record.read(HAND)
+    trial = stored_trial(hand, {"tt": dict(EDGE, ugf_mhz=12.0), "ss_hot_low": dict(EDGE, ugf_mhz=10.5, pm_deg=64.0)},
+                         5.0, 250.0)
+    trial.number = 17
+    error = optimize.infeasible([trial], 20, hand, BOUNDS, LIMITS, ["Generated for a test, seed 7, 20 trials."])
+    assert isinstance(error, optimize.Infeasible)
+    assert error.blocking == [
+        "ugf: 10.5 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +5.0% of the limit",
+        "phase_margin: 64 deg at ss_hot_low against 65 deg (the limit 60 deg plus 5 deg), +1.7% of the limit",
+    ]
+    assert str(error) == ("no feasible trial in 20; the least-violating one, trial 17, is blocked by "
+                          + "; ".join(error.blocking))
+    lines = error.text.splitlines()
+    assert lines[0] == ("# NOT feasible: no trial of 20 meets every row with its margin, and this is the "
+                        "least-violating one, trial 17.")
+    assert lines[1] == "# Generated for a test, seed 7, 20 trials."
+    assert lines[2:4] == [f"# blocked by {text}" for text in error.blocking]
+    written = record.parse(error.text)
+    assert (written.m1, written.k5, written.k7) == (hand.m1, hand.k5, hand.k7)
+    assert written.figures["ss_hot_low"]["ugf_mhz"] == 10.5 and written.offset is None
+
+
+def test_every_trial_failed_is_an_error_without_a_record():
+    trial = frozen(0, [optimize.FAILED_VIOLATION] * len(optimize.ROWS))
+    trial.user_attrs["failure"] = "tt_op.log: no value printed for idd_ua"
+    error = optimize.infeasible([trial], 1, record.read(HAND), BOUNDS, LIMITS, [])
+    assert type(error) is optimize.OptimizeError
+    assert str(error) == "no trial of 1 ran to its end; the last failed with: tt_op.log: no value printed for idd_ua"
+
+
+# the study in its storage
+
+STUDY = "miller_opamp_tpe_seed7"
+COMPLETE = optuna.trial.TrialState.COMPLETE
+FAIL = optuna.trial.TrialState.FAIL
+WHOLE, PART = 16, 11
+
+
+def complete_params(storage):
+    return [trial.params for trial in stored_trials(storage) if trial.state == COMPLETE]
+
+
+def test_size_writes_a_record_from_the_study(calls, tmp_path):
+    storage = tmp_path / "build" / "study.sqlite3"
+    text, out = run(calls.tables, tmp_path, storage, 12)
+    lines = text.splitlines()
+    assert lines[0] == f"# Generated by `hazsize size {SPEC}` from {SPEC}, seed 7, 12 trials; do not edit, size again."
+    assert not any(line.startswith("# Resumed") for line in lines)
+    written = record.parse(text)
+    assert set(written.figures) == {"tt", "ss_hot_low"} and written.offset["samples"] == 30
+    assert calls.measured == 12 and calls.sampled == 1
+    assert [line.split(":")[0] for line in out.splitlines() if line.startswith("trial ")] == \
+        [f"trial {number}" for number in range(12)]
+    trials = stored_trials(storage)
+    assert [trial.state for trial in trials] == [COMPLETE] * 12
+    assert [trial.params for trial in trials[:3]] == optimize.warm_starts(record.read(HAND), BOUNDS)
+    assert "worst" in trials[0].user_attrs and trials[0].user_attrs["offset_bound"] == 1.0
+
+
+def test_a_resumed_study_writes_the_record_of_one_run(calls, tmp_path):
+    whole, _ = run(calls.tables, tmp_path / "whole", tmp_path / "whole.sqlite3", WHOLE)
+    run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", PART)
+    parts, out = run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", WHOLE)
+    assert out.splitlines()[0] == f"resuming the study {STUDY} in {tmp_path / 'parts.sqlite3'} at 11 finished trials"
+    assert "# Resumed at 11 finished trials." in parts.splitlines()
+    assert without_resumes(parts) == whole.splitlines()
+    assert complete_params(tmp_path / "parts.sqlite3") == complete_params(tmp_path / "whole.sqlite3")
+
+
+def test_a_trial_left_running_is_marked_failed_on_resume(calls, tmp_path):
+    whole, _ = run(calls.tables, tmp_path / "whole", tmp_path / "whole.sqlite3", WHOLE)
+    run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", PART)
+    left = interrupt(tmp_path / "parts.sqlite3")
+    parts, out = run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", WHOLE)
+    trials = stored_trials(tmp_path / "parts.sqlite3")
+    assert left == PART and trials[left].state == FAIL
+    assert len(trials) == WHOLE + 1 and [trial.state for trial in trials].count(COMPLETE) == WHOLE
+    assert out.splitlines()[0].endswith("at 11 finished trials (trial 11 left running, marked failed)")
+    assert "# Resumed at 11 finished trials (trial 11 left running, marked failed)." in parts.splitlines()
+    assert without_resumes(parts) == whole.splitlines()
+    assert complete_params(tmp_path / "parts.sqlite3") == complete_params(tmp_path / "whole.sqlite3")
+
+
+def test_a_warm_start_left_running_keeps_its_place(calls, tmp_path):
+    whole, _ = run(calls.tables, tmp_path / "whole", tmp_path / "whole.sqlite3", 6)
+    run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", 1)
+    left = interrupt(tmp_path / "parts.sqlite3")
+    run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", 4)
+    parts, _ = run(calls.tables, tmp_path / "parts", tmp_path / "parts.sqlite3", 6)
+    trials = stored_trials(tmp_path / "parts.sqlite3")
+    assert left == 1 and trials[1].state == FAIL and "fixed_params" in trials[1].system_attrs
+    params = complete_params(tmp_path / "parts.sqlite3")
+    assert params[:3] == optimize.warm_starts(record.read(HAND), BOUNDS)
+    assert params == complete_params(tmp_path / "whole.sqlite3")
+    assert ("# Resumed at 1 finished trial (trial 1 left running, marked failed) and at 4 finished trials."
+            in parts.splitlines())
+    assert without_resumes(parts) == whole.splitlines()
+
+
+def test_fewer_trials_than_stored_run_none_and_give_the_record_of_that_count(calls, tmp_path):
+    storage = tmp_path / "study.sqlite3"
+    whole, _ = run(calls.tables, tmp_path / "a", storage, WHOLE)
+    measured = calls.measured
+    fewer, out = run(calls.tables, tmp_path / "a", storage, 6)
+    assert calls.measured == measured and len(stored_trials(storage)) == WHOLE
+    assert out.splitlines() == [f"the study {STUDY} in {storage} holds 16 finished trials, so no trial is run"]
+    fresh, _ = run(calls.tables, tmp_path / "b", tmp_path / "fresh.sqlite3", 6)
+    assert fewer == fresh
+
+    # the offset samples of a record are stored with the study and not run again
+    sampled = calls.sampled
+    assert run(calls.tables, tmp_path / "a", storage, WHOLE)[0] == whole
+    assert calls.sampled == sampled and calls.measured == measured + 6
+
+
+def test_another_seed_or_sampler_is_a_study_of_its_own(calls, tmp_path):
+    storage = tmp_path / "study.sqlite3"
+    texts = [run(calls.tables, tmp_path, storage, 4)[0], run(calls.tables, tmp_path, storage, 4, seed=8)[0],
+             run(calls.tables, tmp_path, storage, 4, sampler_name="random")[0]]
+    names = ["miller_opamp_random_seed7", "miller_opamp_tpe_seed7", "miller_opamp_tpe_seed8"]
+    assert sorted(optuna.get_all_study_names(f"sqlite:///{storage}")) == names
+    assert all(len(stored_trials(storage, name)) == 4 for name in names)
+    assert calls.measured == 12
+    assert "seed 8, 4 trials;" in texts[1].splitlines()[0]
+    assert "seed 7, 4 trials, random sampler;" in texts[2].splitlines()[0]
+
+
+def spec_copy(folder, extra=""):
+    limits = ROOT / "signoff" / "miller_opamp.limits.toml"
+    text = re.sub(r'^limits = ".*"$', f'limits = "{limits}"', SPEC.read_text(), count=1, flags=re.M)
+    path = folder / "spec.toml"
+    path.write_text(text + extra)
+    return path
+
+
+def test_a_study_whose_inputs_changed_is_refused(calls, tmp_path, monkeypatch):
+    storage = tmp_path / "study.sqlite3"
+    path = spec_copy(tmp_path)
+    run(calls.tables, tmp_path, storage, 3, spec_path=path)
+    spec_copy(tmp_path, "# another comment\n")
+    message = (rf"{re.escape(str(storage))}: the study {STUDY} was made from other inputs, the first of them the spec "
+               rf"file's text \(sha256 \w{{12}} stored, sha256 \w{{12}} now\); remove {re.escape(str(storage))}, or "
+               rf"the study {STUDY} in it, to start again")
+    with pytest.raises(optimize.OptimizeError, match=message):
+        run(calls.tables, tmp_path, storage, 6, spec_path=path)
+
+    spec_copy(tmp_path)
+    original = calls.size
+    monkeypatch.setattr(sizing, "size", lambda *arguments: dataclasses.replace(
+        original(*arguments), record=dataclasses.replace(original(*arguments).record, k7=14)))
+    with pytest.raises(optimize.OptimizeError, match="the first of them the hand sizing's record"):
+        run(calls.tables, tmp_path, storage, 6, spec_path=path)
+    assert len(stored_trials(storage)) == 3 and calls.measured == 3
+
+
+def test_a_garbled_storage_is_an_optimize_error(calls, tmp_path):
+    storage = tmp_path / "study.sqlite3"
+    storage.write_text("a text file, not an SQLite database\n" * 100)
+    with pytest.raises(optimize.OptimizeError, match=r"study\.sqlite3: not readable as an Optuna study storage "
+                                                     r"\(.*file is not a database\); remove it to start again"):
+        run(calls.tables, tmp_path, storage, 3)
+    assert calls.measured == 0
+
+
+def test_a_study_whose_creation_was_cut_short_is_refused(calls, tmp_path):
+    storage = tmp_path / "study.sqlite3"
+    optuna.create_study(storage=f"sqlite:///{storage}", study_name=STUDY)
+    with pytest.raises(optimize.OptimizeError, match=rf"the study {STUDY} stores no inputs, because its creation was "
+                                                     rf"cut short; remove .*study\.sqlite3, or the study {STUDY} in it"):
+        run(calls.tables, tmp_path, storage, 3)
+    assert calls.measured == 0
+
+
+def test_a_missing_spec_file_is_an_optimize_error(calls, tmp_path):
+    conditions = spec.read(SPEC)
+    with pytest.raises(optimize.OptimizeError, match=r"nothere\.toml: cannot read"):
+        optimize.size(conditions, tmp_path / "nothere.toml", TWO_CORNERS, calls.tables, tmp_path,
+                      tmp_path / "study.sqlite3", 3, out=io.StringIO())
+
+
+def test_a_study_without_a_feasible_trial_raises_infeasible(calls, tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize, "offset_bound", lambda *arguments: 7.0)
+    with pytest.raises(optimize.Infeasible) as caught:
+        run(calls.tables, tmp_path, tmp_path / "study.sqlite3", 4)
+    assert caught.value.blocking == [
+        "offset: bound 7 mV, abs(vos) at tt plus 4 sigma, against the limit 6 mV, +16.7% of the limit"]
+    lines = caught.value.text.splitlines()
+    assert lines[0] == ("# NOT feasible: no trial of 4 meets every row with its margin, and this is the "
+                        "least-violating one, trial 0.")
+    assert lines[1].endswith("seed 7, 4 trials; do not edit, size again.")
+    assert f"# blocked by {caught.value.blocking[0]}" in lines
+    assert record.parse(caught.value.text).k7 == record.read(HAND).k7
+    assert calls.sampled == 0
+
+
+def test_a_trial_folder_left_from_before_is_cleared(calls, tmp_path):
+    stale = tmp_path / "trials" / STUDY / "trial_0" / "tt_op" / "tt_op.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("idd_ua = 1\n")
+    run(calls.tables, tmp_path, tmp_path / "study.sqlite3", 2)
+    assert not stale.exists()
+
+
+def test_the_hand_sizing_misses_are_named_and_it_is_the_first_trial(monkeypatch, quick_tables, tmp_path):
+    found = Calls(monkeypatch, quick_tables, misses=["phase_margin", "slew_rise"])
+    _, out = run(found.tables, tmp_path, tmp_path / "study.sqlite3", 2)
+    assert out.splitlines()[0] == ("the hand sizing misses phase_margin, slew_rise; the study takes it as its first "
+                                   "trial all the same")
+    assert stored_trials(tmp_path / "study.sqlite3")[0].params == optimize.start(record.read(HAND), BOUNDS)
+    assert found.measured == 2
+
+
+@pytest.mark.parametrize("trials", [0, -3, 2.5, True])
+def test_a_count_of_trials_below_one_or_not_whole(calls, tmp_path, trials):
+    with pytest.raises(optimize.OptimizeError, match="a study needs 1 trial or more"):
+        run(calls.tables, tmp_path, tmp_path / "study.sqlite3", trials)
 
 
 # the record check
@@ -272,8 +659,6 @@ def test_record_check_nan_stored():
 
 # the record check's runs, with the benches replaced
 
-TWO_CORNERS = [corners.Corner("tt", "tt", 27, 3.3), corners.Corner("ss_hot_low", "ss", 125, 3.0, "high", "high")]
-
 
 def no_simulation(*arguments, **keywords):
     raise AssertionError("the record check simulated a record that it must refuse")
@@ -333,16 +718,22 @@ def test_garbled_figures_in_a_record(old, new, words):
 
 # determinism (design review R10)
 
-def test_same_seed_gives_the_same_record_with_one_worker_and_with_four(tmp_path):
+def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path):
     # the heavy-load spec, whose hand sizing is feasible already, so that 8 trials write a record
     tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
-    conditions = spec.read(ROOT / "tests" / "cases" / "spec_heavy_load.toml")
+    path = "tests/cases/heavy_load.toml"
+    conditions = spec.read(ROOT / path)
     every_corner = corners.every(conditions, ROOT / "signoff" / "miller_opamp.toml")
-    texts = []
-    for workers in (1, 4):
-        text, _ = optimize.size(conditions, "tests/cases/spec_heavy_load.toml", every_corner, tmp_path / "tables",
-                                tmp_path / f"size_{workers}", trials=8, workers=workers, out=io.StringIO())
-        texts.append(text)
-    assert texts[0] == texts[1]
-    assert "seed 7, 8 trials" in texts[0].splitlines()[0]
-    assert len(record.parse(texts[0]).figures) == 6
+
+    def size(name, trials, workers):
+        text, _ = optimize.size(conditions, path, every_corner, tmp_path / "tables", tmp_path / name,
+                                tmp_path / f"{name}.sqlite3", trials=trials, workers=workers, out=io.StringIO())
+        return text
+
+    whole = size("whole", 8, 1)
+    size("parts", 5, 3)
+    parts = size("parts", 8, 3)
+    assert "# Resumed at 5 finished trials." in parts.splitlines()
+    assert without_resumes(parts) == whole.splitlines()
+    assert "seed 7, 8 trials" in whole.splitlines()[0]
+    assert len(record.parse(whole).figures) == 6

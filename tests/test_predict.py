@@ -231,7 +231,7 @@ def test_command_prints_the_table_and_fails_on_a_miss(monkeypatch, capsys):
     rows = predict.compare(dict(EXACT, ugf=EXACT["ugf"] * 2), MEASURED)
     monkeypatch.setattr(predict, "check", lambda *arguments, **keywords: (None, rows))
     from hazsize import cli
-    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt"]) == 1
+    assert cli.main(["predict", str(SPEC), "--record", str(RECORD), "--corner", "tt"]) == 1
     captured = capsys.readouterr()
     assert "prediction at tt" in captured.out and "ugf" in captured.out
     assert "hazsize: prediction missed: ugf at tt" in captured.err
@@ -241,11 +241,11 @@ def test_command_passes_when_every_bound_holds(monkeypatch, capsys):
     rows = predict.compare(EXACT, MEASURED)
     monkeypatch.setattr(predict, "check", lambda *arguments, **keywords: (None, rows))
     from hazsize import cli
-    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt", "--corner", "ss_hot_low"]) == 0
+    assert cli.main(["predict", str(SPEC), "--record", str(RECORD), "--corner", "tt", "--corner", "ss_hot_low"]) == 0
     assert capsys.readouterr().out.count("prediction at ") == 2
 
 
 def test_command_names_an_unknown_corner(capsys):
     from hazsize import cli
-    assert cli.main(["predict", "--record", str(RECORD), "--spec", str(SPEC), "--corner", "tt_hot"]) == 1
+    assert cli.main(["predict", str(SPEC), "--record", str(RECORD), "--corner", "tt_hot"]) == 1
     assert "no corner named tt_hot" in capsys.readouterr().err

@@ -192,3 +192,24 @@ def test_missing_limits_file(tmp_path):
 def test_missing_spec_file(tmp_path):
     with pytest.raises(spec.SpecError, match=r"none\.toml: cannot read \(No such file or directory\)"):
         spec.read(tmp_path / "none.toml")
+
+
+# the design key, which names the cell and its files
+
+@pytest.mark.parametrize("name", ["a", "z", "a0", "a9", "a_", "amp_10p", "miller_opamp"])
+def test_design_name_just_inside(name):
+    assert edited('design = "miller_opamp"', f'design = "{name}"').design == name
+
+
+# the characters next to a-z, 0-9 and _ in ASCII, and a digit or _ first
+@pytest.mark.parametrize("name", ["`", "{", "A", "aZ", "a/", "a:", "a^", "a`", "0a", "9a", "_a", "a-b", "a.b", "a b",
+                                  "miller_opamp "])
+def test_design_name_just_outside(name):
+    with pytest.raises(spec.SpecError) as caught:
+        edited('design = "miller_opamp"', f'design = "{name}"')
+    assert str(caught.value).startswith(f"edited: design {name!r} is not a cell name")
+
+
+def test_empty_design_name():
+    with pytest.raises(spec.SpecError, match="edited: missing key design"):
+        edited('design = "miller_opamp"', 'design = ""')

@@ -5,30 +5,55 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from hazsize import benches, corners, engine, layout, netlist, ngspice, predict, record, sizing, spec, tables
-
-DEFAULT_SPEC = "specs/miller_opamp.toml"
+from hazsize import benches, corners, design, engine, layout, netlist, ngspice, predict, record, sizing, spec, tables
 
 
-def _record_path(cell):
-    return Path("designs", cell, "sizing.toml")
+def _design(args):
+    """The design of the spec argument, and the spec."""
+    conditions = spec.read(args.spec)
+    return design.named(conditions, args.spec), conditions
+
+
+def _record(args, paths):
+    """The record of the --record option or of the design, which must be a record of the design's cell."""
+    path = args.record or paths.record
+    if args.record is None and not path.is_file():
+        raise design.DesignError(f"{path} is missing; `hazsize size {paths.spec}` writes it")
+    sizing_record = record.read(path)
+    if sizing_record.cell != paths.name:
+        raise design.DesignError(f"{path} is a record of cell {sizing_record.cell}, not of design {paths.name}")
+    return sizing_record
 
 
 def cmd_netlist(args):
-    sizing = record.read(args.record or _record_path(args.cell))
-    out = args.out or Path("designs", sizing.cell, f"{sizing.cell}.spice")
-    print(netlist.write(sizing, out))
+    paths, _ = _design(args)
+    print(netlist.write(_record(args, paths), args.out or paths.built_netlist))
 
 
 def cmd_benches(args):
-    conditions = spec.read(args.spec)
-    for path in benches.write(conditions, conditions.design, args.out or Path("build", conditions.design, "benches")):
+    paths, conditions = _design(args)
+    for path in benches.write(conditions, paths.name, args.out or paths.benches):
         print(path)
 
 
 def cmd_layout(args):
-    sizing = record.read(args.record or _record_path(args.cell))
-    layout.build(sizing, Path(args.build or Path("build", sizing.cell)))
+    paths, _ = _design(args)
+    layout.build(_record(args, paths), args.build or paths.build)
+
+
+def cmd_layout_check(args):
+    # KLayout's module is in the test environment only, which the views do without
+    from hazsize import layout_check
+
+    paths, _ = _design(args)
+    _record(args, paths)
+    gds = Path(args.build, f"{paths.name}.gds") if args.build else paths.gds
+    return layout_check.main(["--gds", str(gds), "--record", str(args.record or paths.record)])
+
+
+def cmd_configuration(args):
+    paths, _ = _design(args)
+    print(design.configuration(paths))
 
 
 def cmd_tables(args):
@@ -57,14 +82,24 @@ def cmd_tables(args):
         raise tables.TablesError(f"{missed} table figures miss the direct operating point by more than their bound")
 
 
-def cmd_optimize(args, conditions):
+def cmd_optimize(args, paths, conditions):
     # the optimizer alone needs optuna and numpy, which the views do without
     from hazsize import optimize
 
-    out = args.out or Path("designs", conditions.design, "sizing.toml")
-    every_corner = corners.every(conditions, args.config or Path("signoff", f"{conditions.design}.toml"))
-    text, _ = optimize.size(conditions, args.spec, every_corner, args.tables, Path(args.runs, conditions.design),
-                            args.trials, args.seed, args.workers, sampler_name=args.sampler)
+    out = args.out or paths.record
+    every_corner = corners.every(conditions, args.config or design.configuration(paths))
+    try:
+        text, _ = optimize.size(conditions, args.spec, every_corner, args.tables, args.runs or paths.runs("size"),
+                                storage=args.study or paths.study, trials=args.trials, seed=args.seed, workers=args.workers,
+                                sampler_name=args.sampler)
+    except optimize.Infeasible as error:
+        paths.infeasible_record.parent.mkdir(parents=True, exist_ok=True)
+        paths.infeasible_record.write_text(error.text)
+        print(f"hazsize: no feasible trial; the least-violating trial is in {paths.infeasible_record}, blocked by",
+              file=sys.stderr)
+        for row in error.blocking:
+            print(f"  {row}", file=sys.stderr)
+        return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(out)
@@ -73,10 +108,11 @@ def cmd_optimize(args, conditions):
 def cmd_record_check(args):
     from hazsize import recheck
 
-    sizing_record = record.read(args.record or _record_path(args.cell))
-    conditions = spec.read(args.spec)
-    every_corner = corners.every(conditions, args.config or Path("signoff", f"{sizing_record.cell}.toml"))
-    items = recheck.check(sizing_record, conditions, every_corner, Path(args.runs), args.workers)
+    paths, conditions = _design(args)
+    sizing_record = _record(args, paths)
+    every_corner = corners.every(conditions, args.config or design.configuration(paths))
+    items = recheck.check(sizing_record, conditions, every_corner, args.runs or paths.runs("record-check"),
+                          args.workers)
     for item in items:
         verdict = "met" if item.met else "MISSED"
         print(f"{item.corner:20} {item.figure:14} stored {item.stored:>11.6g} measured {item.measured:>11.6g} "
@@ -87,101 +123,112 @@ def cmd_record_check(args):
 
 
 def cmd_size(args):
-    conditions = spec.read(args.spec)
+    paths, conditions = _design(args)
     if not args.hand:
-        cmd_optimize(args, conditions)
-        return
-    out = args.out or Path("build", conditions.design, "hand", "sizing.toml")
-    sized, prediction, log = sizing.size(conditions, args.tables, Path(args.runs, conditions.design))
-    for step in log.steps:
+        return cmd_optimize(args, paths, conditions)
+    out = args.out or paths.hand_record
+    result = sizing.size(conditions, args.tables, args.runs or paths.runs("hand"))
+    for step in result.log.steps:
         print(step)
-    sized = dataclasses.replace(sized, cell=conditions.design, predicted=sizing.predicted_table(prediction))
+    sized = dataclasses.replace(result.record, predicted=sizing.predicted_table(result.prediction))
     header = [f"Generated by `hazsize size {args.spec} --hand` from {args.spec}; do not edit, size again.",
-              "Hand sizing with the equation engine and the gm/ID tables at tt, 27 C and the nominal supply."]
+              "Hand sizing with the equation engine and the gm/ID tables at tt, 27 C and the nominal supply.",
+              f"Choice: {result.choice.text()}."]
+    header += [f"Predicted miss: {miss}" for miss in result.misses]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(record.text(sized, header))
     print(out)
+    if result.misses:
+        print(f"hazsize: the hand sizing misses {len(result.misses)} of its targets at tt and wrote the closest "
+              f"record, {out}:", file=sys.stderr)
+        for line in result.misses + result.advice(args.spec):
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def cmd_predict(args):
-    sizing = record.read(args.record or _record_path(args.cell))
-    conditions = spec.read(args.spec)
+    paths, conditions = _design(args)
+    sizing_record = _record(args, paths)
+    runs = args.runs or paths.runs("predict")
     missed = []
     for name in args.corner or ["tt"]:
         corner = predict.find_corner(conditions, name)
-        _, rows = predict.check(sizing, conditions, corner, args.tables, Path(args.runs, name), args.samples)
+        _, rows = predict.check(sizing_record, conditions, corner, args.tables, Path(runs, name), args.samples)
         print(predict.table(rows, name))
         missed += [f"{row.name} at {name}" for row in rows if not row.met]
     if missed:
         raise predict.PredictionError(f"{predict.MISSED}: {', '.join(missed)}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hazsize")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="hazsize")
+    commands = top.add_subparsers(dest="command", required=True)
 
-    one = commands.add_parser("netlist", help="write the SPICE netlist from the sizing record")
-    one.add_argument("--cell", default="miller_opamp")
+    def command(name, run, text):
+        one = commands.add_parser(name, help=text)
+        one.add_argument("spec", type=Path, help="the spec, specs/NAME.toml for design NAME")
+        one.set_defaults(run=run)
+        return one
+
+    one = command("netlist", cmd_netlist, "write the SPICE netlist from the design's record into its build folder")
     one.add_argument("--record", type=Path)
     one.add_argument("--out", type=Path)
-    one.set_defaults(run=cmd_netlist)
 
-    one = commands.add_parser("benches", help="write the bench decks from the spec")
-    one.add_argument("--spec", default=DEFAULT_SPEC)
+    one = command("benches", cmd_benches, "write the bench decks from the spec")
     one.add_argument("--out", type=Path)
-    one.set_defaults(run=cmd_benches)
 
-    one = commands.add_parser("layout", help="write and run the Magic Tcl of the layout, and the LEF")
-    one.add_argument("--cell", default="miller_opamp")
+    one = command("layout", cmd_layout, "write and run the Magic Tcl of the layout, and the LEF")
     one.add_argument("--record", type=Path)
     one.add_argument("--build", type=Path)
-    one.set_defaults(run=cmd_layout)
+
+    one = command("layout-check", cmd_layout_check, "check guard rings, dummies and common centroid in the built GDS")
+    one.add_argument("--record", type=Path)
+    one.add_argument("--build", type=Path, help="the folder that holds NAME.gds")
+
+    command("configuration", cmd_configuration, "name the design's sign-off configuration, or say how to write one")
 
     one = commands.add_parser("tables", help="sweep the gm/ID tables with ngspice and check one point of each device")
     one.add_argument("--out", type=Path, default=Path("build", "tables"))
     one.add_argument("--runs", type=Path, default=Path("build", "runs", "tables"))
     one.set_defaults(run=cmd_tables)
 
-    one = commands.add_parser("size", help="size the amplifier from a spec and write a sizing record")
-    one.add_argument("spec")
+    one = command("size", cmd_size, "size the amplifier from a spec and write a sizing record")
     one.add_argument("--hand", action="store_true", help="the hand sizing with the engine and the gm/ID tables")
     one.add_argument("--out", type=Path)
     one.add_argument("--tables", type=Path, default=Path("build", "tables"))
-    one.add_argument("--runs", type=Path, default=Path("build", "runs", "size"))
+    one.add_argument("--runs", type=Path)
     one.add_argument("--config", type=Path, help="sign-off configuration whose corners join the spec's")
     one.add_argument("--trials", type=int, default=None, help="trials of the study")
     one.add_argument("--seed", type=int, default=None, help="seed of the study's sampler")
     one.add_argument("--workers", type=int, default=None, help="ngspice runs at once; nproc unless given")
     one.add_argument("--sampler", choices=("tpe", "random"), default="tpe", help="random only for comparison")
-    one.set_defaults(run=cmd_size)
+    one.add_argument("--study", type=Path, help="the optimizer's SQLite study file; build/NAME/study.sqlite3 unless given")
 
-    one = commands.add_parser("record-check", help="re-simulate a record's stored figures on its schematic")
-    one.add_argument("--cell", default="miller_opamp")
+    one = command("record-check", cmd_record_check, "re-simulate a record's stored figures on its schematic")
     one.add_argument("--record", type=Path)
-    one.add_argument("--spec", default=DEFAULT_SPEC)
     one.add_argument("--config", type=Path)
-    one.add_argument("--runs", type=Path, default=Path("build", "runs", "record-check"))
+    one.add_argument("--runs", type=Path)
     one.add_argument("--workers", type=int, default=None)
-    one.set_defaults(run=cmd_record_check)
 
-    one = commands.add_parser("predict", help="the engine's figures of a record beside ngspice's on its schematic")
-    one.add_argument("--cell", default="miller_opamp")
+    one = command("predict", cmd_predict, "the engine's figures of a record beside ngspice's on its schematic")
     one.add_argument("--record", type=Path)
-    one.add_argument("--spec", default=DEFAULT_SPEC)
     one.add_argument("--corner", action="append", help="a corner of the spec's limits; tt unless given, may repeat")
     one.add_argument("--samples", type=int, default=predict.SAMPLES, help="mismatch samples for the offset sigma")
     one.add_argument("--tables", type=Path, default=Path("build", "tables"))
-    one.add_argument("--runs", type=Path, default=Path("build", "runs", "predict"))
-    one.set_defaults(run=cmd_predict)
+    one.add_argument("--runs", type=Path)
+    return top
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
-        args.run(args)
-    except (record.RecordError, spec.SpecError, benches.BenchError, layout.LayoutError, corners.CornerError,
-            ngspice.NgspiceError, engine.EngineError) as error:
+        status = args.run(args)
+    except (record.RecordError, spec.SpecError, design.DesignError, benches.BenchError, layout.LayoutError,
+            corners.CornerError, ngspice.NgspiceError, engine.EngineError) as error:
         print(f"hazsize: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

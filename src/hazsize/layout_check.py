@@ -347,8 +347,8 @@ def _raw_point(x, y):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hazsize layout-check")
-    parser.add_argument("--gds", type=Path, default=Path("build", "miller_opamp", "miller_opamp.gds"))
-    parser.add_argument("--record", type=Path, default=Path("designs", "miller_opamp", "sizing.toml"))
+    parser.add_argument("--gds", type=Path, required=True)
+    parser.add_argument("--record", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
         items = check(args.gds, record.read(args.record))

@@ -1,5 +1,6 @@
 """Hand sizing of the two-stage amplifier from a spec, with the engine and the gm/ID tables at tt."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +19,6 @@ CC_OVER_LOAD = 0.5
 CC_UNITS = 4
 PAIR_GM_ID_MOST = 14.0
 MIRROR_GM_ID = 8.0
-M6_GM_ID = 10.0
 M6_L_UM = 1.0
 BIAS_UNIT_W_UM = 10.0
 UNIT_W_MOST_UM = 15.0
@@ -41,6 +41,28 @@ ROWS = {
 
 class SizingError(engine.EngineError):
     pass
+
+
+@dataclass
+class Result:
+    """A hand sizing: its record, the engine's prediction at tt, the log of its steps, and each row that the
+    prediction misses (empty when every row is met)."""
+
+    record: record.Record
+    prediction: amplifier.Prediction
+    log: "Log"
+    misses: list = field(default_factory=list)
+    choice: "Choice" = None
+    missed_keys: tuple = ()
+
+    def advice(self, spec_path):
+        """What to try when the hand sizing misses a row."""
+        lines = [f"The optimizer takes this record as its first trial and holds every row at every corner instead "
+                 f"of these targets at tt: run `hazsize size {spec_path}`."]
+        lines += [HINTS[key] for key in dict.fromkeys(self.missed_keys)]
+        lines.append("If the optimizer finds no feasible trial either, its least-violating record names the rows that "
+                     "block it, and those rows ask more of this amplifier than the spec's supply current gives.")
+        return lines
 
 
 @dataclass
@@ -80,14 +102,14 @@ def split(total_um, even):
     return snap(total_um / units), units
 
 
-def mim_units(target, corner, folder, pdk_root=None):
+def mim_units(target, corner, folder, pdk_root=None, measure=passives.measure):
     """Square MiM units whose sum is nearest the target capacitance, with their side on the grid.
 
     The kit's MiM capacitance grows with the square of the side plus a fixed widening, so two measured
     sides give both, and the side is solved from them."""
     side_a, side_b = 10.0, 20.0
-    c_a, _ = passives.measure(corner, side_a, 1, 1.41, 2.0, Path(folder, "mim_a"), pdk_root)
-    c_b, _ = passives.measure(corner, side_b, 1, 1.41, 2.0, Path(folder, "mim_b"), pdk_root)
+    c_a, _ = measure(corner, side_a, 1, 1.41, 2.0, Path(folder, "mim_a"), pdk_root)
+    c_b, _ = measure(corner, side_b, 1, 1.41, 2.0, Path(folder, "mim_b"), pdk_root)
     slope = (math.sqrt(c_b) - math.sqrt(c_a)) / (side_b - side_a)
     widening = math.sqrt(c_a) / slope - side_a
     units = CC_UNITS
@@ -101,38 +123,270 @@ def mim_units(target, corner, folder, pdk_root=None):
     return side, units
 
 
-def xhigh_po(target, corner, folder, pdk_root=None):
+def xhigh_po(target, corner, folder, pdk_root=None, measure=passives.measure):
     """The narrowest res_xhigh_po whose length for the target resistance is at least RC_L_LEAST_UM.
 
     Resistance is linear in length at one width, so two measured lengths give it."""
     for width in kit.XHIGH_PO_WIDTHS_UM:
-        _, r_a = passives.measure(corner, 10.0, 1, width, 2.0, Path(folder, f"rc_{width:g}_a"), pdk_root)
-        _, r_b = passives.measure(corner, 10.0, 1, width, 10.0, Path(folder, f"rc_{width:g}_b"), pdk_root)
-        per_um = (r_b - r_a) / 8.0
+        r_a, per_um = _per_um(corner, width, folder, pdk_root, measure)
         length = snap(2.0 + (target - r_a) / per_um)
         if length >= RC_L_LEAST_UM:
             return width, length
     raise SizingError(f"Rc = {target:.4g} Ohm is too small for a res_xhigh_po of {RC_L_LEAST_UM} um or more")
 
 
+def _per_um(corner, width, folder, pdk_root, measure):
+    """(resistance at 2 um, resistance per um) of a res_xhigh_po of one width."""
+    _, r_a = measure(corner, 10.0, 1, width, 2.0, Path(folder, f"rc_{width:g}_a"), pdk_root)
+    _, r_b = measure(corner, 10.0, 1, width, 10.0, Path(folder, f"rc_{width:g}_b"), pdk_root)
+    return r_a, (r_b - r_a) / 8.0
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The free choices of a hand sizing. The first is the procedure's own, and the others are tried where it
+    misses a row."""
+
+    cc_over_load: float = CC_OVER_LOAD
+    # None keeps the mirror at MIRROR_GM_ID and M6 at its density; a value sets M6's gm/ID and the mirror's W/L
+    # through the balance condition
+    m6_gm_id: float | None = None
+    # None takes the first of LENGTH_CHOICES_UM whose gain and offset meet their targets
+    pair_l_um: float | None = None
+    m6_l_um: float = M6_L_UM
+    p2_over_omega_u: float = P2_OVER_OMEGA_U
+
+    def text(self):
+        m6 = "M6 at M4's density" if self.m6_gm_id is None else f"M6 at gm/ID {self.m6_gm_id:g} /V"
+        pair = "pair L by gain and offset" if self.pair_l_um is None else f"pair L = {self.pair_l_um:g} um"
+        return (f"Cc = {self.cc_over_load:g} CL, {m6} and L = {self.m6_l_um:g} um, {pair}, "
+                f"p2 = {self.p2_over_omega_u:g} omega_u")
+
+
+# the other choices, each list in the order it is tried
+CC_OVER_LOAD_CHOICES = (0.5, 0.4, 0.3, 0.2, 0.6, 0.8, 1.0, 1.2)
+M6_GM_ID_CHOICES = (None, 8.0, 12.0, 15.0, 18.0)
+M6_L_CHOICES_UM = (1.0, 0.5, 2.0)
+P2_CHOICES = (2.0, 1.5, 2.5, 3.0)
+
+# What the prediction at tt must reach on each row to count as met, as (kind, margin). The margins leave room
+# for the corners and the layout, from the committed record's spread between tt and its worst corner (a third
+# of the unity-gain frequency, 13 deg of phase margin, 3 dB of gain), and for the engine's own bounds.
+TT_MARGINS = {
+    "dc_gain": ("absolute", 6.0),
+    "ugf": ("relative", 0.6),
+    "phase_margin": ("absolute", 15.0),
+    "slew_rise": ("relative", 0.3),
+    "slew_fall": ("relative", 0.3),
+    "supply_current": ("relative", 0.05),
+    "offset": ("relative", 0.0),
+}
+HINTS = {
+    "dc_gain": "The gain grows with the lengths, which the optimizer takes up to 4 um for the pair and 6 um for the "
+               "mirror.",
+    "ugf": "The unity-gain frequency needs more gmI against Cc, so more I5 or a smaller Cc.",
+    "phase_margin": "The phase margin needs p2 further above omega_u, so more gmII or a larger Cc against CL.",
+    "slew_rise": "The slew needs more I5 against Cc and more I7 against the load.",
+    "slew_fall": "The slew needs more I5 against Cc and more I7 against the load.",
+    "supply_current": "Less current needs a smaller Cc against CL, which lowers gmI and I5, or M6 further into weak "
+                      "inversion, which lowers I6 for one gmII.",
+    "offset": "The offset needs larger gate areas of the pair and the mirror.",
+}
+UNITS = {"dc_gain": "dB", "ugf": "MHz", "phase_margin": "deg", "slew_rise": "V/us", "slew_fall": "V/us",
+         "supply_current": "uA", "offset": "mV"}
+
+
+@dataclass(frozen=True)
+class Row:
+    """One row of the spec against the prediction at tt. The offset row reads OFFSET_SIGMAS sigmas."""
+
+    key: str
+    name: str
+    predicted: float
+    limit: float
+    side: str
+
+    @property
+    def target(self):
+        kind, margin = TT_MARGINS[self.key]
+        if self.side == "max":
+            return self.limit * (1 - margin)
+        return self.limit * (1 + margin) if kind == "relative" else self.limit + margin
+
+    @property
+    def shortfall(self):
+        """How far the prediction falls short of its target, as a fraction of the limit; zero or less is met."""
+        if self.side == "max":
+            return (self.predicted - self.target) / self.limit
+        return (self.target - self.predicted) / self.limit
+
+    @property
+    def met(self):
+        return self.shortfall <= 0
+
+    @property
+    def margin(self):
+        """The prediction's distance from the limit itself, positive on the good side."""
+        difference = self.limit - self.predicted if self.side == "max" else self.predicted - self.limit
+        if TT_MARGINS[self.key][0] == "absolute":
+            return f"{difference:+.1f} {UNITS[self.key]}"
+        return f"{difference / self.limit:+.0%}"
+
+    def text(self):
+        sign = "<=" if self.side == "max" else ">="
+        verdict = "met" if self.met else "MISSED"
+        return (f"{self.name:26} {self.predicted:9.4g} {UNITS[self.key]:5} target {sign} {self.target:<7.4g} "
+                f"limit {self.limit:<6g} margin {self.margin:>9}  {verdict}")
+
+    def miss(self):
+        sign = "<=" if self.side == "max" else ">="
+        unit = UNITS[self.key]
+        return (f"{self.name}: {self.predicted:.4g} {unit} predicted at tt, target {sign} {self.target:.4g} {unit} "
+                f"(limit {self.limit:g} {unit})")
+
+
+def rows(spec, prediction):
+    """Every row that the sizing aims at, with the engine's figure at tt."""
+    target = limits(spec)
+    names = {key: next(row.get("name", key) for row in spec.rows if row.get("figure") == figure)
+             for key, (figure, _) in ROWS.items()}
+    names["offset"] += f" ({OFFSET_SIGMAS:g} sigma)"
+    figures = prediction.figures
+    predicted = {
+        "dc_gain": prediction.gain_db,
+        "ugf": figures.omega_c / (2 * math.pi) / 1e6,
+        "phase_margin": prediction.phase_margin_deg,
+        "slew_rise": figures.slew_rate / 1e6,
+        "slew_fall": figures.slew_rate / 1e6,
+        "supply_current": prediction.supply_current * 1e6,
+        "offset": OFFSET_SIGMAS * prediction.offset_sigma * 1e3,
+    }
+    return [Row(key, names[key], predicted[key], target[key], ROWS[key][1]) for key in ROWS]
+
+
+def ranking(found):
+    """(largest shortfall, sum of the positive ones) of a sizing's rows, the less the closer to every target."""
+    shortfalls = [row.shortfall for row in found]
+    return max(shortfalls), sum(value for value in shortfalls if value > 0)
+
+
+class Passives:
+    """The kit's MiM and res_xhigh_po at tt, each geometry measured once and reused by every choice."""
+
+    def __init__(self, corner, folder, pdk_root=None):
+        self.corner, self.folder, self.pdk_root = corner, Path(folder), pdk_root
+        self.found = {}
+
+    def measure(self, corner, side, units, rc_w, rc_l, folder, pdk_root=None):
+        key = (side, units, rc_w, rc_l)
+        if key not in self.found:
+            self.found[key] = passives.measure(corner, side, units, rc_w, rc_l, folder, pdk_root)
+        return self.found[key]
+
+    def cc(self, side, units):
+        folder = Path(self.folder, f"cc_{side:g}x{units}")
+        return self.measure(self.corner, side, units, 1.41, 2.0, folder, self.pdk_root)[0]
+
+    def mim(self, target):
+        return mim_units(target, self.corner, Path(self.folder, "mim"), self.pdk_root, self.measure)
+
+    def rc(self, target):
+        return xhigh_po(target, self.corner, Path(self.folder, "rc"), self.pdk_root, self.measure)
+
+    def resistance(self, width, length):
+        """Rc of a drawn width and length, from the two lengths that xhigh_po measured at that width."""
+        r_a, per_um = _per_um(self.corner, width, Path(self.folder, "rc"), self.pdk_root, self.measure)
+        return r_a + (length - 2.0) * per_um
+
+
 def size(spec, tables_folder, folder, pdk_root=None):
-    """A sizing record for the spec, the engine's prediction of it at tt, and the log of the steps."""
+    """The hand sizing of a spec: the procedure's first choice, and where its prediction at tt misses a row, the
+    choice that meets every row with the least supply current, or else the one that misses by the least."""
     log = Log()
     target = limits(spec)
     bench = spec.bench
-    load, iref = bench["load"], bench["reference_current"]
     tt = corners.Corner("tt_nominal", "tt", 27, spec.vdd_nom)
     nmos = tables.load(amplifier.NFET, "tt", 27, tables_folder)
     pmos = tables.load(amplifier.PFET, "tt", 27, tables_folder)
     mismatch = engine.kit_mismatch(pdk_root=pdk_root)
-    conditions = amplifier.Conditions(spec.vdd_nom, bench["common_mode"], load, iref)
+    conditions = amplifier.Conditions(spec.vdd_nom, bench["common_mode"], bench["load"], bench["reference_current"])
+    measured = Passives(tt, Path(folder, "passives"), pdk_root)
+
+    def attempt(choice):
+        trial_log = Log()
+        sized, prediction = design(choice, target, conditions, nmos, pmos, mismatch, measured, trial_log)
+        return sized, trial_log, rows(spec, prediction), prediction
+
+    first = Choice()
+    log.add(f"first choice: {first.text()}")
+    try:
+        sized, first_log, found, prediction = attempt(first)
+    except engine.EngineError as error:
+        log.add(f"the first choice cannot be drawn or biased ({error})")
+        found = None
+    else:
+        log.steps += first_log.steps
+        log.add("predicted at tt against every row:")
+        log.steps += [f"  {row.text()}" for row in found]
+        if all(row.met for row in found):
+            return _finish(spec, sized, first, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root)
+        missed = ", ".join(row.name for row in found if not row.met)
+        log.add(f"the first choice misses {missed}, so the other choices of Cc, M6's gm/ID, the lengths and p2 "
+                f"are tried")
+
+    best = None
+    tried = failed = meeting = 0
+    for cc_ratio in CC_OVER_LOAD_CHOICES:
+        for m6_gm_id in M6_GM_ID_CHOICES:
+            for pair_l in (None, *LENGTH_CHOICES_UM):
+                for m6_l in M6_L_CHOICES_UM:
+                    for p2 in P2_CHOICES:
+                        choice = Choice(cc_ratio, m6_gm_id, pair_l, m6_l, p2)
+                        if choice == first:
+                            continue
+                        tried += 1
+                        try:
+                            sized, trial_log, found, prediction = attempt(choice)
+                        except engine.EngineError:
+                            failed += 1
+                            continue
+                        met = all(row.met for row in found)
+                        meeting += met
+                        rank = (0, prediction.supply_current) if met else (1, *ranking(found))
+                        if best is None or rank < best[0]:
+                            best = (rank, choice, sized, trial_log)
+    log.add(f"{tried} other choices tried: {meeting} meet every row, {failed} cannot be drawn or biased")
+    if best is None:
+        raise SizingError(f"{spec.source}: no choice of the hand sizing can be drawn or biased")
+    _, choice, sized, trial_log = best
+    verdict = "meets every row with the least supply current" if meeting else "misses its targets by the least"
+    log.add(f"chosen: {choice.text()}, which {verdict}")
+    log.steps += trial_log.steps
+    return _finish(spec, sized, choice, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root)
+
+
+def _finish(spec, sized, choice, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root):
+    """The chosen sizing's prediction with its Cc and Rc measured as drawn, and the rows it misses."""
+    cc_drawn, rc_drawn = passives.of_record(sized, tt, Path(folder, "drawn"), pdk_root)
+    prediction = amplifier.predict(sized, nmos, pmos, conditions, cc_drawn, rc_drawn, mismatch)
+    found = rows(spec, prediction)
+    log.add(f"with Cc ({cc_drawn * 1e12:.3f} pF) and Rc ({rc_drawn:.0f} Ohm) measured as drawn, predicted at tt:")
+    log.steps += [f"  {row.text()}" for row in found]
+    missed = [row for row in found if not row.met]
+    return Result(dataclasses.replace(sized, cell=spec.design), prediction, log, [row.miss() for row in missed],
+                  choice, tuple(row.key for row in missed))
+
+
+def design(choice, target, conditions, nmos, pmos, mismatch, measured, log):
+    """A record and its prediction at tt for one set of choices, each step written to the log."""
+    load, iref = conditions.load, conditions.iref
 
     # Cc from the load
-    cc_target = CC_OVER_LOAD * load
-    side, cc_units = mim_units(cc_target, tt, Path(folder, "passives"), pdk_root)
-    cc, _ = passives.measure(tt, side, cc_units, 1.41, 2.0, Path(folder, "passives", "cc"), pdk_root)
-    log.add(f"Cc = {CC_OVER_LOAD:g} CL = {cc_target * 1e12:.3g} pF, drawn as {cc_units} MiM units of {side:g} um, "
-            f"{cc * 1e12:.3f} pF")
+    cc_target = choice.cc_over_load * load
+    side, cc_units = measured.mim(cc_target)
+    cc = measured.cc(side, cc_units)
+    log.add(f"Cc = {choice.cc_over_load:g} CL = {cc_target * 1e12:.3g} pF, drawn as {cc_units} MiM units of {side:g} "
+            f"um, {cc * 1e12:.3f} pF")
 
     # gmI from the unity-gain frequency
     omega_u = 2 * math.pi * UGF_MARGIN * target["ugf"] * 1e6
@@ -154,84 +408,122 @@ def size(spec, tables_folder, folder, pdk_root=None):
 
     sigma_target = target["offset"] / OFFSET_SIGMAS * 1e-3
     gain_target = target["dc_gain"] + GAIN_MARGIN_DB
+    lengths = LENGTH_CHOICES_UM if choice.pair_l_um is None else (choice.pair_l_um,)
     chosen = None
-    for length in LENGTH_CHOICES_UM:
+    for length in lengths:
         trial_log = Log()
-        sizing, prediction = _trial(length, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, mismatch,
-                                    conditions, tt, sigma_target, Path(folder, f"L{length:g}"), trial_log, pdk_root)
-        gain_db = prediction.gain_db
-        log.add(f"L = {length:g} um: gain {gain_db:.1f} dB against {gain_target:g} dB, offset sigma "
-                f"{prediction.offset_sigma * 1e3:.2f} mV against {sigma_target * 1e3:.2f} mV")
-        chosen = (length, sizing, prediction, trial_log)
-        if gain_db >= gain_target and prediction.offset_sigma <= sigma_target:
+        sizing, prediction = _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos,
+                                    mismatch, conditions, sigma_target, measured, trial_log)
+        if choice.pair_l_um is None:
+            log.add(f"L = {length:g} um: gain {prediction.gain_db:.1f} dB against {gain_target:g} dB, offset sigma "
+                    f"{prediction.offset_sigma * 1e3:.2f} mV against {sigma_target * 1e3:.2f} mV")
+        chosen = (sizing, prediction, trial_log)
+        if prediction.gain_db >= gain_target and prediction.offset_sigma <= sigma_target:
             break
-    length, sizing, prediction, trial_log = chosen
+    sizing, prediction, trial_log = chosen
     log.steps += trial_log.steps
-
-    supply = prediction.supply_current * 1e6
-    if supply > target["supply_current"]:
-        raise SizingError(f"the sizing draws {supply:.1f} uA, more than the spec's {target['supply_current']:g} uA")
-    log.add(f"supply current (1 + k5 + k7) Iref = {supply:.1f} uA against {target['supply_current']:g} uA")
-    return sizing, prediction, log
+    log.add(f"supply current (1 + k5 + k7) Iref = {prediction.supply_current * 1e6:.1f} uA against "
+            f"{target['supply_current']:g} uA")
+    return sizing, prediction
 
 
-def _trial(length, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, mismatch, conditions, corner,
-           sigma_target, folder, log, pdk_root):
+def _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, mismatch, conditions,
+           sigma_target, measured, log):
     l = length * 1e-6
     iref = conditions.iref
+    m6_l = choice.m6_l_um
 
     # input pair at its gm/ID
     pair = pmos.at_gm_id(l, pair_gm_id, SIZING_VDS)
     w1 = (i5 / 2) / pair.id_w * 1e6
     log.add(f"M1, M2: id/W = {pair.id_w:.4g} A/m at gm/ID {pair_gm_id:.2f} and L = {length:g} um, "
             f"W = I5/2 / (id/W) = {w1:.2f} um")
+    mirror_length = next(step for step in kit.LENGTHS_UM if step > length)
+    gm1 = pair_gm_id * i5 / 2
 
-    # mirror in strong inversion at the next length up, for its share of the offset, then wider if the offset asks
-    mirror_length = next(choice for choice in kit.LENGTHS_UM if choice > length)
-    mirror = nmos.at_gm_id(mirror_length * 1e-6, MIRROR_GM_ID, SIZING_VDS)
-    w3 = (i5 / 2) / mirror.id_w * 1e6
-    gm1, gm3 = pair_gm_id * i5 / 2, MIRROR_GM_ID * i5 / 2
-    pair_sigma = engine.pair_sigma(mismatch[amplifier.PFET], w1 * length * 1e-12, w1 * length * 1e-12)
-    load_sigma = engine.pair_sigma(mismatch[amplifier.NFET], w3 * mirror_length * 1e-12, w3 * mirror_length * 1e-12)
-    sigma = engine.offset_sigma(pair_sigma, load_sigma, gm1, gm3)
-    log.add(f"M3, M4: gm/ID {MIRROR_GM_ID:g} /V at L = {mirror_length:g} um, W = {w3:.2f} um; offset sigma "
-            f"sqrt(({pair_sigma * 1e3:.2f} mV)^2 + (gm3/gm1 x {load_sigma * 1e3:.2f} mV)^2) = {sigma * 1e3:.2f} mV")
-    if sigma > sigma_target:
-        # Both areas scale together, and at a fixed current the pair's gm/ID rises a little with its width.
-        scale = (sigma / sigma_target) ** 2
-        w1 *= scale
-        w3 *= scale
-        log.add(f"the offset asks for {scale:.2f} times the gate areas: W1 = {w1:.2f} um, W3 = {w3:.2f} um")
+    def second_stage(point6, w6, c_devices):
+        """gmII from p2 with CI and CII grown by M6's own capacitances, and k7 from gmII."""
+        c_i = point6.cgg_w * w6 * 1e-6 + c_devices
+        c_ii = conditions.load + point6.cdd_w * w6 * 1e-6
+        gm_ii = choice.p2_over_omega_u * omega_u * (cc * c_i + cc * c_ii + c_i * c_ii) / cc
+        return gm_ii, max(1, math.ceil(gm_ii / (point6.gm_id * iref) - 1e-9)), c_i, c_ii
 
-    # M6 and k7 from the second pole. The balance condition sets M6 at the current density of M4 scaled by the
-    # lengths, so its gm/ID is fixed by the mirror, and only k7 and M6's width remain.
+    if choice.m6_gm_id is None:
+        # mirror in strong inversion at the next length up, for its share of the offset, then wider if the offset
+        # asks
+        mirror = nmos.at_gm_id(mirror_length * 1e-6, MIRROR_GM_ID, SIZING_VDS)
+        w3 = (i5 / 2) / mirror.id_w * 1e6
+        gm3 = MIRROR_GM_ID * i5 / 2
+        pair_sigma = engine.pair_sigma(mismatch[amplifier.PFET], w1 * length * 1e-12, w1 * length * 1e-12)
+        load_sigma = engine.pair_sigma(mismatch[amplifier.NFET], w3 * mirror_length * 1e-12,
+                                       w3 * mirror_length * 1e-12)
+        sigma = engine.offset_sigma(pair_sigma, load_sigma, gm1, gm3)
+        log.add(f"M3, M4: gm/ID {MIRROR_GM_ID:g} /V at L = {mirror_length:g} um, W = {w3:.2f} um; offset sigma "
+                f"sqrt(({pair_sigma * 1e3:.2f} mV)^2 + (gm3/gm1 x {load_sigma * 1e3:.2f} mV)^2) = {sigma * 1e3:.2f} mV")
+        if sigma > sigma_target:
+            # Both areas scale together, and at a fixed current the pair's gm/ID rises a little with its width.
+            scale = (sigma / sigma_target) ** 2
+            w1 *= scale
+            w3 *= scale
+            log.add(f"the offset asks for {scale:.2f} times the gate areas: W1 = {w1:.2f} um, W3 = {w3:.2f} um")
+
+        # The balance condition sets M6 at the current density of M4 scaled by the lengths, so its gm/ID is fixed
+        # by the mirror, and only k7 and M6's width remain.
+        unit3, units3 = split(w3, even=True)
+        aspect4 = unit3 * units3 / mirror_length
+        density6 = (i5 / 2) / (aspect4 * m6_l * 1e-6)
+        point6 = nmos.at_density(m6_l * 1e-6, density6, conditions.vcm)
+        c_devices = (pair.cdd_w * w1 + mirror.cdd_w * w3) * 1e-6
+        w6 = 0.0
+        for _ in range(6):
+            gm_ii, k7, c_i, c_ii = second_stage(point6, w6, c_devices)
+            w6 = engine.balanced_aspect6(aspect4, k5, k7) * m6_l
+        stage2 = (f"M6 at the density of M4 (balance), gm/ID {point6.gm_id:.2f} /V, so I6 = gmII / gm/ID and "
+                  f"k7 = {k7} ({k7 * iref * 1e6:g} uA); (W/L)6 = 2 (k7/k5)(W/L)4 = {w6 / m6_l:.2f}, "
+                  f"W6 = {w6:.2f} um at L = {m6_l:g} um")
+    else:
+        # M6 at its chosen gm/ID, and the mirror's W/L from the balance (W/L)4 = (k5 / 2 k7)(W/L)6, so that VGS4
+        # still equals VGS6
+        point6 = nmos.at_gm_id(m6_l * 1e-6, choice.m6_gm_id, conditions.vcm)
+        c_devices = pair.cdd_w * w1 * 1e-6
+        w6 = 0.0
+        for _ in range(6):
+            gm_ii, k7, c_i, c_ii = second_stage(point6, w6, c_devices)
+            w6 = k7 * iref / point6.id_w * 1e6
+            w3 = w6 / m6_l * k5 / (2 * k7) * mirror_length
+            mirror = nmos.at_density(mirror_length * 1e-6, (i5 / 2) / (w3 * 1e-6), SIZING_VDS)
+            c_devices = (pair.cdd_w * w1 + mirror.cdd_w * w3) * 1e-6
+        gm3 = mirror.gm_id * i5 / 2
+        pair_sigma = engine.pair_sigma(mismatch[amplifier.PFET], w1 * length * 1e-12, w1 * length * 1e-12)
+        load_sigma = engine.pair_sigma(mismatch[amplifier.NFET], w3 * mirror_length * 1e-12,
+                                       w3 * mirror_length * 1e-12)
+        sigma = engine.offset_sigma(pair_sigma, load_sigma, gm1, gm3)
+        log.add(f"M3, M4 from the balance: W = {w3:.2f} um at L = {mirror_length:g} um, gm/ID {mirror.gm_id:.2f} /V; "
+                f"offset sigma sqrt(({pair_sigma * 1e3:.2f} mV)^2 + (gm3/gm1 x {load_sigma * 1e3:.2f} mV)^2) = "
+                f"{sigma * 1e3:.2f} mV")
+        mirror_share = load_sigma * gm3 / gm1
+        if sigma > sigma_target and mirror_share < sigma_target:
+            # the balance holds the mirror, so only the pair grows
+            scale = (pair_sigma / math.sqrt(sigma_target ** 2 - mirror_share ** 2)) ** 2
+            w1 *= scale
+            log.add(f"the offset asks for {scale:.2f} times the pair's gate area: W1 = {w1:.2f} um")
+        stage2 = (f"M6 at gm/ID {choice.m6_gm_id:g} /V, so I6 = gmII / gm/ID and k7 = {k7} ({k7 * iref * 1e6:g} uA), "
+                  f"W6 = {w6:.2f} um at L = {m6_l:g} um")
+
+    log.add(f"p2 = {choice.p2_over_omega_u:g} omega_u: gmII = p2 (Cc CI + Cc CII + CI CII)/Cc = {gm_ii * 1e3:.3f} mS "
+            f"with CI = {c_i * 1e12:.3f} pF and CII = {c_ii * 1e12:.2f} pF")
+    log.add(stage2)
     unit1, units1 = split(w1, even=True)
     unit3, units3 = split(w3, even=True)
-    aspect4 = unit3 * units3 / mirror_length
-    density6 = (i5 / 2) / (aspect4 * M6_L_UM * 1e-6)
-    point6 = nmos.at_density(M6_L_UM * 1e-6, density6, conditions.vcm)
-    c_i = (pair.cdd_w * w1 + mirror.cdd_w * w3) * 1e-6
-    c_ii = conditions.load
-    for _ in range(6):
-        gm_ii = P2_OVER_OMEGA_U * omega_u * (cc * c_i + cc * c_ii + c_i * c_ii) / cc
-        k7 = max(1, math.ceil(gm_ii / (point6.gm_id * iref) - 1e-9))
-        w6 = engine.balanced_aspect6(aspect4, k5, k7) * M6_L_UM
-        c_i = (point6.cgg_w * w6 + pair.cdd_w * w1 + mirror.cdd_w * w3) * 1e-6
-        c_ii = conditions.load + point6.cdd_w * w6 * 1e-6
-    log.add(f"p2 = {P2_OVER_OMEGA_U:g} omega_u: gmII = p2 (Cc CI + Cc CII + CI CII)/Cc = {gm_ii * 1e3:.3f} mS with "
-            f"CI = {c_i * 1e12:.3f} pF and CII = {c_ii * 1e12:.2f} pF")
-    log.add(f"M6 at the density of M4 (balance), gm/ID {point6.gm_id:.2f} /V, so I6 = gmII / gm/ID and "
-            f"k7 = {k7} ({k7 * iref * 1e6:g} uA); (W/L)6 = 2 (k7/k5)(W/L)4 = {w6 / M6_L_UM:.2f}, "
-            f"W6 = {w6:.2f} um at L = {M6_L_UM:g} um")
     unit6, units6 = split(w6, even=False)
 
     # Rc from 1/gmII, raised so that the zero lands on p2 (Operational Amplifiers II, Part 7.A)
     rc_target = engine.cancelling_resistor(k7 * iref * point6.gm_id, cc, c_i, c_ii)
-    rc_w, rc_l = xhigh_po(rc_target, corner, Path(folder, "rc"), pdk_root)
+    rc_w, rc_l = measured.rc(rc_target)
     log.add(f"Rc = (1/gmII)(CI + CII + Cc)/Cc = {rc_target:.0f} Ohm, a res_xhigh_po of {rc_w:g} x {rc_l:g} um")
 
     sizing = record.check(record.Record(
-        cell="miller_opamp",
+        cell="hand",
         m1=record.Group(unit1, length, units1),
         m2=record.Group(unit1, length, units1),
         mirror=record.Group(unit3, mirror_length, units3),
@@ -239,7 +531,7 @@ def _trial(length, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, 
         bias_l_um=length,
         k5=k5,
         k7=k7,
-        m6=record.Group(unit6, M6_L_UM, units6),
+        m6=record.Group(unit6, m6_l, units6),
         cc_unit_side_um=side,
         cc_units=cc_units,
         rc_w_um=rc_w,
@@ -247,10 +539,10 @@ def _trial(length, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, 
         source="hazsize size",
     ))
     log.add(f"units: M1 and M2 {units1} x {unit1:g}/{length:g} um, M3 and M4 {units3} x {unit3:g}/{mirror_length:g} um, "
-            f"M6 {units6} x {unit6:g}/{M6_L_UM:g} um, bias unit {BIAS_UNIT_W_UM:g}/{length:g} um")
+            f"M6 {units6} x {unit6:g}/{m6_l:g} um, bias unit {BIAS_UNIT_W_UM:g}/{length:g} um")
 
-    cc_drawn, rc_drawn = passives.of_record(sizing, corner, Path(folder, "drawn"), pdk_root)
-    prediction = amplifier.predict(sizing, nmos, pmos, conditions, cc_drawn, rc_drawn, mismatch)
+    prediction = amplifier.predict(sizing, nmos, pmos, conditions, measured.cc(side, cc_units),
+                                   measured.resistance(rc_w, rc_l), mismatch)
     return sizing, prediction
 
 

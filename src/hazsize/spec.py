@@ -25,6 +25,8 @@ BENCH = {
 }
 TOP = {"design", "topology", "limits", "supply", "temperature", "bench"}
 TOPOLOGIES = {"two_stage_miller"}
+# a design names its cell, its files and its folders
+DESIGN_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class SpecError(ValueError):
@@ -105,6 +107,9 @@ def parse(text, source="spec", base=Path(".")):
     for key in ("design", "topology", "limits"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise SpecError(f"{source}: missing key {key}")
+    if not DESIGN_NAME.fullmatch(data["design"]):
+        raise SpecError(f"{source}: design {data['design']!r} is not a cell name, which takes a lower-case letter "
+                        f"and then lower-case letters, digits and _")
     if data["topology"] not in TOPOLOGIES:
         raise SpecError(f"{source}: topology {data['topology']!r} is not one of {sorted(TOPOLOGIES)}")
 

@@ -1,5 +1,5 @@
 # Test spec: the two-stage amplifier on a 2 pF load, with more bandwidth and slew
-design = "miller_opamp"
+design = "light_fast"
 topology = "two_stage_miller"
 limits = "light_fast.limits.toml"
 

@@ -1,7 +1,7 @@
-# Test spec: the two-stage amplifier on a 10 pF load, with a 5 uA reference and a smaller supply current
-design = "miller_opamp"
+# Spec of a general-purpose amplifier on a 6.8 pF load with a 10 uA reference
+design = "amp_7p"
 topology = "two_stage_miller"
-limits = "heavy_load.limits.toml"
+limits = "amp_7p.limits.toml"
 
 [supply]
 vdd_min = "3.0 V"
@@ -13,8 +13,8 @@ min_c = -40
 max_c = 125
 
 [bench]
-load = "10 pF"
-reference_current = "5 uA"
+load = "6.8 pF"
+reference_current = "10 uA"
 common_mode = "1.2 V"
 step_low = "0.4 V"
 step_high = "1.4 V"

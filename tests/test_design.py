@@ -1,0 +1,332 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hazsize import cli, design, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "miller_opamp.toml"
+LIMITS = ROOT / "signoff" / "miller_opamp.limits.toml"
+RECORD = ROOT / "designs" / "miller_opamp" / "sizing.toml"
+COMMANDS = ("netlist", "benches", "layout", "layout-check", "configuration", "size", "record-check", "predict")
+
+
+def write_spec(path, name):
+    """A copy of the default spec at path that holds design name, on the default limits."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = SPEC.read_text().replace('design = "miller_opamp"', f'design = "{name}"')
+    path.write_text(text.replace('"../signoff/miller_opamp.limits.toml"', f'"{LIMITS}"'))
+    return path
+
+
+def write_record(path, cell):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(RECORD.read_text().replace('cell = "miller_opamp"', f'cell = "{cell}"'))
+    return path
+
+
+def write_config(path):
+    """A sign-off configuration with one corner of its own, which is all the optimizer reads from it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text('[[corner]]\nname = "ss_hot_low_rc_low"\nprocess = "ss"\nvdd = 3.0\ntemp = 125\n'
+                    'res = "low"\ncap = "low"\n')
+    return path
+
+
+# paths from the design's name
+
+DERIVED = {
+    "record": "designs/x/sizing.toml",
+    "netlist": "designs/x/x.spice",
+    "lef": "designs/x/x.lef",
+    "config": "signoff/x.toml",
+    "build": "build/x",
+    "built_netlist": "build/x/views/x.spice",
+    "benches": "build/x/benches",
+    "gds": "build/x/x.gds",
+    "built_lef": "build/x/x.lef",
+    "hand_record": "build/x/hand/sizing.toml",
+    "study": "build/x/study.sqlite3",
+    "infeasible_record": "build/x/infeasible/sizing.toml",
+}
+
+
+@pytest.mark.parametrize("folder", ["specs", "tests/cases"])
+def test_paths_follow_the_name_alone(folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    spec_path = write_spec(Path(folder, "x.toml"), "x")
+    paths = design.of(spec_path)
+    assert paths.name == "x" and paths.spec == spec_path
+    assert {key: str(getattr(paths, key)) for key in DERIVED} == DERIVED
+    assert paths.runs("size") == Path("build/x/runs/size")
+    assert paths.runs("hand") == Path("build/x/runs/hand")
+
+
+def test_paths_under_a_root(tmp_path):
+    paths = design.of(write_spec(tmp_path / "specs" / "x.toml", "x"), tmp_path)
+    assert paths.record == tmp_path / "designs" / "x" / "sizing.toml"
+    assert paths.gds == tmp_path / "build" / "x" / "x.gds"
+    assert paths.runs("predict") == tmp_path / "build" / "x" / "runs" / "predict"
+
+
+def test_default_design():
+    paths = design.of(SPEC, ROOT)
+    assert paths.name == "miller_opamp"
+    for path in (paths.record, paths.netlist, paths.lef, paths.config):
+        assert path.is_file(), path
+
+
+# the spec's file name against its design key
+
+def test_file_named_after_another_design(tmp_path):
+    spec_path = write_spec(tmp_path / "specs" / "y.toml", "x")
+    with pytest.raises(design.DesignError, match=r"specs/y\.toml holds design x.*specs/NAME\.toml holds design NAME"):
+        design.of(spec_path)
+
+
+def test_file_name_that_is_no_design_name(tmp_path):
+    with pytest.raises(design.DesignError, match=r"holds design x.*Rename the file x\.toml\.$"):
+        design.of(write_spec(tmp_path / "Y-1.toml", "x"))
+    with pytest.raises(design.DesignError, match=r"Rename the file x\.toml or set design = \"y\" in it\.$"):
+        design.of(write_spec(tmp_path / "y.toml", "x"))
+
+
+def test_command_refuses_a_file_named_after_another_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    spec_path = write_spec(Path("specs", "y.toml"), "x")
+    assert cli.main(["benches", str(spec_path)]) == 1
+    assert "hazsize: specs/y.toml holds design x" in capsys.readouterr().err
+    assert not Path("build").exists()
+
+
+def test_spec_read_takes_any_file_name(tmp_path):
+    assert spec.read(write_spec(tmp_path / "y.toml", "x")).design == "x"
+
+
+# the sign-off configuration
+
+def test_configuration_found(tmp_path):
+    config = write_config(tmp_path / "signoff" / "x.toml")
+    assert design.configuration(design.Design("x", Path("specs/x.toml"), tmp_path)) == config
+
+
+def test_missing_configuration_says_why_and_how(tmp_path):
+    write_config(tmp_path / "signoff" / "amp.toml")
+    (tmp_path / "signoff" / "amp.limits.toml").write_text(LIMITS.read_text())
+    (tmp_path / "signoff" / "aaa.limits.toml").write_text(LIMITS.read_text())
+    with pytest.raises(design.DesignError) as caught:
+        design.configuration(design.Design("x", Path("tests/cases/x.toml"), tmp_path))
+    text = str(caught.value)
+    assert text.startswith(f"{tmp_path}/signoff/x.toml is missing.")
+    assert "The optimizer and the record check simulate at the corners of the spec's limits and at the " \
+           "configuration's own [[corner]] tables" in text
+    assert "`signoff run` reads the library, the benches, the rebuilt views and the faults from it" in text
+    assert (f"Write it from {tmp_path}/signoff/amp.toml with x in place of amp, its include naming the limits that "
+            f"tests/cases/x.toml names") in text
+
+
+def test_missing_configuration_with_none_to_copy(tmp_path):
+    with pytest.raises(design.DesignError, match="Write it with an include naming the limits that specs/x.toml names"):
+        design.configuration(design.Design("x", Path("specs/x.toml"), tmp_path))
+
+
+def test_missing_configuration_in_the_project():
+    with pytest.raises(design.DesignError, match=r"Write it from signoff/miller_opamp\.toml with x in place of "
+                                                 r"miller_opamp"):
+        design.configuration(design.Design("x", Path("specs/x.toml")))
+
+
+@pytest.mark.parametrize("command", ["size", "record-check", "configuration"])
+def test_commands_that_need_the_configuration(command, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    write_record(Path("designs", "x", "sizing.toml"), "x")
+    assert cli.main([command, "specs/x.toml"]) == 1
+    assert "hazsize: signoff/x.toml is missing. The optimizer and the record check" in capsys.readouterr().err
+
+
+# no design is the default
+
+def test_no_default_design_in_the_package():
+    package = ROOT / "src" / "hazsize"
+    holding = [str(path.relative_to(package)) for path in sorted(package.rglob("*"))
+               if path.is_file() and "__pycache__" not in path.parts and "miller_opamp" in path.read_text()]
+    assert holding == []
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_command_takes_the_spec(command):
+    parser = cli.parser()
+    assert parser.parse_args([command, "specs/x.toml"]).spec == Path("specs/x.toml")
+    with pytest.raises(SystemExit):
+        parser.parse_args([command])
+    with pytest.raises(SystemExit):
+        parser.parse_args([command, "specs/x.toml", "--cell", "x"])
+    with pytest.raises(SystemExit):
+        parser.parse_args([command, "specs/x.toml", "--spec", "specs/y.toml"])
+
+
+def test_tables_takes_no_spec():
+    parser = cli.parser()
+    assert parser.parse_args(["tables"]).command == "tables"
+    with pytest.raises(SystemExit):
+        parser.parse_args(["tables", "specs/x.toml"])
+
+
+# the record of the design
+
+def test_netlist_of_the_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    write_record(Path("designs", "x", "sizing.toml"), "x")
+    assert cli.main(["netlist", "specs/x.toml"]) == 0
+    assert capsys.readouterr().out == "build/x/views/x.spice\n"
+    assert ".subckt x inp inn out ibias vdd vss" in Path("build/x/views/x.spice").read_text()
+
+
+def test_record_of_another_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    write_record(Path("designs", "x", "sizing.toml"), "y")
+    assert cli.main(["netlist", "specs/x.toml"]) == 1
+    assert "hazsize: designs/x/sizing.toml is a record of cell y, not of design x" in capsys.readouterr().err
+    assert not Path("build").exists()
+
+
+def test_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    assert cli.main(["layout", "specs/x.toml"]) == 1
+    assert "hazsize: designs/x/sizing.toml is missing; `hazsize size specs/x.toml` writes it" in capsys.readouterr().err
+
+
+def test_benches_of_the_design(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("tests", "cases", "x.toml"), "x")
+    assert cli.main(["benches", "tests/cases/x.toml"]) == 0
+    assert "Xdut inp out out ibias vdd vss x\n" in Path("build/x/benches/op.sp").read_text()
+
+
+def test_hand_sizing_runs_in_the_design_folder(tmp_path, monkeypatch, capsys):
+    from hazsize import sizing
+
+    folders = []
+
+    def size(conditions, tables_folder, folder, *arguments, **keywords):
+        folders.append(folder)
+        raise sizing.SizingError("stopped")
+
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    monkeypatch.setattr(sizing, "size", size)
+    assert cli.main(["size", "specs/x.toml", "--hand"]) == 1
+    assert folders == [Path("build/x/runs/hand")]
+    assert "hazsize: stopped" in capsys.readouterr().err
+
+
+# the optimizer's outcomes, with optimize.size replaced
+
+@pytest.fixture
+def optimizer_design(tmp_path, monkeypatch):
+    from hazsize import optimize
+
+    monkeypatch.chdir(tmp_path)
+    write_spec(Path("specs", "x.toml"), "x")
+    write_config(Path("signoff", "x.toml"))
+    return optimize
+
+
+def test_optimizer_writes_the_design_record(optimizer_design, monkeypatch, capsys):
+    calls = []
+
+    def size(*arguments, **keywords):
+        calls.append((arguments, keywords))
+        return "cell = \"x\"\n", None
+
+    monkeypatch.setattr(optimizer_design, "size", size)
+    assert cli.main(["size", "specs/x.toml", "--trials", "5"]) == 0
+    assert Path("designs/x/sizing.toml").read_text() == "cell = \"x\"\n"
+    assert capsys.readouterr().out == "designs/x/sizing.toml\n"
+    (arguments, keywords), = calls
+    assert [corner.name for corner in arguments[2]][-1] == "ss_hot_low_rc_low"
+    assert arguments[4] == Path("build/x/runs/size")
+    assert keywords["storage"] == Path("build/x/study.sqlite3") and keywords["trials"] == 5
+
+
+def test_optimizer_without_a_feasible_trial(optimizer_design, monkeypatch, capsys):
+    rows = ["phase_margin 57.2 deg at ss_hot_low_rc_low against 60 deg", "ugf 9.8 MHz at ss_hot_low against 10 MHz"]
+
+    def size(*arguments, **keywords):
+        raise optimizer_design.Infeasible("no feasible trial in 120", "# NOT feasible\ncell = \"x\"\n", rows)
+
+    monkeypatch.setattr(optimizer_design, "size", size)
+    assert cli.main(["size", "specs/x.toml"]) == 1
+    assert Path("build/x/infeasible/sizing.toml").read_text() == "# NOT feasible\ncell = \"x\"\n"
+    assert not Path("designs/x/sizing.toml").exists()
+    err = capsys.readouterr().err
+    assert "build/x/infeasible/sizing.toml" in err
+    for row in rows:
+        assert f"  {row}\n" in err
+
+
+# the Makefile's choice of spec and the commands it passes on
+
+def make(arguments, folder=ROOT):
+    run = subprocess.run(["make", *arguments], cwd=folder, capture_output=True, text=True, timeout=60)
+    return run.returncode, run.stdout, run.stderr
+
+
+def test_make_default_design():
+    status, out, _ = make(["-n", "views", "layout"])
+    assert status == 0
+    assert "hazsize.cli netlist specs/miller_opamp.toml\n" in out
+    assert "hazsize.cli benches specs/miller_opamp.toml\n" in out
+    assert "hazsize.cli layout specs/miller_opamp.toml\n" in out
+
+
+def test_make_takes_a_test_case_without_a_spec_of_its_own():
+    assert not (ROOT / "specs" / "nodesign.toml").exists()
+    status, out, _ = make(["-n", "DESIGN=nodesign", "views"])
+    assert status == 0
+    assert "hazsize.cli netlist tests/cases/nodesign.toml\n" in out
+    assert "hazsize.cli benches tests/cases/nodesign.toml\n" in out
+    assert "miller_opamp" not in out
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    write_spec(tmp_path / "tests" / "cases" / "x.toml", "x")
+    return tmp_path
+
+
+def test_make_takes_specs_first(project_copy):
+    assert "netlist tests/cases/x.toml\n" in make(["-n", "DESIGN=x", "views"], project_copy)[1]
+    write_spec(project_copy / "specs" / "x.toml", "x")
+    _, out, _ = make(["-n", "DESIGN=x", "views"], project_copy)
+    assert "netlist specs/x.toml\n" in out and "tests/cases" not in out
+
+
+def test_make_passes_the_trials():
+    _, out, _ = make(["-n", "DESIGN=x", "TRIALS=300", "optimize"])
+    assert "hazsize.cli size tests/cases/x.toml --trials 300\n" in out
+    _, out, _ = make(["-n", "DESIGN=x", "optimize"])
+    assert "hazsize.cli size tests/cases/x.toml\n" in out
+
+
+def test_make_updates_the_design_views():
+    _, out, _ = make(["-n", "DESIGN=x", "update-views"])
+    assert "cp build/x/views/x.spice designs/x/x.spice\n" in out
+    assert "cp build/x/x.lef designs/x/x.lef\n" in out
+
+
+def test_make_signoff_needs_the_configuration(project_copy):
+    hazsize = f"PYTHONPATH={ROOT / 'src'} {sys.executable} -m hazsize.cli"
+    status, out, err = make(["-o", "views", "-o", "layout", "DESIGN=x", f"HAZSIZE={hazsize}", "signoff"],
+                            project_copy)
+    assert status != 0
+    assert "hazsize: signoff/x.toml is missing. The optimizer and the record check" in err
+    assert "signoff run" not in out

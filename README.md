@@ -19,31 +19,35 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 | Path | Holds |
 |---|---|
-| src/hazsize | the package: the kit's facts (kit.py), the amplifier's topology (topology.py), spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, bench runs on a record's schematic, prediction check, optimizer, record check, netlist writer, bench writer, layout check, ngspice runner, command line |
+| src/hazsize | the package: the kit's facts (kit.py), a design's paths (design.py), the amplifier's topology (topology.py), spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, bench runs on a record's schematic, prediction check, optimizer, record check, netlist writer, bench writer, layout check, ngspice runner, command line |
 | src/hazsize/layout | the layout generator: geometry, primitives (unit rows with dummies, rings, MiM array, resistor), the op-amp's floorplan, and the Magic back end |
 | src/hazsize/benches | bench templates (op, loop, slew) |
-| specs/miller_opamp.toml | the default spec, with the bench conditions |
-| designs/miller_opamp | the sizing record and the committed netlist and LEF |
+| specs | the specs of the designs, with the bench conditions; miller_opamp is the default |
+| designs | a folder a design, with the sizing record and, for a signed-off design, the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults in tests/faults |
 | doc | hand sizing, equation engine, gm/ID tables and runner, optimizer, layout check, sign-off figures, design review table, CI run times |
+
+## Designs
+
+A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Those are the test designs of the sizing study (doc/own_spec.rst). They have records in designs/ but no sign-off configuration, so they are not signed off. doc/own_spec.rst takes a new spec through every step.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make tables` | sweeps the gm/ID tables of both 5 V devices into build/tables and checks two points of each against direct operating points |
-| `make size` | runs the hand sizing (`hazsize size --hand`) of the default spec with the engine and the tables, into build/miller_opamp/hand/sizing.toml |
-| `make optimize` | the optimizer: sizes the default spec from the hand sizing over every corner and writes designs/miller_opamp/sizing.toml; CI never runs it |
+| `make size` | the hand sizing (`hazsize size SPEC --hand`) with the engine and the tables, into build/NAME/hand/sizing.toml; exits with status 1 when it misses a row at tt |
+| `make optimize` | the optimizer: sizes the spec from the hand sizing over every corner and writes designs/NAME/sizing.toml, with its study in build/NAME/study.sqlite3 (`TRIALS=N` extends it to N trials); CI never runs it |
 | `make record-check` | re-simulates the committed record at every corner on its schematic and holds its stored figures to 0.5% |
 | `make prediction` | the engine's figures of the committed record beside ngspice's at tt; fails on a miss beyond its bounds |
-| `make views` | writes the netlist into build/miller_opamp/views and the bench decks into build/miller_opamp/benches |
-| `make layout` | writes the Magic Tcl and runs Magic, giving build/miller_opamp/miller_opamp.gds, .mag and .lef |
+| `make views` | writes the netlist into build/NAME/views and the bench decks into build/NAME/benches |
+| `make layout` | writes the Magic Tcl and runs Magic, giving build/NAME/NAME.gds, .mag and .lef |
 | `make layout-check` | reads the built GDS with KLayout and checks the guard rings, the dummies at both ends of every row and the common centroid of the pair and the mirror |
-| `make signoff` | `signoff run signoff/miller_opamp.toml` on what was just built |
-| `make update-views` | copies the built netlist and LEF over the committed ones, after a change to the record or a generator |
+| `make signoff` | `signoff run signoff/NAME.toml` on what was just built; stops with an explanation when the design has no configuration |
+| `make update-views` | copies the built netlist and LEF over the committed ones in designs/NAME, after a change to the record or a generator |
 | `make test` | pytest |
 
-Sign-off compares the committed netlist and LEF with the ones it finds freshly built, so a change to the record must be followed by `make update-views` and a commit of both views.
+Sign-off compares the committed netlist and LEF with the ones it finds freshly built, so a change to the record must be followed by `make update-views` and a commit of both views. CI (.ci/run) runs `make test` once, then the record check and sign-off of every design that has a configuration in signoff/.
 
-The limits in signoff/miller_opamp.limits.toml are locked and never edited here.
+The limits in signoff/*.limits.toml are locked and never edited here.
