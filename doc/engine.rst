@@ -61,8 +61,11 @@ The poles and the zero are magnitudes in rad/s, except that the zero is signed: 
    * - nulling resistor
      - Rc = 1/gmII, or (CI + CII + Cc)/(gmII Cc) to put the zero on p2
      - Part 7.A
-   * - slew rate
+   * - slew rate, rising output
      - min(I5/(Cc + CI), I6/(Cc + CII))
+     - Part 7.C
+   * - slew rate, falling output
+     - I5/(Cc + CI), since M6 sinks what the load needs and only M7's current is fixed
      - Part 7.C
    * - loop crossing
      - omega_c where (omega_u/omega) x abs(1 - j omega/z) abs(1 + j omega/(2 pm)) / (abs(1 + j omega/p2) abs(1 + j omega Rc CI) abs(1 + j omega/pm)) = 1, with pm = gm3/Cm

@@ -251,6 +251,18 @@ def test_crossing_errors(poles, words):
         engine.crossing(*poles)
 
 
+@pytest.mark.parametrize("i5, i6, rise, fall", [
+    # 40 uA / 2.7 pF = 14.81 V/us inside, 80 uA / 7 pF = 11.43 V/us at out: the rise is held by M7
+    (40e-6, 80e-6, 80e-6 / 7e-12, 40e-6 / 2.7e-12),
+    # 20 uA / 2.7 pF = 7.41 V/us inside, 150 uA / 7 pF = 21.4 V/us at out: both edges by I5
+    (20e-6, 150e-6, 20e-6 / 2.7e-12, 20e-6 / 2.7e-12),
+])
+def test_slew_edges_against_a_hand_calculation(i5, i6, rise, fall):
+    # Cc = 2 pF, CI = 0.7 pF, CII = 5 pF
+    assert engine.slew_edges(i5, i6, 2e-12, 0.7e-12, 5e-12) == (pytest.approx(rise, rel=1e-9),
+                                                                pytest.approx(fall, rel=1e-9))
+
+
 def test_slew_rate_takes_the_least_term():
     # 40 uA / 2.7 pF against 150 uA / 8 pF
     assert engine.slew_rate(I5, I6, CC, CI, CII) == pytest.approx(14.8148e6, rel=1e-5)
@@ -279,6 +291,7 @@ def test_evaluate_hand_point():
     assert math.degrees(figures.phase_margin) == pytest.approx(83.428, abs=0.01)
     assert (figures.slew_internal, figures.slew_output) == (pytest.approx(14.8148e6, rel=1e-5), pytest.approx(18.75e6))
     assert figures.slew_rate == pytest.approx(14.8148e6, rel=1e-5)
+    assert (figures.slew_rise, figures.slew_fall) == (pytest.approx(14.8148e6, rel=1e-5), pytest.approx(14.8148e6, rel=1e-5))
     assert figures.cmrr == pytest.approx(187500, rel=1e-6)
 
 

@@ -137,11 +137,12 @@ def test_table_shows_each_bound():
 
 
 def test_units_of_the_predicted_figures():
-    figures = dataclasses.replace(hand_point(), omega_c=2 * math.pi * 1e6, slew_rate=5e6, gain=1000.0)
+    figures = dataclasses.replace(hand_point(), omega_c=2 * math.pi * 1e6, slew_rate=5e6, slew_rise=5e6,
+                                  slew_fall=7e6, gain=1000.0)
     prediction = type("Prediction", (), {"figures": figures, "gain_db": 60.0, "phase_margin_deg": 70.0,
                                          "supply_current": 200e-6, "offset_sigma": 1.2e-3})()
     assert predict.predicted_figures(prediction) == {
-        "dc_gain": 60.0, "ugf": pytest.approx(1.0), "phase_margin": 70.0, "slew_rise": 5.0, "slew_fall": 5.0,
+        "dc_gain": 60.0, "ugf": pytest.approx(1.0), "phase_margin": 70.0, "slew_rise": 5.0, "slew_fall": 7.0,
         "supply_current": pytest.approx(200.0), "offset_sigma": pytest.approx(1.2)}
 
 
@@ -187,13 +188,9 @@ def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
     assert [row.name for row in rows if not row.met] == []
 
 
-# the engine gives both slew edges one rate, the lesser of its two terms, and at ff_cold_high the
-# falling edge of the committed record is set by the first stage's larger term
-@pytest.mark.parametrize("corner_name", [
-    "ss_hot_low",
-    pytest.param("ff_cold_high", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: falling slew at ff_cold_high predicted 8.27 V/us against 11.34 V/us, -27.1% against 25%"))),
-])
+# At ff_cold_high the committed record's falling edge is set by the first stage alone, which the engine read as the
+# lesser of its two terms until it gave each edge its own (8.27 against 11.34 V/us at commit ba302b7).
+@pytest.mark.parametrize("corner_name", ["ss_hot_low", "ff_cold_high"])
 def test_committed_record_meets_every_bound_at_other_corners(corner_name, tmp_path):
     _, rows = check_committed(corner_name, tmp_path)
     assert [row.name for row in rows if not row.met] == []

@@ -231,6 +231,13 @@ def slew_rate(i5, i6, cc, c_i, c_ii):
     return min(slew_terms(i5, i6, cc, c_i, c_ii))
 
 
+def slew_edges(i5, i6, cc, c_i, c_ii):
+    """(rising, falling) slew of the buffer's output. Both edges move the first stage's output at I5/(Cc + CI).
+    A rising output is also held to I6/(Cc + CII) by M7's fixed current, while M6 sinks what a falling one needs."""
+    internal, output = slew_terms(i5, i6, cc, c_i, c_ii)
+    return min(internal, output), internal
+
+
 # nulling resistor (Operational Amplifiers II, Part 7.A)
 
 def nulling_resistor(gm_ii):
@@ -426,6 +433,8 @@ class Figures:
     slew_internal: float
     slew_output: float
     slew_rate: float
+    slew_rise: float
+    slew_fall: float
     cmrr: float
 
 
@@ -458,6 +467,8 @@ def evaluate(amp):
         slew_internal=internal,
         slew_output=output,
         slew_rate=min(internal, output),
+        slew_rise=min(internal, output),
+        slew_fall=internal,
         cmrr=cmrr(amp.m1.gm, amp.m3.gm, amp.m2.gds, amp.m4.gds, amp.m5.gds),
     )
 

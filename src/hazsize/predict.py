@@ -54,8 +54,8 @@ def predicted_figures(prediction):
         "dc_gain": prediction.gain_db,
         "ugf": figures.omega_c / (2 * math.pi) / 1e6,
         "phase_margin": prediction.phase_margin_deg,
-        "slew_rise": figures.slew_rate / 1e6,
-        "slew_fall": figures.slew_rate / 1e6,
+        "slew_rise": figures.slew_rise / 1e6,
+        "slew_fall": figures.slew_fall / 1e6,
         "supply_current": prediction.supply_current * 1e6,
         "offset_sigma": prediction.offset_sigma * 1e3,
     }
