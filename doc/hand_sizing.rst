@@ -239,7 +239,7 @@ tests/cases/light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - -8.2%
      - 35%
 
-The committed record (designs/miller_opamp/sizing.toml, doc/optimizer.rst), checked at three corners at commit ba302b7 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses one bound. The engine gives one slew rate for both edges, the lesser of I5/(Cc + CI) and I6/(Cc + CII), and at ff_cold_high it predicts 8.27 V/us against a falling slew of 11.34 V/us, 27.1% low against the 25% bound. The falling edge of this record is set by the first stage, while the prediction takes the output stage's term. Since the engine gives each edge its own rate, the same check reads 12.39 V/us against 11.34 V/us for the falling edge at ff_cold_high (+9.2%) and 10.99 against 9.925 V/us at tt (+10.7%), and the rising edges are unchanged (``hazsize predict specs/miller_opamp.toml --corner ff_cold_high --corner tt`` at commit fa894fb with the engine's change), so the miss has left signoff/pending. ``make prediction`` checks tt only.
+The committed record (designs/miller_opamp/sizing.toml, doc/optimizer.rst), checked at three corners at commit ba302b7 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses one bound. The engine gives one slew rate for both edges, the lesser of I5/(Cc + CI) and I6/(Cc + CII), and at ff_cold_high it predicts 8.27 V/us against a falling slew of 11.34 V/us, 27.1% low against the 25% bound. The falling edge of this record is set by the first stage, while the prediction takes the output stage's term. Since the engine gives each edge its own rate, the same check reads 12.39 V/us against 11.34 V/us for the falling edge at ff_cold_high (+9.2%) and 10.99 against 9.925 V/us at tt (+10.7%), and the rising edges are unchanged (``hazsize predict specs/miller_opamp.toml --corner ff_cold_high --corner tt`` at commit bc1b265), so the miss has left signoff/pending. ``make prediction`` checks tt only.
 
 .. list-table::
    :header-rows: 1
