@@ -6,7 +6,7 @@ Optimizer
 The study
 ---------
 
-The study is an in-memory Optuna study with the multivariate TPE sampler, seed 7, and a fixed count of trials, run one after another. Its first three trials are the hand sizing and the hand sizing with k5 and k7 scaled by 0.75 and 0.5, because the hand sizing aims high with its margins and TPE alone seldom finds the narrow feasible region at low current.
+The study is an Optuna study with the multivariate TPE sampler, seed 7, and a count of trials run one after another. Its first three trials are the hand sizing and the hand sizing with k5 and k7 scaled by 0.75 and 0.5, because the hand sizing aims high with its margins and TPE alone seldom finds the narrow feasible region at low current. The hand sizing is the first trial even where it misses a row at tt, and the optimizer then prints which rows it misses.
 
 Every variable is an integer or a choice, so each record is exact:
 
@@ -56,7 +56,26 @@ A trial writes its record and netlist and runs the op, loop and slew benches at 
 
 The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the command, the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock.
 
-Sizing twice with the same seed and 8 trials gives byte-identical records, with one worker and with four (tests/test_optimize.py, design review R10). The test sizes tests/cases/heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
+Sizing with the same seed and 8 trials gives byte-identical records with one worker and with three (tests/test_optimize.py, design review R10). The test sizes tests/cases/heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
+
+Resuming a study
+----------------
+
+The study lives in an SQLite file, build/NAME/study.sqlite3 (``--study`` names another), as an Optuna RDB storage. One file holds a study for each sampler and seed, named NAME_SAMPLER_seedSEED. ``--trials N`` is the count of finished trials that the study should hold, so ``make optimize TRIALS=600`` after a 120-trial run adds 480 trials instead of starting again. A count at or below what is stored runs nothing and writes the record of the study's first N trials, which is the record that a fresh N-trial run gives.
+
+A study keeps what it was made from: the spec's text, its limits and the hand sizing's record (each as a SHA-256 digest), the corners and their conditions, the seed, the sampler, the search space, the warm starts and the version of optuna. When any of these differs, the study is refused with the first difference named, and the file (or the study in it, with ``optuna delete-study``) must be removed to start again. Only one process may use a study at a time, since nothing locks it.
+
+Optuna's sampler keeps its random state in memory, and a resumed study must draw the same trials as one that ran through. So a new sampler is set before every trial, seeded with the seed plus the count of finished trials. TPE reads only finished trials, so the draws follow from the stored trials and the count alone. A trial left running by a process that was stopped is marked failed on resume. If it was one of the warm starts, it is enqueued again in its place. The record then names each resume point in its header, for example "Resumed at 11 finished trials (trial 11 left running, marked failed)". Trial numbers after such a resume are shifted by the failed trials, and nothing in a feasible record names a trial number. tests/test_optimize.py checks that a run of 16 trials and the same run stopped at 11 and resumed, cleanly or in the middle of a trial, give the same record apart from that line, with benches replaced by a function of the record, and once with ngspice (8 trials against 5 and then 3 more). The storage costs about 0.1 s a trial against 1.5 to 4.8 s of ngspice runs, and about 3.6 kB a trial.
+
+Each trial prints one line:
+
+.. code-block:: text
+
+   trial 5: worst phase_margin -5.0%, gain 80.0 dB, ugf 12.35 MHz, pm 66.0 deg, rise 6.00, fall 7.00 V/us, idd 123.4 uA, offset bound 4.50 mV, feasible, best 120.0 uA
+
+The worst margin is the largest violation over the rows, as a percent of the limit, with the row's margin of the table above included. It is negative when every row is met with room. The figures are each row's worst over the corners, and the last figure is the least worst-corner current of the feasible trials so far.
+
+A study that ends with no feasible trial writes the least-violating trial's record to build/NAME/infeasible/sizing.toml and exits with status 1. The least-violating trial has the least largest violation, then the least sum of violations, then the lower number. The record's header says that it is not feasible and names each blocking row with its worst figure, its corner and its limit with margin, for example "blocked by ugf: 10.5 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +5.0% of the limit".
 
 The committed record
 --------------------

@@ -330,3 +330,32 @@ def test_make_signoff_needs_the_configuration(project_copy):
     assert status != 0
     assert "hazsize: signoff/x.toml is missing. The optimizer and the record check" in err
     assert "signoff run" not in out
+
+
+@pytest.mark.parametrize("name", ["amp_20p", "buffer_1p"])
+def test_make_builds_the_views_of_a_test_design(name, tmp_path):
+    # a copy of the project with the test design's spec and committed record, built from its own name alone
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    for suffix in (".toml", ".limits.toml"):
+        shutil.copy(ROOT / "tests" / "cases" / f"{name}{suffix}", tmp_path / "tests" / "cases")
+    (tmp_path / "designs" / name).mkdir(parents=True)
+    committed = ROOT / "designs" / name / "sizing.toml"
+    shutil.copy(committed, tmp_path / "designs" / name)
+    run = subprocess.run(["make", f"DESIGN={name}", f"PYTHON={sys.executable}", "views", "layout"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=900)
+    assert run.returncode == 0, run.stderr
+
+    from hazsize import record
+
+    sizing = record.read(committed)
+    netlist = (tmp_path / "build" / name / "views" / f"{name}.spice").read_text()
+    assert f".subckt {name} " in netlist and "miller_opamp" not in netlist
+    pair = [line for line in netlist.splitlines() if line.startswith("XM1_")]
+    assert len(pair) == sizing.m1.units
+    assert all(f" W={sizing.m1.unit_w_um:g} L={sizing.m1.l_um:g} " in line for line in pair)
+    assert {path.name for path in (tmp_path / "build" / name / "benches").iterdir()} >= {"op.sp", "loop.sp",
+                                                                                           "slew.sp"}
+    assert (tmp_path / "build" / name / f"{name}.gds").stat().st_size > 0
+    assert f"MACRO {name}\n" in (tmp_path / "build" / name / f"{name}.lef").read_text()

@@ -737,3 +737,38 @@ def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path)
     assert without_resumes(parts) == whole.splitlines()
     assert "seed 7, 8 trials" in whole.splitlines()[0]
     assert len(record.parse(whole).figures) == 6
+
+
+# the test designs of the sizing study, each sized by `hazsize size` from its spec in tests/cases
+
+TEST_DESIGNS = ("buffer_1p", "amp_7p", "amp_20p")
+BINDING = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_deg", "slew_rise": "rise_v_per_us",
+           "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
+
+
+@pytest.mark.parametrize("name", TEST_DESIGNS)
+def test_test_design_record_meets_its_rows_at_every_corner(name):
+    sizing_record = record.read(ROOT / "designs" / name / "sizing.toml")
+    limits = sizing.limits(spec.read(ROOT / "tests" / "cases" / f"{name}.toml"))
+    assert sizing_record.cell == name and len(sizing_record.figures) == 6
+    for row, figure in BINDING.items():
+        values = [corner[figure] for corner in sizing_record.figures.values()]
+        if row == "supply_current":
+            assert max(values) <= limits[row]
+        else:
+            assert min(values) >= limits[row]
+    offset = sizing_record.offset
+    assert abs(offset["mean_mv"]) + 3 * offset["sigma_mv"] <= limits["offset"]
+
+
+@pytest.mark.parametrize("name", [
+    "buffer_1p",
+    pytest.param("amp_7p", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the default 120 trials found no feasible sizing of tests/cases/amp_7p.toml (the least-violating "
+        "trial missed the rise slew's margin at ss_hot_low, 5.404 against 5.5 V/us), and the committed record came "
+        "from the same study extended to 300 trials, first feasible at trial 167"))),
+    "amp_20p",
+])
+def test_default_trial_count_sized_the_test_design(name):
+    first = (ROOT / "designs" / name / "sizing.toml").read_text().splitlines()[0]
+    assert f"seed {optimize.SEED}, {optimize.TRIALS} trials;" in first

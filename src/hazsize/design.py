@@ -98,5 +98,5 @@ def configuration(design):
     raise DesignError(
         f"{design.config} is missing. The optimizer and the record check simulate at the corners of the spec's "
         f"limits and at the configuration's own [[corner]] tables, and `signoff run` reads the library, the "
-        f"benches, the rebuilt views and the faults from it. {start}, as the guide to sizing a spec of your own "
-        f"describes.")
+        f"benches, the rebuilt views and the faults from it. {start}, as 'Sizing a spec of your own', section 'Sign-off "
+        f"configuration', describes. The optimizer takes another file of [[corner]] tables with --config.")
