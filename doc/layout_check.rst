@@ -1,7 +1,7 @@
 Layout check
 ============
 
-Extraction cannot see a missing guard ring or a dummy on the wrong net, and LVS drops shorted dummies, so sign-off alone would pass a layout without them. ``make layout-check`` (``python -m hazsize.layout_check``) reads the built GDS with KLayout and checks what the plan asks of the layout. It takes the geometry from the GDS only. The sizing record gives the counts of gates that each group must hold.
+Extraction cannot see a missing guard ring or a dummy on the wrong net, and LVS drops shorted dummies, so sign-off alone would pass a layout without them. ``make layout-check`` (``hazsize layout-check SPEC``) reads the built GDS with KLayout and checks what the plan asks of the layout. It takes the geometry from the GDS only. The sizing record gives the counts of gates that each group must hold.
 
 The check connects the kit's layers as Magic's extraction does: diffusion and tap through licon to li, li through mcon, via, via2 and via3 up to met4, and poly outside the resistor marker (66/13) through licon. A via3 on a MiM's top plate lands on capm rather than the met3 plate under it. The PMOS devices take their well as bulk, and the NMOS devices the substrate, which the P+ taps join to vss. The port labels on met3 name the nets.
 

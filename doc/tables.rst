@@ -13,7 +13,7 @@ The tests in tests/test_corners.py hold the ss_hot_low header to the high files 
 Runner
 ------
 
-Each ngspice run gets its own folder, with a .spiceinit that sets one thread and the compatibility mode ``ngbehavior=hsa``, the same mode that sign-off uses for the kit. A batch of runs goes to a process pool with as many workers as ``nproc`` reports, each run in build/runs/BATCH/NAME. Figures are read from lines of the form ``name = value``. An ngspice error line, a non-zero exit, a figure printed twice, a value that is not a number and a figure that was expected but not printed are all errors that name the run's log. When runs of a batch fail, the error names every failed log.
+Each ngspice run gets its own folder, with a .spiceinit that sets one thread and the compatibility mode ``ngbehavior=hsa``, the same mode that sign-off uses for the kit. A batch of runs goes to a process pool with as many workers as ``nproc`` reports, each run in a folder of its own under the batch folder, such as build/runs/tables for the sweep and build/NAME/runs for a design. Figures are read from lines of the form ``name = value``. An ngspice error line, a non-zero exit, a figure printed twice, a value that is not a number and a figure that was expected but not printed are all errors that name the run's log. When runs of a batch fail, the error names every failed log.
 
 Sweep
 -----

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hazsize import amplifier, corners, engine, kit, passives, record, tables
+from hazsize import amplifier, corners, engine, kit, passives, predict, record, tables
 
 # targets at tt, set above the spec's limits to leave room for the slow corner and the layout
 UGF_MARGIN = 1.8
@@ -251,16 +251,8 @@ def rows(spec, prediction):
     names = {key: next(row.get("name", key) for row in spec.rows if row.get("figure") == figure)
              for key, (figure, _) in ROWS.items()}
     names["offset"] += f" ({OFFSET_SIGMAS:g} sigma)"
-    figures = prediction.figures
-    predicted = {
-        "dc_gain": prediction.gain_db,
-        "ugf": figures.omega_c / (2 * math.pi) / 1e6,
-        "phase_margin": prediction.phase_margin_deg,
-        "slew_rise": figures.slew_rise / 1e6,
-        "slew_fall": figures.slew_fall / 1e6,
-        "supply_current": prediction.supply_current * 1e6,
-        "offset": OFFSET_SIGMAS * prediction.offset_sigma * 1e3,
-    }
+    predicted = predict.predicted_figures(prediction)
+    predicted["offset"] = OFFSET_SIGMAS * predicted.pop("offset_sigma")
     return [Row(key, names[key], predicted[key], target[key], ROWS[key][1]) for key in ROWS]
 
 
