@@ -187,7 +187,9 @@ The hand sizing of each, its prediction at tt against the optimizer's record mea
 
 The hand sizing met every row at tt for all three, yet its record, the optimizer's trial 0, measured below the 60 deg limit at ss_hot_low_rc_low for buffer_1p (57.5 deg) and amp_7p (58.6 deg), and 64.7 deg for amp_20p, just under the optimizer's 65 deg. The engine's phase margin at tt lies 14 to 18 deg above these, about the whole of the hand sizing's 15 deg margin at tt, so the phase margin at the project's corner is what the hand sizing judges least well.
 
-amp_7p found no feasible trial in the default 120. Its least-violating trial, trial 24, missed only the rise slew's margin at ss_hot_low (5.404 V/us against 5.5 V/us). ``--trials 300`` resumed the study, and the first feasible trial was 167. The run was stopped at 259 finished trials and resumed with six workers, and the record names both resume points. The default count missing this case is a listed miss (tests/test_optimize.py).
+amp_7p found no feasible trial in the default 120. Its least-violating trial, trial 24, missed only the rise slew's margin at ss_hot_low (5.404 V/us against 5.5 V/us). ``--trials 300`` resumed the study, and the first feasible trial was 167. The run was stopped at 259 finished trials and resumed with six workers, and the record names both resume points. The default count missing this case is a listed miss (tests/test_optimize.py), as is light_fast below.
+
+The two specs on which the hand sizing was first checked (doc/hand_sizing.rst) have records from the same command too. tests/cases/heavy_load.toml (10 pF, 5 uA, at most 170 uA) was feasible at trial 0, the hand sizing itself, and the best of 120 trials draws 94.1 uA at fs_hot_high. tests/cases/light_fast.toml (2 pF, 10 uA, 25 MHz) found no feasible trial in 120, where the least-violating one missed the unity-gain frequency's margin at ss_hot_low_rc_low (26.85 against 27.5 MHz) and the rise slew's at ss_hot_low (16.27 against 16.5 V/us). Extended to 300 trials, its first feasible trial was 123, and the record draws 203.0 uA with 74.7 deg at its worst corner. Both runs were at commit 2103767 with ``--workers 4`` and ``--workers 7``, and ``hazsize record-check`` re-simulated both records within 0.5%. So the default count misses two of the five test designs, which are listed misses.
 
 buffer_1p, 1 pF load, 20 uA reference:
 

@@ -741,7 +741,7 @@ def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path)
 
 # the test designs of the sizing study, each sized by `hazsize size` from its spec in tests/cases
 
-TEST_DESIGNS = ("buffer_1p", "amp_7p", "amp_20p")
+TEST_DESIGNS = ("buffer_1p", "amp_7p", "amp_20p", "heavy_load", "light_fast")
 BINDING = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_deg", "slew_rise": "rise_v_per_us",
            "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
 
@@ -768,6 +768,12 @@ def test_test_design_record_meets_its_rows_at_every_corner(name):
         "trial missed the rise slew's margin at ss_hot_low, 5.404 against 5.5 V/us), and the committed record came "
         "from the same study extended to 300 trials, first feasible at trial 167"))),
     "amp_20p",
+    "heavy_load",
+    pytest.param("light_fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the default 120 trials found no feasible sizing of tests/cases/light_fast.toml (the "
+        "least-violating trial missed the unity-gain frequency's margin at ss_hot_low_rc_low, 26.85 against 27.5 MHz, "
+        "and the rise slew's at ss_hot_low, 16.27 against 16.5 V/us), and the committed record came from the same "
+        "study extended to 300 trials, first feasible at trial 123"))),
 ])
 def test_default_trial_count_sized_the_test_design(name):
     first = (ROOT / "designs" / name / "sizing.toml").read_text().splitlines()[0]
