@@ -138,13 +138,13 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The hand sizing prints each step and the engine's figures at tt against every row with its margin. Where the first choice misses a row, it tries 2879 other choices of Cc against CL, M6's gm/ID with the mirror following through the balance, the lengths and p2, and keeps the one that meets every row with the least current, or else the closest, which it writes with each miss named before it exits with status 1. The optimizer starts from that record either way (doc/hand_sizing.rst).
      - the hand sizing of a 20 pF, 5 uA spec with a 90 uA limit; a supply limit that no choice meets; the command's exit status and record
-     - yes. tests/test_sizing.py sizes tests/cases/amp_20p.toml, whose first choice draws 150 uA and whose chosen sizing draws 70 uA at Cc = 0.2 CL and M6 at 15 /V, and holds the default spec to a 30 uA limit, where the closest record is written with its supply miss and the command exits with status 1. At 150 uA on the default spec the search misses by 0.5 deg, which stays a listed miss.
+     - yes. tests/test_sizing.py sizes tests/cases/amp_20p.toml, whose first choice draws 150 uA and whose chosen sizing draws 70 uA at Cc = 0.2 CL and M6 at 15 /V (``hazsize size tests/cases/amp_20p.toml --hand`` at commit fa894fb), and holds the default spec to a 30 uA limit, where the closest record is written with its supply miss and the command exits with status 1. At 150 uA on the default spec the search misses by 0.5 deg, which stays a listed miss.
    * - T7
      - A light load at high speed. The hand sizing predicted 56.5 deg against a 60 deg limit without a warning, and its record measured 32 deg at ss_hot_low_rc_low after extraction. ``hazsize predict`` missed its own bounds on it. The optimizer's 120 trials found no feasible trial, a larger ``--trials`` replayed the first 120, and a study with no feasible trial wrote nothing and did not say which row blocked it.
      - high
      - The hand sizing holds its prediction at tt to the limit plus 15 deg of phase margin and tries the other choices when it misses. The engine gives each slew edge its own rate. The optimizer's study lives in an SQLite file that ``--trials`` extends, and a study with no feasible trial writes its least-violating record under build/ and names each blocking row with its figure (doc/optimizer.rst).
      - the hand sizing of a 2 pF spec; the engine's slew edges against a hand calculation; a study stopped and resumed against one that ran through; a study with no feasible trial
-     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.2 CL, M6 at 12 /V, p2 = 1.5 omega_u) predicts 77.0 deg (tests/test_sizing.py). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1. tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies.
+     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.0 CL, M6 at 12 /V and L = 0.5 um, p2 = 1.5 omega_u) predicts 76.35 deg (tests/test_sizing.py, and ``hazsize size --hand`` at commit fa894fb). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1 (``hazsize predict tests/cases/light_fast.toml --record`` on that hand record, before and after commit bc1b265). tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies.
    * - T8
      - ``make views CELL=x`` wrote miller_opamp's netlist under x's name, because no make rule passed the cell or the spec on. Every command took miller_opamp by default, the hand record went to build/DESIGN/hand while the netlist and layout read designs/CELL, the LEF had to be copied by hand, and the optimizer refused to start without signoff/DESIGN.toml with an error that did not say why it needs it.
      - medium

@@ -59,7 +59,7 @@ A row counts as met at tt when the prediction clears the limit by a margin that 
    * - offset
      - four engine sigmas at most the limit
 
-The other choices are every combination of these, 2880 in all, evaluated with the engine in about 10 s:
+The other choices are every combination of these, 2880 in all, which the engine evaluates in 10 to 15 s on the test designs (``hazsize size tests/cases/NAME.toml --hand`` at commit fa894fb):
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ The tables
 The hand sizing
 ---------------
 
-``make DESIGN=amp_20p size`` sizes the spec with the equation engine and the tables at tt (doc/hand_sizing.rst) and writes build/amp_20p/hand/sizing.toml. It prints each step, then the engine's figures against every row. For amp_20p the procedure's first choice (Cc = 0.5 CL and M6 at the mirror's density) meets every row but one:
+``make DESIGN=amp_20p size`` sizes the spec with the equation engine and the tables at tt (doc/hand_sizing.rst) and writes build/amp_20p/hand/sizing.toml. It prints each step, then the engine's figures against every row. For amp_20p the procedure's first choice (Cc = 0.5 CL and M6 at the mirror's density) meets every row but one (``make DESIGN=amp_20p size`` at commit 15551d0, in the timing runs below):
 
 .. code-block:: text
 
@@ -75,7 +75,7 @@ The test designs in tests/cases have no configuration in signoff/, because CI si
 The optimizer
 -------------
 
-``make DESIGN=amp_20p optimize`` runs the optimizer (doc/optimizer.rst) from the hand sizing over every corner and writes designs/amp_20p/sizing.toml. Each trial prints its worst margin and the best feasible current so far. The study lives in build/amp_20p/study.sqlite3, so ``make DESIGN=amp_20p optimize TRIALS=300`` adds 180 trials to a 120-trial study, and a study that was stopped goes on from where it stopped. A study with no feasible trial writes build/amp_20p/infeasible/sizing.toml and names the rows that blocked it. For amp_20p the first feasible trial of the default 120 was trial 22, and the best drew 63.6 uA at its worst corner.
+``make DESIGN=amp_20p optimize`` runs the optimizer (doc/optimizer.rst) from the hand sizing over every corner and writes designs/amp_20p/sizing.toml. Each trial prints its worst margin and the best feasible current so far. The study lives in build/amp_20p/study.sqlite3, so ``make DESIGN=amp_20p optimize TRIALS=300`` adds 180 trials to a 120-trial study, and a study that was stopped goes on from where it stopped. A study with no feasible trial writes build/amp_20p/infeasible/sizing.toml and names the rows that blocked it. For amp_20p the first feasible trial of the default 120 was trial 22, and the best drew 63.6 uA at its worst corner (``hazsize size tests/cases/amp_20p.toml --config tests/cases/project_corners.toml`` at commit fa894fb, which the timing runs below repeated byte for byte).
 
 The record check
 ----------------

@@ -742,8 +742,6 @@ def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path)
 # the test designs of the sizing study, each sized by `hazsize size` from its spec in tests/cases
 
 TEST_DESIGNS = ("buffer_1p", "amp_7p", "amp_20p", "heavy_load", "light_fast")
-BINDING = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_deg", "slew_rise": "rise_v_per_us",
-           "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
 
 
 @pytest.mark.parametrize("name", TEST_DESIGNS)
@@ -751,7 +749,7 @@ def test_test_design_record_meets_its_rows_at_every_corner(name):
     sizing_record = record.read(ROOT / "designs" / name / "sizing.toml")
     limits = sizing.limits(spec.read(ROOT / "tests" / "cases" / f"{name}.toml"))
     assert sizing_record.cell == name and len(sizing_record.figures) == 6
-    for row, figure in BINDING.items():
+    for row, figure in optimize.ROW_FIGURES.items():
         values = [corner[figure] for corner in sizing_record.figures.values()]
         if row == "supply_current":
             assert max(values) <= limits[row]

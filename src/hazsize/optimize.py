@@ -40,8 +40,7 @@ ROW_FIGURES = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_de
                "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
 # the rows that a trial is held to, in the order of its constraints, and their units
 ROWS = (*MARGINS, "offset")
-UNITS = {"dc_gain": "dB", "ugf": "MHz", "phase_margin": "deg", "slew_rise": "V/us", "slew_fall": "V/us",
-         "supply_current": "uA", "offset": "mV"}
+UNITS = sizing.UNITS
 
 # a trial whose runs fail is infeasible by this much on every constraint, and costs this much current
 FAILED_VIOLATION = 10.0
@@ -241,8 +240,7 @@ def least_violating(trials):
     """The trial of least largest violation; ties go to the least sum of violations above zero, then to the lower
     trial number."""
     def key(trial):
-        violations = trial.user_attrs["constraints"]
-        return max(violations), sum(max(value, 0.0) for value in violations), trial.number
+        return (*sizing.rank(trial.user_attrs["constraints"]), trial.number)
 
     return min(trials, key=key, default=None)
 

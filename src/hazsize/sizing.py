@@ -256,10 +256,14 @@ def rows(spec, prediction):
     return [Row(key, names[key], predicted[key], target[key], ROWS[key][1]) for key in ROWS]
 
 
+def rank(shortfalls):
+    """(largest shortfall, sum of the positive ones), the less the closer to every target."""
+    return max(shortfalls), sum(max(value, 0.0) for value in shortfalls)
+
+
 def ranking(found):
-    """(largest shortfall, sum of the positive ones) of a sizing's rows, the less the closer to every target."""
-    shortfalls = [row.shortfall for row in found]
-    return max(shortfalls), sum(value for value in shortfalls if value > 0)
+    """The rank of a sizing's rows."""
+    return rank([row.shortfall for row in found])
 
 
 class Passives:
