@@ -9,7 +9,7 @@ PY := $(VENV)/bin/python
 # the views need only the standard library, so they run without the test environment
 HAZSIZE := PYTHONPATH=src $(PYTHON) -m hazsize.cli
 
-.PHONY: all tables size optimize record-check prediction views layout layout-check signoff test update-views clean
+.PHONY: all tables size optimize study-check record-check prediction views layout layout-check signoff test update-views clean
 
 all: signoff
 
@@ -29,6 +29,28 @@ size: tables
 # the optimizer, from the hand sizing to the committed record; CI never runs it
 optimize: $(VENV)/installed tables
 	PYTHONPATH=src $(PY) -m hazsize.cli size $(SPEC)$(if $(TRIALS), --trials $(TRIALS))
+
+# The default study of every test design, each in a scratch folder of its own that is cleared first. A study
+# without a feasible trial is printed and the next goes on. A run that ends without its study line, or fails
+# after a feasible one, has crashed.
+STUDY_DESIGNS = $(foreach name,$(notdir $(wildcard designs/*)),$(if $(wildcard tests/cases/$(name).toml),$(name)))
+STUDY_CHECK = build/study-check
+
+study-check: $(VENV)/installed tables
+	@crashed=""; \
+	for name in $(STUDY_DESIGNS); do \
+		scratch=$(STUDY_CHECK)/$$name; rm -rf $$scratch; mkdir -p $$scratch; \
+		PYTHONPATH=src $(PY) -m hazsize.cli size tests/cases/$$name.toml --out $$scratch/sizing.toml \
+			--study $$scratch/study.sqlite3 --runs $$scratch/runs$(if $(TRIALS), --trials $(TRIALS))$(if \
+			$(WORKERS), --workers $(WORKERS)) > $$scratch/size.log 2>&1; \
+		status=$$?; line=$$(grep '^study: ' $$scratch/size.log | tail -n 1); \
+		case "$$status:$$line" in \
+			0:study:*|*:"study: no feasible trial"*) echo "$$name $$line";; \
+			*) echo "$$name crashed (exit status $$status), see $$scratch/size.log:"; tail -n 3 $$scratch/size.log; \
+				crashed="$$crashed $$name";; \
+		esac; \
+	done; \
+	if [ -n "$$crashed" ]; then echo "study-check: crashed:$$crashed"; exit 1; fi
 
 # the committed record's stored figures against a new simulation of its schematic at every corner
 record-check: $(VENV)/installed

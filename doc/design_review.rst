@@ -144,7 +144,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The hand sizing holds its prediction at tt to the limit plus 15 deg of phase margin and tries the other choices when it misses. The engine gives each slew edge its own rate. The optimizer's study lives in an SQLite file that ``--trials`` extends, and a study with no feasible trial writes its least-violating record under build/ and names each blocking row with its figure (doc/optimizer.rst).
      - the hand sizing of a 2 pF spec; the engine's slew edges against a hand calculation; a study stopped and resumed against one that ran through; a study with no feasible trial
-     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.0 CL, M6 at 12 /V and L = 0.5 um, p2 = 1.5 omega_u) predicts 76.35 deg (tests/test_sizing.py, and ``hazsize size --hand`` at commit fa894fb). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1 (``hazsize predict tests/cases/light_fast.toml --record`` on that hand record, before and after commit bc1b265). tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies.
+     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.0 CL, M6 at 12 /V and L = 0.5 um, p2 = 1.5 omega_u) predicts 76.35 deg (tests/test_sizing.py, and ``hazsize size --hand`` at commit fa894fb). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1 (``hazsize predict tests/cases/light_fast.toml --record`` on that hand record, before and after commit bc1b265). tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies. Partly since the repair below (U3). Judged at tt alone, the hand sizing of buffer_1p reported every row met at 75.26 deg while its record measured 57.5 deg at ss_hot_low_rc_low. It now judges the phase margin and the unity-gain frequency at that corner as well and prints both (doc/hand_sizing.rst, The worst corner). tests/test_sizing.py holds a miss at that corner alone to exit status 1 and compares the engine's worst-corner phase margin with ngspice on buffer_1p's closest record (64.40 against 62.26 deg). No choice of buffer_1p meets the 65 deg target there, which is a listed miss in tests/test_sizing.py and signoff/pending.
    * - T8
      - ``make views CELL=x`` wrote miller_opamp's netlist under x's name, because no make rule passed the cell or the spec on. Every command took miller_opamp by default, the hand record went to build/DESIGN/hand while the netlist and layout read designs/CELL, the LEF had to be copied by hand, and the optimizer refused to start without signoff/DESIGN.toml with an error that did not say why it needs it.
      - medium

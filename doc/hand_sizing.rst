@@ -1,7 +1,7 @@
 Hand sizing
 ===========
 
-``hazsize size SPEC --hand`` turns a spec into a first design without simulating the amplifier. It follows the two-stage procedure of Operational Amplifiers II, Part 7.C, with the nulling resistor of Part 7.A, and looks every transistor up in the gm/ID tables at tt and 27 C (doc/tables.rst). The passives are the exception: the kit's MiM and res_xhigh_po models are measured with ngspice at two sizes each, and the size is solved from those. The record it writes starts with the command and the spec it came from, and it stores the engine's figures of the result in a ``[predicted]`` table. ``make size`` sizes the default spec into build/miller_opamp/hand/sizing.toml, beside the committed record rather than over it.
+``hazsize size SPEC --hand`` turns a spec into a first design without simulating the amplifier. It follows the two-stage procedure of Operational Amplifiers II, Part 7.C, with the nulling resistor of Part 7.A, and looks every transistor up in the gm/ID tables at tt and 27 C (doc/tables.rst). The phase margin and the unity-gain frequency are judged once more at the corner that costs the most phase margin, from the tables at ss and the spec's highest temperature. The passives are the exception: the kit's MiM and res_xhigh_po models are measured with ngspice at two sizes each, and the size is solved from those. The record it writes starts with the command and the spec it came from, and it stores the engine's figures of the result in a ``[predicted]`` table. ``make size`` sizes the default spec into build/miller_opamp/hand/sizing.toml, beside the committed record rather than over it.
 
 Procedure
 ---------
@@ -34,10 +34,10 @@ The steps are then:
 #. I5 = k5 Iref is the larger of the slew current 2 SR (Cc + 0.15 Cc) and 2 gmI / 14, which keeps the pair's gm/ID at 14 /V or less, out of weak inversion where the tables end.
 #. The pair's gm/ID is gmI / (I5/2). For each length in turn (1, 1.5, 2, 3 and 4 um), the pair is sized from the table's id/W at that gm/ID, and the mirror from gm/ID = 8 /V at the next table length up. If the Pelgrom sigma, sqrt(sigma12^2 + (gm3/gm1 x sigma34)^2), is above target, both gate areas grow by the square of the ratio.
 #. gmII puts p2 = gmII Cc / (Cc CI + Cc CII + CI CII) at 2 omega_u. M6 has L = 1 um to keep CI small, and the balance condition (W/L)6 = 2 (k7/k5)(W/L)4 fixes its current density, so its gm/ID comes from the table and k7 = gmII / (gm/ID Iref), rounded up. CI and CII follow from the table's capacitances, and the step is repeated until they settle.
-#. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity. On the default spec's hand sizing at commit a45e413 the engine predicts 57.9 deg at tt with Rc = 1/gmII (765 Ohm) against 77.1 deg with the drawn 2.38 kOhm, so the first value falls under the 60 deg limit (``amplifier.predict`` with the resistor replaced, in a one-off script on the record of ``hazsize size specs/miller_opamp.toml --hand``).
+#. Rc is 1/gmII raised by (CI + CII + Cc)/Cc, the value of Part 7.A that puts the zero on p2, and raised again by the ratio of the drawn resistor at tt to the same resistor at its low corner, so that the zero still lands on p2 when Rc is low. An earlier version of the procedure stopped at Rc = 1/gmII, with the zero at infinity. On the default spec's hand sizing at commit a45e413 the engine predicts 57.9 deg at tt with Rc = 1/gmII (765 Ohm) against 77.1 deg with the drawn 2.38 kOhm, so the first value falls under the 60 deg limit (``amplifier.predict`` with the resistor replaced, in a one-off script on the record of ``hazsize size specs/miller_opamp.toml --hand``).
 #. The engine evaluates the sized record at its bias point. The first length whose gain and offset sigma meet their targets is kept, and the supply current is (1 + k5 + k7) Iref.
 
-The steps above are the procedure's first choice. Its fixed rules (Cc = 0.5 CL, M6 at the mirror's density, p2 = 2 omega_u and the first length that meets gain and offset) suit the default spec, but a heavy load at low power or a light load at high speed can miss a row with them. So the sizing prints the first choice's steps and the engine's figures at tt against every row, and where a row misses, it tries the other free choices before it gives up.
+The steps above are the procedure's first choice. Its fixed rules (Cc = 0.5 CL, M6 at the mirror's density, p2 = 2 omega_u and the first length that meets gain and offset) suit the default spec, but a heavy load at low power or a light load at high speed can miss a row with them. So the sizing prints the first choice's steps, the engine's figures at tt against every row and its phase margin and unity-gain frequency at the worst corner, and where a row misses, it tries the other free choices before it gives up.
 
 A row counts as met at tt when the prediction clears the limit by a margin that leaves room for the corners and the layout. The margins come from the committed record's spread between tt and its worst corner and from the engine's own bounds:
 
@@ -59,7 +59,7 @@ A row counts as met at tt when the prediction clears the limit by a margin that 
    * - offset
      - four engine sigmas at most the limit
 
-The other choices are every combination of these, 2880 in all, which the engine evaluates in 10 to 15 s on the test designs (``hazsize size tests/cases/NAME.toml --hand`` at commit fa894fb):
+The other choices are every combination of these, 2880 in all. The engine evaluates each at tt and at the worst corner (below), which takes 18 to 24 s on the test designs that need the other choices, including the ngspice runs of the passives (``hazsize size tests/cases/NAME.toml --hand`` with two cores for ngspice, on the tree that added the worst corner):
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,28 @@ The other choices are every combination of these, 2880 in all, which the engine 
    * - p2 against omega_u
      - 2, 1.5, 2.5, 3
 
-A smaller Cc lowers gmI and I5 for one unity-gain frequency, and M6 further into weak inversion lowers I6 for one gmII, which is what a heavy load at low power needs. A larger Cc or p2 further above omega_u buys phase margin, which a light load at high speed needs. Where M6's gm/ID is chosen, the mirror follows it through the balance, so the mirror's share of the offset changes with it, and only the pair grows if the offset asks. Of the choices that meet every row, the one with the least supply current is kept. Where none does, the one whose largest shortfall against its target is least is kept (ties go to the least sum of shortfalls). ``hazsize size SPEC --hand`` then writes that record with a ``Predicted miss`` line in its header for each row, prints what to try, and exits with status 1. The optimizer takes the record as its first trial either way.
+A smaller Cc lowers gmI and I5 for one unity-gain frequency, and M6 further into weak inversion lowers I6 for one gmII, which is what a heavy load at low power needs. A larger Cc or p2 further above omega_u buys phase margin, which a light load at high speed needs. Where M6's gm/ID is chosen, the mirror follows it through the balance, so the mirror's share of the offset changes with it, and only the pair grows if the offset asks. Of the choices that meet every row, the one with the least supply current is kept. Where none does, the one whose largest shortfall against its target is least is kept (ties go to the least sum of shortfalls). ``hazsize size SPEC --hand`` then writes that record with a ``Predicted miss`` line in its header for each row, prints what is known and what to run next, and exits with status 1. A miss shows only that the hand sizing's own choices fall short of its targets, and the optimizer may still find a sizing that meets the spec, or may need more trials to find one. The optimizer takes the record as its first trial either way.
 
 Widths are split into units of at most 15 um on the 5 nm grid, with an even count in the pair and the mirror. Each unit then lies in the 7 to 15 um width bin of the table, except where a small device needs fewer units.
+
+The worst corner
+~~~~~~~~~~~~~~~~
+
+Margins at tt alone do not hold every spec, because the phase margin is least at ss_hot_low_rc_low, which is ss at the spec's highest temperature and lowest supply with Cc and Rc at their low corner. There gmII is least, the low Cc raises the unity-gain frequency, and the low Rc moves the zero above p2. So the sizing also evaluates every choice at that corner, with the gm/ID tables at ss and that temperature, the bench at the lowest supply and Cc and Rc measured with the kit's low corner. Two rows are judged there, with the optimizer's margins at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Met at ss_hot_low_rc_low when the prediction is
+   * - unity_gain_frequency
+     - at least 1.1 times the limit
+   * - phase_margin
+     - at least the limit plus 5 deg
+
+Both figures are printed for tt and for the worst corner, and both go into the record's header. A miss at the worst corner counts like a miss at tt, so the command exits with status 1 even where every row is met at tt. The spec must give a highest temperature at which the tables are swept (-40, 27 or 125 C), and the sizing stops with an error otherwise.
+
+The test design buffer_1p (tests/cases/buffer_1p.toml, 1 pF load) is the case that needs this. No choice of the hand sizing meets its phase margin target at the worst corner, and the closest (Cc = 1 CL, M6 at gm/ID 8 /V and L = 0.5 um, pair L = 1.5 um, p2 = 3 omega_u) predicts 79.98 deg at tt and 64.40 deg at ss_hot_low_rc_low against the 65 deg target. ngspice reads 62.26 deg and 43.65 MHz at that corner on the same record, against the engine's 64.40 deg and 46.84 MHz (``hazsize size tests/cases/buffer_1p.toml --hand`` and ``predict.ngspice_side`` at ss_hot_low_rc_low, as run by test_worst_corner_phase_margin_against_ngspice in tests/test_sizing.py). The record still meets the limit of 60 deg, but not the margin, so signoff/pending lists the miss and the optimizer starts from this record. The default spec's first choice holds 65.76 deg there (``hazsize size specs/miller_opamp.toml --hand`` on the same tree).
 
 The default spec
 ----------------
@@ -99,7 +118,7 @@ The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units 
 Prediction check
 ----------------
 
-``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). The rising slew is compared with min(I5/(Cc + CI), I6/(Cc + CII)) and the falling slew with I5/(Cc + CI), because M6 sinks whatever a falling output needs while M7's current is fixed. Until commit fa894fb the engine gave both edges the first of these, and a falling edge read up to 52% above it (the hand sizing of tests/cases/light_fast.toml). The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, the phase margin more than 8 deg, the DC gain more than 3 dB, the supply current more than 10%, or the offset sigma more than 35%. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5).
+``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). The rising slew is compared with min(I5/(Cc + CI), I6/(Cc + CII)) and the falling slew with I5/(Cc + CI), because M6 sinks whatever a falling output needs while M7's current is fixed. Until commit bc1b265 the engine gave both edges the first of these, and on the hand sizing of tests/cases/light_fast.toml the falling edge read 109% above that prediction, so the prediction was 52% low. The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, the phase margin more than 8 deg, the DC gain more than 3 dB, the supply current more than 10%, or the offset sigma more than 35%. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5).
 
 The three specs, each sized with ``--hand`` and checked at tt at commit ba302b7 (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
 

@@ -23,7 +23,7 @@ The groups are told apart by their nets. The PMOS devices whose well is vdd form
    * - centroid
      - for the pair (gates on inn against inp) and the mirror (diode-connected gates against the others), the two centroids lie within a tenth of the unit pitch in x and in y
 
-A missing or garbled GDS or record, a layer that the GDS lacks, and a port without its label stop the check with an error. It prints one line per group and item and ends with ``layout check passed`` or ``layout check failed`` and the failed items.
+A missing or garbled GDS or record, a layer that the GDS lacks, and a port without its label stop the check with an error. Two port labels on one net (KLayout names such a net by both, joined with a comma) fail the item ``ports shorts`` instead, because that is a finding about the layout. It prints one line per group and item and ends with ``layout check passed`` or ``layout check failed`` and the failed items.
 
 Four planted faults on the layout generator (tests/faults) must each fail the check:
 
@@ -37,7 +37,7 @@ Four planted faults on the layout generator (tests/faults) must each fail the ch
      - fails the pair's ring, gates and rows
      - LVS fails too, because the left dummies' gates lose their tie
    * - pair_dummy_vdd: the pair dummies' source and drain on vdd
-     - fails the pair's gates and rows
+     - fails the pair's gates and rows, or where the added line crosses M6's output wire (buffer_1p, amp_20p and heavy_load) stops at the ports with out and vdd on one net
      - LVS, DRC (the added line passes the MiM) and spec fail too
    * - mirror_dummy_missing: the right dummy of the mirror's row left out
      - fails the mirror's row
@@ -48,4 +48,4 @@ Four planted faults on the layout generator (tests/faults) must each fail the ch
 
 The last column of the first three rows comes from one ``signoff run signoff/miller_opamp.toml --only drc,lvs,pex,spec`` on a patched copy of each at commit c1e0469 with this check added, before the layout code was split into its package. The row of p_ring_floating comes from the same command on a patched copy of commit b8273a3 with the own-net reading above. There LVS matched 64 devices and 6 ports, DRC found no violation, and the spec table's eight items passed. In Magic's extraction of the patched layout, M6's dummies still have all four terminals on vss, because the ring joins vss through the substrate, so LVS cannot see the fault. The fault moved the worst phase margin from 68.34 to 68.06 deg and the worst unity-gain frequency from 11.67 to 11.63 MHz, both at ss_hot_low_rc_low (the same command on an unpatched copy of b8273a3). The missing mirror dummy and the floating ring are caught by the layout check alone. With the own-net reading, ``make layout-check`` on patched copies of b8273a3 still fails each of the first three faults on the items listed above.
 
-The generator that the faults patch lives in src/hazsize/layout: geometry.py (rectangles, cuts, pins and blocks), primitives.py (rows of units with their dummies, tap rings, the MiM array and the resistor), floorplan.py (the op-amp's blocks, channel and pins) and magic.py (the Tcl and the Magic run). The kit's numbers are in src/hazsize/kit.py and the devices and nets in src/hazsize/topology.py, which the netlist writer reads as well. The split left the netlist, the LEF and the Magic script byte-identical for the committed record and the three test records.
+The generator that the faults patch lives in src/hazsize/layout: geometry.py (rectangles, cuts, pins and blocks), primitives.py (rows of units with their dummies, tap rings and the tap strips between rows, the MiM array and the resistor), floorplan.py (the op-amp's blocks, channel and pins) and magic.py (the Tcl and the Magic run). The kit's numbers are in src/hazsize/kit.py and the devices and nets in src/hazsize/topology.py, which the netlist writer reads as well. The split left the netlist, the LEF and the Magic script byte-identical for the committed record and the three test records.

@@ -6,35 +6,69 @@ Optimizer
 The study
 ---------
 
-The study is an Optuna study with the multivariate TPE sampler, seed 7, and a count of trials run one after another. Its first three trials are the hand sizing and the hand sizing with k5 and k7 scaled by 0.75 and 0.5, because the hand sizing aims high with its margins and TPE alone seldom finds the narrow feasible region at low current. The hand sizing is the first trial even where it misses a row at tt, and the optimizer then prints which rows it misses.
+The study is an Optuna study with the multivariate TPE sampler, seed 7, and a count of trials run one after another. Its first three trials are the hand sizing and the hand sizing with k5 and k7 scaled by 0.75 and 0.5, because the hand sizing aims high with its margins and TPE alone seldom finds the narrow feasible region at low current. The hand sizing, held to the search space below, is the first trial even where it misses a row, and the optimizer then prints which rows it misses.
 
-Every variable is an integer or a choice, so each record is exact:
+The search space
+----------------
+
+Every variable is an integer or a choice, so each record is exact. Widths and Rc's length are counted in 5 nm steps, so that every record lands on the grid. The MiM side of Cc and the width of Rc stay those of the hand sizing.
 
 .. list-table::
    :header-rows: 1
 
    * - Variable
+     - Meaning
      - Range
-   * - unit width of the pair, the mirror, the bias unit and M6
+   * - pair_w
+     - unit width of the input pair M1 and M2
      - 7 to 15 um in 5 nm steps
-   * - length of the pair
+   * - pair_l
+     - length of the pair
      - 1, 1.5, 2, 3 or 4 um
-   * - length of the mirror
+   * - pair_units
+     - units of M1, and as many of M2
+     - 2 to 20, even
+   * - mirror_w
+     - unit width of the mirror M3 and M4
+     - 7 to 15 um in 5 nm steps
+   * - mirror_l
+     - length of the mirror
      - 1.5, 2, 3, 4 or 6 um
-   * - length of the bias unit
+   * - mirror_units
+     - units of M3, and as many of M4
+     - 2 to 8, even
+   * - bias_w
+     - width of the bias unit that M5, M7 and M8 repeat
+     - 7 to 15 um in 5 nm steps
+   * - bias_l
+     - length of the bias unit
      - 1, 1.5, 2, 3 or 4 um
-   * - length of M6
+   * - k5
+     - bias units of the tail M5
+     - 1 to 8, or fewer where the supply limit leaves less room
+   * - k7
+     - bias units of the output stage's sink M7
+     - 2 up to what the supply limit allows with M8 (23 for the default spec)
+   * - m6_w
+     - unit width of the output device M6
+     - 7 to 15 um in 5 nm steps
+   * - m6_l
+     - length of M6
      - 0.5, 0.6, 0.8, 1, 1.5 or 2 um
-   * - units of the pair and of the mirror, a side
-     - 2 to 20 and 2 to 8, even
-   * - units of M6
+   * - m6_units
+     - units of M6
      - 1 to 16
-   * - k5 and k7
-     - 1 to 8 and 2 up to what the supply limit allows with M8 (23 for the default spec)
-   * - MiM units of Cc
-     - 1 to 8, of the hand sizing's side
-   * - length of Rc
-     - 0.5 to 8 um in 5 nm steps, at the hand sizing's width
+   * - cc_units
+     - MiM units of Cc
+     - 1 to 8
+   * - rc_l
+     - length of Rc
+     - 0.525 to 8 um in 5 nm steps
+
+Apart from k5 and k7, whose bounds follow the spec's supply limit, the space is the same for every spec, because the layout places its rows and taps for the sizes in it. The first trial takes each value of the hand sizing that lies outside the space as the nearest choice or the nearer end of its range. ``hazsize size`` prints each value so taken, and the record's header names them, for example "The first trial holds the hand sizing to the search space: cc_units 14 taken as 8." The first trial is then not the hand sizing itself, so a hand sizing that met every row may be followed by a first trial that does not.
+
+Trials
+------
 
 A trial writes its record and netlist and runs the op, loop and slew benches at the six corners, 18 ngspice runs of one thread each, spread over a process pool of as many workers as ``nproc`` reports, each run in its own folder. The objective is the supply current at the worst corner. The constraints, which Optuna's constraints function takes, are the binding rows with these margins at their worst corner:
 
@@ -54,7 +88,7 @@ A trial writes its record and netlist and runs the op, loop and slew benches at 
    * - offset
      - abs(vos at tt) plus 4 sigma of the engine's Pelgrom estimate within the limit (design review R1)
 
-The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the command, the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock.
+The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the exact command that made it, with ``--config``, ``--trials``, ``--seed`` and ``--sampler`` where they were given, so that the same command in the same checkout writes the same record. The options that leave the record as it is (``--out``, ``--study``, ``--runs`` and ``--workers``) are not named. The header goes on with the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock, and with the values that the search space held.
 
 Sizing with the same seed and 8 trials gives byte-identical records with one worker and with three (tests/test_optimize.py, design review R10). The test sizes tests/cases/heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
 
@@ -63,9 +97,61 @@ Resuming a study
 
 The study lives in an SQLite file, build/NAME/study.sqlite3 (``--study`` names another), as an Optuna RDB storage. One file holds a study for each sampler and seed, named NAME_SAMPLER_seedSEED. ``--trials N`` is the count of finished trials that the study should hold, so ``make optimize TRIALS=600`` after a 120-trial run adds 480 trials instead of starting again. A count at or below what is stored runs nothing and writes the record of the study's first N trials, which is the record that a fresh N-trial run gives.
 
-A study keeps what it was made from: the spec's text, its limits and the hand sizing's record (each as a SHA-256 digest), the corners and their conditions, the seed, the sampler, the search space, the warm starts and the version of optuna. When any of these differs, the study is refused with the first difference named, and the file (or the study in it, with ``optuna delete-study``) must be removed to start again. Only one process may use a study at a time, since nothing locks it.
+A study keeps what it was made from, and a run that finds any of it changed is refused with the first difference named, before any trial runs or any record is written. The same holds when the study already holds every trial asked for. The file (or the study in it, with ``optuna delete-study``) must be removed to start again. For example, after MARGINS["phase_margin"] goes from 5 to 3 deg, the next run stops with "the study miller_opamp_tpe_seed7 was made from other inputs, the first of them the margins (sha256 ... stored, sha256 ... now)". The inputs, in the order in which a difference is named:
 
-Optuna's sampler keeps its random state in memory, and a resumed study must draw the same trials as one that ran through. So a new sampler is set before every trial, seeded with the seed plus the count of finished trials. TPE reads only finished trials, so the draws follow from the stored trials and the count alone. A trial left running by a process that was stopped is marked failed on resume. If it was one of the warm starts, it is enqueued again in its place. The record then names each resume point in its header, for example "Resumed at 11 finished trials (trial 11 left running, marked failed)". Trial numbers after such a resume are shifted by the failed trials, and nothing in a feasible record names a trial number. tests/test_optimize.py checks that a run of 16 trials and the same run stopped at 11 and resumed, cleanly or in the middle of a trial, give the same record apart from that line, with benches replaced by a function of the record, and once with ngspice (8 trials against 5 and then 3 more). The storage costs about 0.1 s a trial against 1.5 to 4.8 s of ngspice runs, and about 3.6 kB a trial.
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Kept as
+   * - the spec file's text
+     - SHA-256 digest
+   * - the limits
+     - digest of the limits as the spec reads them
+   * - the hand sizing's record
+     - digest
+   * - the corners
+     - their names
+   * - the corners' conditions
+     - digest of each corner's process, temperature, supply and passives
+   * - the seed
+     - the seed
+   * - the sampler
+     - tpe or random
+   * - the search space
+     - digest of the table above, with k5's and k7's bounds for the spec
+   * - the warm starts
+     - digest of their values
+   * - the optuna version
+     - the version
+   * - the bench templates
+     - digest of every .sp template in the package
+   * - the margins
+     - digest of MARGINS
+   * - the figures of the rows
+     - digest of ROW_FIGURES, the figure that each row reads
+   * - the sigmas of the offset bound
+     - OFFSET_SIGMAS
+   * - the count of mismatch samples
+     - MISMATCH_SAMPLES
+   * - the netlist writer
+     - digest of the source of netlist.py, topology.py and kit.py
+   * - the code that runs and reads the benches
+     - digest of the source of schematic.py, the benches package, corners.py and ngspice.py
+   * - the code of the offset bound
+     - digest of the source of amplifier.py and engine.py
+   * - the gm/ID tables at tt
+     - digest of the two tables at tt and 27 C that the offset bound reads
+   * - the kit's model files
+     - digest of every file that the corners' deck headers include, followed through their own includes
+   * - the ngspice version
+     - as ``ngspice -v`` prints it, for example ngspice-45
+   * - the hazsize version
+     - the installed package's version, or pyproject.toml's when hazsize runs from its source
+
+A change to the rest of the code, such as the constraints and the choice of the best trial in optimize.py, is caught only through hazsize's version, which changes with a release and not with each commit. The seed and the sampler are also part of the study's name, so another seed or sampler starts a study of its own in the same file. Only one process may use a study at a time, since nothing locks it.
+
+Optuna's sampler keeps its random state in memory, and a resumed study must draw the same trials as one that ran through. So a new sampler is set before every trial, seeded from the pair of the seed and the count of finished trials through numpy's SeedSequence. Seed 8 therefore draws other trials than seed 7, and not the same ones one trial later. TPE reads only finished trials, so the draws follow from the stored trials and the count alone. A trial left running by a process that was stopped is marked failed on resume. If it was one of the warm starts, it is enqueued again in its place. The record then names each resume point in its header, for example "Resumed at 11 finished trials (trial 11 left running, marked failed)". Trial numbers after such a resume are shifted by the failed trials, and nothing in a feasible record names a trial number. tests/test_optimize.py checks that a run of 16 trials and the same run stopped at 11 and resumed, cleanly or in the middle of a trial, give the same record apart from that line, with benches replaced by a function of the record, and once with ngspice (8 trials against 5 and then 3 more). The storage costs about 0.1 s a trial against 1.5 to 4.8 s of ngspice runs, and about 3.6 kB a trial.
 
 Each trial prints one line:
 
@@ -75,12 +161,14 @@ Each trial prints one line:
 
 The worst margin is the largest violation over the rows, as a percent of the limit, with the row's margin of the table above included. It is negative when every row is met with room. The figures are each row's worst over the corners, and the last figure is the least worst-corner current of the feasible trials so far.
 
-A study that ends with no feasible trial writes the least-violating trial's record to build/NAME/infeasible/sizing.toml and exits with status 1. The least-violating trial has the least largest violation, then the least sum of violations, then the lower number. The record's header says that it is not feasible and names each blocking row with its worst figure, its corner and its limit with margin, for example "blocked by ugf: 10.5 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +5.0% of the limit".
+A study that ends with no feasible trial writes the least-violating trial's record to build/NAME/infeasible/sizing.toml and exits with status 1. The least-violating trial has the least largest violation, then the least sum of violations, then the lower number. The record's header says that it is not feasible and names each blocking row with its worst figure, its corner and its limit with margin, for example "blocked by ugf: 10.5 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +5.0% of the limit". With ``--out``, the infeasible record goes to infeasible/ beside it instead.
+
+Every study ends with one line that sums it up, "study: first feasible at trial F of N, best trial B at I uA", or "study: no feasible trial in N" followed by the rows that blocked the least-violating trial. ``make study-check`` runs the default study of every test design, each in a cleared folder of its own under build/study-check, and prints that line for each design. It stops with status 1 only when a run crashes, that is when it ends without the line or fails after a feasible trial. It runs outside CI, since one study of 120 trials took 567 s on two cores (Benchmark, below) and the check runs five. ``TRIALS`` and ``WORKERS`` pass ``--trials`` and ``--workers`` to each study.
 
 The committed record
 --------------------
 
-designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892. The code has been reorganised since then (the bench runs moved to schematic.py, the kit's facts to kit.py and the topology to topology.py), and the slew bench changed at commit a45e413, which reads the same figures at 5 pF (doc/signoff.rst). The same command rerun at commit 4e00892 under ``taskset -c 0-3`` wrote a byte-identical record. The present code has not been run for 600 trials. It draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
+designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892. The code has been reorganised since then (the bench runs moved to schematic.py, the kit's facts to kit.py and the topology to topology.py), and the slew bench changed at commit a45e413, which reads the same figures at 5 pF (doc/signoff.rst). The same command rerun at commit 4e00892 under ``taskset -c 0-3`` wrote a byte-identical record. The record's header names that command without ``--trials 600``, because the header named no options until later. The present code has not been run for 600 trials, and it seeds each trial from the seed and the count through SeedSequence (Resuming a study), so it would draw other trials. The record draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +237,7 @@ The default count of 120 trials is set so that the size step ends within 10 minu
      - 1.5 to 1.6 s
      - 4.4 to 4.8 s
 
-TPE against Optuna's RandomSampler, both with seed 7, 120 trials and the same three warm starts, in the 150-trial runs at commit 100c41d, of which the first 120 are the same as a 120-trial run, because the samplers draw each trial from the ones before it and not from the count. The 120-trial TPE run above printed the same 120 trial lines as the first 120 of its 150-trial run.
+TPE against Optuna's RandomSampler, both with seed 7, 120 trials and the same three warm starts, in the 150-trial runs at commit 100c41d, of which the first 120 are the same as a 120-trial run, because a trial's draw follows from the seed, its place in the study and the trials before it. Those runs seeded each trial with the seed plus the count of finished trials, so the present code draws other trials. The 120-trial TPE run above printed the same 120 trial lines as the first 120 of its 150-trial run.
 
 .. list-table::
    :header-rows: 1

@@ -29,48 +29,27 @@ So it tries its other choices, and of the 14 that meet every row it keeps the on
 Sign-off configuration
 ----------------------
 
-The optimizer, the record check and sign-off read signoff/NAME.toml. Write it from signoff/miller_opamp.toml with NAME in place of miller_opamp everywhere, and with ``include`` naming the spec's limits. Keep the project's own corner ss_hot_low_rc_low, since it costs the most phase margin, and leave out the ``[[fault]]`` tables, which belong to the default design. The configuration that this guide's runs used for amp_20p:
+The optimizer, the record check and sign-off read signoff/NAME.toml. ``hazsize configuration tests/cases/amp_20p.toml --write`` writes it from the spec, with a first line that names the command. It holds:
 
-.. code-block:: text
+.. list-table::
+   :header-rows: 1
 
-   include = "tests/cases/amp_20p.limits.toml"
+   * - Part
+     - Taken from
+   * - ``include``
+     - the limits file that the spec names
+   * - ``[library]``
+     - the design's name, its GDS in build/NAME, its committed netlist and LEF, and ``parasitics = "rc"``
+   * - ``[[bench]]``
+     - the op, loop and slew decks in build/NAME/benches
+   * - ``[[rebuilt]]``
+     - the committed netlist and LEF against the ones just built
+   * - ``[[corner]]`` ss_hot_low_rc_low
+     - ss at the spec's lowest supply and highest temperature with the resistor and the MiM capacitor at their low corner, the project's own corner, which costs the most phase margin
+   * - ``[[fault]]``
+     - the fixed list of eight faults that every design's sign-off plants
 
-   [library]
-   cells = ["amp_20p"]
-   layout = "build/amp_20p/amp_20p.gds"
-   schematic = "designs/amp_20p/amp_20p.spice"
-   lef = ["designs/amp_20p/amp_20p.lef"]
-   parasitics = "rc"
-
-   [[bench]]
-   name = "op"
-   deck = "build/amp_20p/benches/op.sp"
-
-   [[bench]]
-   name = "loop"
-   deck = "build/amp_20p/benches/loop.sp"
-
-   [[bench]]
-   name = "slew"
-   deck = "build/amp_20p/benches/slew.sp"
-
-   [[rebuilt]]
-   committed = "designs/amp_20p/amp_20p.spice"
-   built = "build/amp_20p/views/amp_20p.spice"
-
-   [[rebuilt]]
-   committed = "designs/amp_20p/amp_20p.lef"
-   built = "build/amp_20p/amp_20p.lef"
-
-   [[corner]]
-   name = "ss_hot_low_rc_low"
-   process = "ss"
-   vdd = 3.0
-   temp = 125
-   res = "low"
-   cap = "low"
-
-The test designs in tests/cases have no configuration in signoff/, because CI signs off every design that has one. Their optimizer runs and record checks take tests/cases/project_corners.toml, which holds only ss_hot_low_rc_low, with ``--config``.
+Two of the faults damage the design's own record (Cc at a quarter of its area and M2 at half width), so the command writes their patches from the committed record into tests/faults/NAME. The other six patch the layout generator and the engine and serve every design. So the command runs again after every new record, and a test compares the committed configuration and patches of each test design with what it writes. It refuses to write over a configuration whose first line it did not write, such as the default design's. Without a configuration the optimizer and the record check stop and name this command.
 
 The optimizer
 -------------

@@ -115,9 +115,73 @@ The unity-gain frequency and the phase margin at ss_hot_low_rc_low have the leas
 Slew measurement
 ----------------
 
-The slew bench steps the unity-gain buffer between 0.4 V and 1.4 V with 1 ns edges and reads each edge between the 20% and 80% levels of the output's step. Each edge runs from the first crossing of the near level to the last crossing of the far level before the input's next edge. A fast output can overshoot both levels through Cc within a few nanoseconds of the input edge and rebound before it slews (design review T1). With first crossings on both levels, that spike was read as the slew rate. With the last crossing of the far level, the reading includes the slow slope that follows. A slope that is zero, negative or not below the input edge's own (1000 V/us) is printed as a bench error and no figure, so the row fails.
+The slew bench steps the unity-gain buffer between 0.4 V and 1.4 V with 1 ns edges and reads each edge between the 20% and 80% levels of the output's step (0.6 V and 1.2 V at the default spec). The input rises 2 us into the run and falls 8 us after its rising edge, and the run ends 4 us after the falling edge. The output's two levels are sampled 100 ns before each input edge, and each edge is looked for from that point on. The three times are STEP_DELAY, STEP_WIDTH and STEP_SETTLE in the bench writer, and slew.sp works out every sample time and window from them.
 
-At 5 pF the two measures agree. Both give 7.017 V/us rising and 10.30 V/us falling at tt on the extracted netlist, and the record check read every stored slew figure unchanged at all six corners (``make record-check`` at commit a45e413). At 100 fF they part:
+Each edge is read on its last ramp. A fast output can be carried into the band, or across it, through Cc within a few nanoseconds of the input edge, and it then turns back or stalls before it slews (design review T1). The bench finds the last crossing of the far level, and before it the last point where the output moved its way at under a tenth of its speed at that crossing. That point is the turn, where the last ramp starts. The ramp is read from where the near level would sit had the step started at the turn, which at the default spec lies 20% of the way from the turn to the settled level, or from the near level itself when that lies further on. A ramp that starts at the settled level is therefore read between the usual 20% and 80% levels.
+
+For example, at tt and 5 pF the committed record's falling output drops from 1.40 V to 1.05 V within 4 ns of the input edge, rebounds to about 1.10 V and then slews. The turn lies at 1.09 V, so the bench reads the edge from 1.09 V - 0.2 x (1.09 V - 0.40 V) = 0.95 V down to 0.6 V, at 10.59 V/us on the schematic.
+
+The bench prints an error and no figure for the shapes below, so the row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Limit
+     - Stand-in in tests/cases
+   * - The output does not follow the step
+     - The output's step is under half of the input's
+     - standin_short_step.sp
+   * - The falling output is too slow for its window
+     - The output is above the far level when the run ends
+     - standin_slow.sp with less fall current
+   * - A spike across the band whose rebound stops short, or ringing after the slew
+     - The turn lies past the middle of the band and the output had passed the far level before it
+     - standin_rebound.sp, standin_ringing.sp
+   * - A stall close to the far level
+     - The read covers less than a tenth of the band
+     - standin_stall.sp
+   * - A slope that is no slew rate
+     - The slope is zero or negative, or not below the input edge's own (1000 V/us)
+     - standin_ramp.sp with 0.99 ns ramps
+   * - An output that is still moving when its low level is sampled
+     - No turn lies between that sample and the far level, so the measure fails
+     - standin_moving.sp
+
+A turn back into the band after the far level is taken as feed-through only when it lies in the near half of the band, because ringing after the slew has the same shape. The shallow rebound is the spike of standin_spike.sp with rebounds that stop 0.1 V inside the far level (0.7 V on the falling edge), followed by ramps of 5 V/us and 4 V/us. The previous measure, from the first crossing of the near level to the last crossing of the far level, read its falling edge as 0.6 V / 28.56 ns = 21 V/us. A turn with no earlier crossing of the far level is read wherever it lies in the band, as long as a tenth of the band is left. amp_7p's falling output at sf_cold_low dips to 0.69 V through Cc, turns at 0.87 V, just past the middle of the band, and is read at 11.32 V/us (its record's schematic, in a run outside the tests).
+
+The bench's tests run it on these stand-ins and on others, each with its figures worked out by hand. A clamp current into the load must read as I/C within 2%, including 0.3 V/us on both edges, whose falling edge passes 0.6 V 2.67 us after the input edge and so needs most of its window. The spike of standin_spike.sp, which rebounds to just inside the near level, must read its ramps of 5 and 4 V/us within 0.5%. Each limit in the table is tried just inside and just past it, except the zero slope, which a read from the near level to the far level cannot give.
+
+Against the previous measure the rising figures are unchanged, and a falling figure moves either way. Where the feed-through dip covers little of the band and the rebound takes time, as for the committed record, the previous measure read the edge low. Where the dip covers most of the band, as amp_7p's does down to 0.69 V, it read the edge high (14.06 V/us stored in its record at tt, and 11.61 V/us with this bench in a run outside the tests). The record check of the committed record with this bench (``hazsize record-check specs/miller_opamp.toml``, before the records were sized again) read the falling figures below on the schematic, and every other stored figure unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fall slew (V/us), schematic
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+   * - Stored in the record (previous measure)
+     - 9.93
+     - 8.71
+     - 11.34
+     - 10.14
+     - 9.59
+     - 10.26
+   * - Last ramp
+     - 10.59
+     - 9.28
+     - 12.17
+     - 10.54
+     - 10.55
+     - 11.56
+
+The bench's 5 ns step reads the committed record's slopes within 0.2% of a 0.5 ns step at tt (tests/test_benches.py). An edge that crosses the band in a few steps reads low, however. buffer_1p's falling edge at ss_hot_low passes the band in about 10 ns and reads 48.8 V/us against 51.9 V/us at 0.5 ns, 6% under, and that test lists it as a miss. The same comparison of every test design at all six corners, run outside the tests, found buffer_1p's falling edge 1.2% to 6.0% low, amp_7p's 1.1% to 2.4% low and light_fast's up to 1.7% low, and every other figure within 0.8%.
+
+Before the last-ramp reading, the bench measured from the first crossing of the near level to the last crossing of the far level (commit a45e413), and before that from the first crossings of both levels. At 100 fF the older measures read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -135,9 +199,7 @@ At 5 pF the two measures agree. Both give 7.017 V/us rising and 10.30 V/us falli
      - 10.99
      - 10.99
 
-At 100 fF the falling output drops from 1.40 V to 0.57 V within 3 ns of the input edge, rebounds to 1.05 V and then slews at about 11 V/us down to 0.4 V. The falling figure lies 2.5% under the first stage's I5/(Cc + CI), and the rising one 13% under it. These runs used the slew deck of each commit with the load changed to 100 fF, on sign-off's extracted netlist and tt header from ``.ci/run`` on a clean clone of commit b8273a3. The bench's 5 ns print step reads both slopes within 0.04% of a 0.5 ns step at 5 pF, and within 0.9% at 100 fF, in the same runs.
-
-The bench's own tests run it on stand-ins. A clamp current into the load must read as I/C within 2% (tests/test_benches.py). A spike past both levels followed by a ramp of 5 V/us rising and 4 V/us falling must read the values worked out from its breakpoints (5.28 and 4.25 V/us) within 0.5%. Ramps of 0.99 ns, just faster than the input edge, must give a bench error on either edge, and ramps of 1.01 ns must be read.
+At 100 fF the falling output drops from 1.40 V to 0.57 V within 3 ns of the input edge, rebounds to 1.05 V and then slews at about 11 V/us down to 0.4 V. These runs used the slew deck of each commit with the load changed to 100 fF, on sign-off's extracted netlist and tt header from ``.ci/run`` on a clean clone of commit b8273a3. The last-ramp reading has not been run on the extracted netlist at 100 fF. On the schematic at 100 fF and tt, in a run outside the tests, it reads 10.76 V/us rising and 10.31 V/us falling, as the previous measure does to four digits.
 
 The first cut
 -------------

@@ -1,11 +1,12 @@
 import math
+import re
 import tomllib
 from functools import cache
 from pathlib import Path
 
 import pytest
 
-from hazsize import benches, ngspice, spec
+from hazsize import benches, corners, netlist, ngspice, record, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -16,7 +17,7 @@ FIGURES = {
     "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
     "slew": ("rise_v_per_us", "fall_v_per_us"),
 }
-STANDINS = ("nominal", "margin45", "unequal_slew")
+STANDINS = ("nominal", "margin45", "unequal_slew", "slow")
 # 2% of the gain itself, as 2% of a figure in dB would pass a gain 1.6 dB off
 GAIN_DB = 20 * math.log10(1.02)
 ALL_FIGURES = [f"{bench}.{name}" for bench, names in FIGURES.items() for name in names]
@@ -105,27 +106,178 @@ def test_rise_and_fall_are_told_apart(measure):
     assert figures["rise_v_per_us"] > 2 * figures["fall_v_per_us"]
 
 
-# slew measured past feed-through
+# slew bench on stand-ins whose edges are worked out by hand
 
 
-def test_slew_reads_the_ramp_after_a_spike(conditions, tmp_path):
-    case = expectation("spike")
-    figures = ngspice.run(bench_deck(conditions, "slew", "spike"), tmp_path, FIGURES["slew"], "slew")
-    for name, value in case["expected"].items():
-        assert figures[name] == pytest.approx(value, rel=0.005), name
-        assert figures[name] == pytest.approx(case["ramp"][name], rel=0.1), name
+# The levels are 0.6 V and 1.2 V, with the middle of the band at 0.9 V. A last ramp is read from where the near
+# level would sit had the step started at its turn, and must cover a tenth of the band (0.06 V).
+RAMPS = {"rise_v_per_us": 5.0, "fall_v_per_us": 4.0}
+PRINTED = re.compile(r"(rise_v_per_us|fall_v_per_us) = (\S+)")
+REFUSALS = {
+    "step": r"the output steps by (\S+) V, under half of the input's (\S+) V",
+    "turned": r"the (rising|falling) output passes (\S+) V and turns back to (\S+) V before its last ramp",
+    "close": r"the (rising|falling) output's last ramp starts at (\S+) V, too close to (\S+) V",
+    "above": r"the (falling) output ends the run at (\S+) V, above (\S+) V",
+}
 
 
-def ramp_deck(conditions, rise_time, fall_time):
-    text = bench_deck(conditions, "slew", "ramp")
-    line = ".param rise_time=200n fall_time=250n"
-    assert text.count(line) == 1
-    return text.replace(line, f".param rise_time={rise_time} fall_time={fall_time}")
+def slew_deck(conditions, standin, **parameters):
+    text = bench_deck(conditions, "slew", standin)
+    for name, value in parameters.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1, name
+    return text
+
+
+def slew_outcome(conditions, folder, standin, **parameters):
+    """The figures that the slew bench prints and its refusals, as {(kind, edge): numbers}. A run with a refusal
+    must fail on the first."""
+    try:
+        return ngspice.run(slew_deck(conditions, standin, **parameters), folder, FIGURES["slew"], "slew"), {}
+    except ngspice.NgspiceError as error:
+        failure = str(error)
+    lines = (folder / "slew.log").read_text().splitlines()
+    errors = [line for line in lines if line.startswith("Error: slew bench: ")]
+    assert errors and failure.endswith(errors[0])
+
+    figures = {match[1]: float(match[2]) for line in lines if (match := PRINTED.fullmatch(line))}
+    refusals = {}
+    for line in errors:
+        kind, match = next((kind, match) for kind, pattern in REFUSALS.items()
+                           if (match := re.fullmatch(pattern, line.removeprefix("Error: slew bench: "))))
+        if kind == "step":
+            refusals[kind, "both"] = tuple(float(number) for number in match.groups())
+        else:
+            refusals[kind, match[1]] = tuple(float(number) for number in match.groups()[1:])
+    return figures, refusals
+
+
+def same(refusals, expected, tolerance):
+    return refusals.keys() == expected.keys() and all(
+        refusals[key] == pytest.approx(numbers, abs=tolerance) for key, numbers in expected.items())
+
+
+def test_stand_in_edges_follow_the_pulse(conditions):
+    # the piecewise-linear stand-ins hold these edge times in their own text, and end their falling edges by 10.41 us
+    assert benches.STEP_DELAY == pytest.approx(2e-6)
+    assert benches.STEP_DELAY + conditions.bench["edge"] + benches.STEP_WIDTH == pytest.approx(10.001e-6)
+    assert benches.STEP_DELAY + conditions.bench["edge"] + benches.STEP_WIDTH + benches.STEP_SETTLE > 10.5e-6
 
 
 def test_slew_of_a_plain_ramp(conditions, tmp_path):
-    figures = ngspice.run(ramp_deck(conditions, "200n", "250n"), tmp_path, FIGURES["slew"], "slew")
-    assert figures == pytest.approx({"rise_v_per_us": 5.0, "fall_v_per_us": 4.0}, rel=1e-3)
+    figures = ngspice.run(slew_deck(conditions, "ramp"), tmp_path, FIGURES["slew"], "slew")
+    assert figures == pytest.approx(RAMPS, rel=1e-3)
+
+
+def test_slew_reads_the_ramp_after_a_spike(conditions, tmp_path):
+    figures = ngspice.run(bench_deck(conditions, "slew", "spike"), tmp_path, FIGURES["slew"], "slew")
+    assert figures == pytest.approx(expectation("spike")["expected"], rel=0.005)
+    assert figures == pytest.approx(RAMPS, rel=0.005)
+
+
+# The spike of standin_spike.sp with rebounds that stop 0.1 V inside the far level. A measure from the first
+# crossing of the near level to the last crossing of the far level read the falling one as 0.6 V / 28.56 ns = 21 V/us.
+def test_slew_refuses_a_shallow_rebound(conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "rebound")
+    assert figures == {}
+    assert same(refusals, {("turned", "rising"): (1.2, 1.1), ("turned", "falling"): (0.6, 0.7)}, 0.002)
+
+
+# a rebound 0.01 V either side of the middle of the band, on each edge in turn
+@pytest.mark.parametrize("rise_rebound, fall_rebound, read, turned", [
+    (0.89, 0.89, "rise_v_per_us", {("turned", "falling"): (0.6, 0.89)}),
+    (0.91, 0.91, "fall_v_per_us", {("turned", "rising"): (1.2, 0.91)}),
+])
+def test_slew_rebound_at_the_middle_of_the_band(rise_rebound, fall_rebound, read, turned, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "rebound", rise_rebound=rise_rebound,
+                                     fall_rebound=fall_rebound)
+    assert figures == pytest.approx({read: RAMPS[read]}, rel=1e-3)
+    assert same(refusals, turned, 0.002)
+
+
+def test_slew_refuses_ringing_after_the_slew(conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "ringing")
+    assert figures == {}
+    assert same(refusals, {("turned", "rising"): (1.2, 1.1), ("turned", "falling"): (0.6, 0.7)}, 0.01)
+
+
+# A stall at 1.075 V rising or 0.725 V falling leaves exactly a tenth of the band to read, for example
+# 1.2 V - (1.075 V + 0.2 x (1.4 V - 1.075 V)) = 0.06 V. The stalls at 1.0 V and 0.8 V lie past the middle of the
+# band, as amp_7p's falling output at sf_cold_low turns at 0.87 V, and are read.
+@pytest.mark.parametrize("rise_stall, fall_stall, read, close", [
+    (1.0, 0.8, ("rise_v_per_us", "fall_v_per_us"), {}),
+    (1.065, 0.715, ("rise_v_per_us",), {("close", "falling"): (0.715, 0.6)}),
+    (1.085, 0.735, ("fall_v_per_us",), {("close", "rising"): (1.085, 1.2)}),
+])
+def test_slew_stall_in_the_band(rise_stall, fall_stall, read, close, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "stall", rise_stall=rise_stall, fall_stall=fall_stall)
+    assert figures == pytest.approx({name: RAMPS[name] for name in read}, rel=1e-3)
+    assert same(refusals, close, 0.002)
+
+
+# A creep at 0.09 of the speed at the far level is a stall, so the ramp is read after it. One at 0.11 is part of
+# the ramp, which then starts at the input edge and is read over the whole band with the creep inside it:
+# 0.6 V / ((0.6 V - 0.055 V) / 5 V/us + 100 ns) = 2.871 V/us rising and 0.6 V / (0.556 V / 4 V/us + 100 ns)
+# = 2.510 V/us falling.
+@pytest.mark.parametrize("rise_creep, fall_creep, expected", [
+    (0.45e6, 0.36e6, RAMPS),
+    (0.55e6, 0.44e6, {"rise_v_per_us": 2.871, "fall_v_per_us": 2.510}),
+])
+def test_slew_creep_at_a_tenth_of_the_speed(rise_creep, fall_creep, expected, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "stall", rise_stall=0.9, fall_stall=0.9,
+                                     rise_creep=rise_creep, fall_creep=fall_creep)
+    assert (figures, refusals) == (pytest.approx(expected, rel=1e-3), {})
+
+
+# The turn lies outside the band, 0.3 V rising and 1.5 V falling, so the read starts at the near level itself and
+# not at 0.3 V + 0.2 x 1.1 V = 0.52 V or 1.5 V - 0.2 x 1.1 V = 1.28 V, on the half-speed ramp.
+def test_slew_turn_past_the_settled_level(conditions, tmp_path):
+    figures = ngspice.run(slew_deck(conditions, "undershoot"), tmp_path, FIGURES["slew"], "slew")
+    assert figures == pytest.approx(RAMPS, rel=1e-3)
+
+
+def test_slew_without_a_turn_is_an_error(conditions, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match=r"slew\.log:\d+: Error: measure +rise_turn "):
+        ngspice.run(slew_deck(conditions, "moving"), tmp_path, FIGURES["slew"], "slew")
+
+
+# Levels at 10% and 70% (0.5 V and 1.1 V) set the start of each edge's read from its own level: 10% of the way
+# from the turn on a rising edge, 30% on a falling one. A stall at 0.95 V leaves 1.1 V - (0.95 V + 0.1 x 0.45 V)
+# = 0.105 V to read, and one at 0.61 V leaves 0.61 V - 0.3 x 0.21 V - 0.5 V = 0.047 V, under a tenth of the band.
+def test_slew_stall_with_unequal_levels(tmp_path):
+    text = SPEC.read_text()
+    for old, new in {"slope_from = 0.2": "slope_from = 0.1", "slope_to = 0.8": "slope_to = 0.7"}.items():
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    conditions = spec.parse(text, "unequal levels", SPEC.parent)
+    figures, refusals = slew_outcome(conditions, tmp_path, "stall", rise_stall=0.95, fall_stall=0.61)
+    assert figures == pytest.approx({"rise_v_per_us": 5.0}, rel=1e-3)
+    assert same(refusals, {("close", "falling"): (0.61, 0.5)}, 0.002)
+
+
+# a step of 0.49 V is refused and one of 0.51 V is read on its own levels
+@pytest.mark.parametrize("top, refused", [(0.89, True), (0.91, False)])
+def test_slew_output_step_under_half_the_input(top, refused, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "short_step", top=top)
+    if refused:
+        assert figures == {}
+        assert same(refusals, {("step", "both"): (0.49, 1.0)}, 0.001)
+    else:
+        assert (figures, refusals) == (pytest.approx(RAMPS, rel=1e-3), {})
+
+
+# The falling edge of 0.3 V/us passes 0.6 V 2.67 us after the input's edge, so it needs most of the 4 us that the
+# run goes on for, and a step later than the windows would end the run above 0.6 V. At 0.19 V/us the output is
+# still at 1.402 V - 0.76 V = 0.642 V when the run ends, and at 0.21 V/us it passes 0.6 V after 3.8 us.
+@pytest.mark.parametrize("fall_current, fall_v_per_us", [(1.5e-6, 0.3), (1.05e-6, 0.21), (0.95e-6, None)])
+def test_slew_slow_fall_in_its_window(fall_current, fall_v_per_us, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "slow", ifall=fall_current)
+    if fall_v_per_us:
+        assert (figures, refusals) == (pytest.approx({"rise_v_per_us": 0.3, "fall_v_per_us": fall_v_per_us}, rel=0.01),
+                                       {})
+    else:
+        assert figures == pytest.approx({"rise_v_per_us": 0.3}, rel=0.01)
+        assert same(refusals, {("above", "falling"): (0.642, 0.602)}, 0.002)
 
 
 # The input edge moves 1 V in 1 ns, so an output ramp of 0.99 ns reads 1010 V/us, just past the
@@ -133,14 +285,38 @@ def test_slew_of_a_plain_ramp(conditions, tmp_path):
 @pytest.mark.parametrize("rise_time, fall_time, edge", [("0.99n", "200n", "rising"), ("200n", "0.99n", "falling")])
 def test_slope_faster_than_the_input_edge_is_an_error(rise_time, fall_time, edge, conditions, tmp_path):
     with pytest.raises(ngspice.NgspiceError, match=rf"slew\.log:\d+: Error: slew bench: {edge} slope of 10[01]\d"):
-        ngspice.run(ramp_deck(conditions, rise_time, fall_time), tmp_path, FIGURES["slew"], "slew")
+        ngspice.run(slew_deck(conditions, "ramp", rise_time=rise_time, fall_time=fall_time), tmp_path,
+                    FIGURES["slew"], "slew")
 
 
 @pytest.mark.parametrize("rise_time, fall_time", [("1.01n", "200n"), ("200n", "1.01n")])
 def test_slope_just_below_the_input_edge_is_read(rise_time, fall_time, conditions, tmp_path):
-    figures = ngspice.run(ramp_deck(conditions, rise_time, fall_time), tmp_path, FIGURES["slew"], "slew")
+    figures = ngspice.run(slew_deck(conditions, "ramp", rise_time=rise_time, fall_time=fall_time), tmp_path,
+                          FIGURES["slew"], "slew")
     fast = "rise_v_per_us" if rise_time == "1.01n" else "fall_v_per_us"
     assert figures[fast] == pytest.approx(1 / 1.01e-9 / 1e6, rel=0.01)
+
+
+# A record's slew deck at 5 ns and at 0.5 ns. buffer_1p's falling output crosses the band in about 10 ns at
+# ss_hot_low, so the bench sees it at two or three points and the two steps part.
+@pytest.mark.parametrize("name, corner_name", [
+    ("miller_opamp", "tt"),
+    pytest.param("buffer_1p", "ss_hot_low", marks=pytest.mark.xfail(
+        strict=True, reason="the 5 ns step reads buffer_1p's falling edge at ss_hot_low 6% under a 0.5 ns step "
+                            "(48.8 against 51.9 V/us), since its band passes in about 10 ns")),
+])
+def test_slew_print_step_against_a_fine_one(name, corner_name, tmp_path):
+    source = SPEC if name == "miller_opamp" else CASES / f"{name}.toml"
+    conditions = spec.read(source)
+    sizing = record.read(ROOT / "designs" / name / "sizing.toml")
+    header = corners.header(corners.find(corners.of_spec(conditions), corner_name))
+    text = benches.fill(benches.template("slew"), benches.conditions(conditions, sizing.cell), "slew.sp")
+    assert text.count("tran 5n ") == 1
+    found = {}
+    for step in ("5n", "0.5n"):
+        deck = ngspice.deck(text.replace("tran 5n ", f"tran {step} "), header, netlist.subcircuit(sizing, "test"))
+        found[step] = ngspice.run(deck, tmp_path / step, FIGURES["slew"], "slew")
+    assert found["5n"] == pytest.approx(found["0.5n"], rel=0.002)
 
 
 def test_stand_in_margins(conditions):

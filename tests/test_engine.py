@@ -404,7 +404,7 @@ def test_offset_sigma_of_the_committed_sizes():
 
 
 def test_amplifier_offset_sigma_against_a_hand_calculation():
-    # M1 100/2 um and M2 80/2 um, unequal so that a swapped area shows, and the mirror 30/4 um a side
+    # M1 100/2 um, M2 80/2 um and the mirror 30/4 um a side
     sizing = record.read(CASES / "sizing_ok.toml")
     sizing = dataclasses.replace(sizing, m2=record.Group(10.0, 2.0, 8), mirror=record.Group(10.0, 4.0, 3))
     points = {"M1": device(gm=0.25e-3), "M3": device(gm=0.15e-3)}
@@ -414,7 +414,20 @@ def test_amplifier_offset_sigma_against_a_hand_calculation():
     pair = 12 * math.sqrt(1 / 200 + 1 / 160)
     mirror = 8.2 * math.sqrt(2 / 120)
     hand = math.sqrt(pair ** 2 + (0.15 / 0.25 * mirror) ** 2)
-    assert amplifier.offset_sigma(sizing, points, mismatch) * 1e3 == pytest.approx(hand, rel=0.01)
+    assert hand == pytest.approx(1.42248, rel=1e-5)
+    assert amplifier.offset_sigma(sizing, points, mismatch) * 1e3 == pytest.approx(hand, rel=1e-6)
+
+    # The sum is symmetric in M1 and M2, so a swap of those two cannot show. M2 differs from M1 so that M1's
+    # area taken twice shows, and the pair and the mirror differ in area, coefficient and gm so that a swap of
+    # any of the three shows. Each such slip moves the sigma by 4% or more.
+    slips = {
+        "areas swapped": math.hypot(12 * math.sqrt(2 / 120), 0.6 * 8.2 * math.sqrt(1 / 200 + 1 / 160)),
+        "coefficients swapped": math.hypot(8.2 / 12 * pair, 0.6 * 12 / 8.2 * mirror),
+        "gm1 and gm3 swapped": math.hypot(pair, 0.25 / 0.15 * mirror),
+        "M1 area twice": math.hypot(12 * math.sqrt(2 / 200), 0.6 * mirror),
+    }
+    for slip, sigma in slips.items():
+        assert abs(sigma / hand - 1) > 0.04, slip
 
 
 def test_balance_of_the_first_cut():

@@ -150,6 +150,22 @@ def test_lookup_refuses(table, call, words):
         call(table)
 
 
+# a length matches a table length to 1e-9 of it, on either side and at either table length
+
+@pytest.mark.parametrize("length", [1 * UM, 2 * UM])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_length_just_inside_the_match_is_taken(table, length, sense):
+    point = table.at_gm_id(length * (1 + sense * 0.9e-9), 10.0, 1.65)
+    assert point.l == length
+
+
+@pytest.mark.parametrize("length", [1 * UM, 2 * UM])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_length_just_past_the_match_is_refused(table, length, sense):
+    with pytest.raises(gmid.TableError, match=r"um is not a table length \(1, 2 um\)"):
+        table.at_gm_id(length * (1 + sense * 1.5e-9), 10.0, 1.65)
+
+
 def row(vgs, id_w, gm_id):
     return f"1e-06,1.0,{vgs},{id_w},{gm_id},0.1,0,0,0,0,0.5,0.1"
 

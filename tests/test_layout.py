@@ -1,13 +1,18 @@
 import dataclasses
+import itertools
 import os
 import re
+import subprocess
 from collections import defaultdict
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from hazsize import kit, layout, netlist, record, topology
-from hazsize.layout import magic
+from hazsize import kit, layout, netlist, optimize, record, topology
+from hazsize.layout import magic, primitives
+from hazsize.layout.geometry import LayoutError
+from hazsize.ngspice import limited
 from standins import hung, left_running
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -292,3 +297,262 @@ def test_hung_magic_is_stopped_and_names_its_log(tmp_path, monkeypatch):
     assert not (tmp_path / "out" / "miller_opamp.gds").exists()
     assert len(ids.read_text().split()) == 2
     assert left_running(ids) == []
+
+
+# latch-up: every unit's diffusion within reach of a tap contact
+
+WIDEST = ROOT / "tests" / "cases" / "sizing_widest.toml"
+
+# Magic grows a tap contact by 14.915 um, which with half of the 0.17 um cut gives the 15 um of LU.2 and LU.3
+REACH = 14915
+TAP_CONTACT = {kit.PFET: "mvnsc", kit.NFET: "mvpsc"}
+
+
+def box(rect):
+    return db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
+
+
+def diffusion(device):
+    params = dict(device.params)
+    w, l = layout.nm(float(params["w"])), layout.nm(float(params["l"]))
+    across = layout.half(l) + kit.DIFF_END
+    return db.Box(device.x - across, device.y - layout.drawn_half(w), device.x + across, device.y + layout.drawn_half(w))
+
+
+def out_of_reach(drawing):
+    """Units whose diffusion is not wholly within REACH of a tap contact of the other type. A PMOS unit counts only
+    the contacts in its own well, and an NMOS unit only those with no well in the box that holds both."""
+    wells = [box(rect) for rect in drawing.rects if rect.layer == "nwell"]
+    found = []
+    for device in drawing.devices:
+        model = device.gencell.split("::")[1]
+        if model not in TAP_CONTACT:
+            continue
+        unit = diffusion(device)
+        contacts = [box(rect) for rect in drawing.rects if rect.layer == TAP_CONTACT[model]]
+        if model == kit.PFET:
+            (well,) = [well for well in wells if unit.inside(well)]
+            near = [contact for contact in contacts if contact.inside(well)]
+        else:
+            near = [contact for contact in contacts if not any((contact + unit).overlaps(well) for well in wells)]
+        reach = db.Region()
+        for contact in near:
+            reach.insert(contact.enlarged(REACH, REACH))
+        if not (db.Region(unit) - reach).is_empty():
+            found.append(device.name)
+    return found
+
+
+def corner(wide, many, long):
+    """The case record moved to a corner of the optimizer's search space."""
+    w = optimize.um(optimize.UNIT_W_STEPS[wide])
+    pick = max if long else min
+    pair = record.Group(w, pick(optimize.PAIR_LENGTHS), optimize.PAIR_UNITS[many])
+    # k7's bound comes from the spec's supply current; 40 units makes a bias row longer than any record's
+    return dataclasses.replace(
+        case(), m1=pair, m2=pair, mirror=record.Group(w, pick(optimize.MIRROR_LENGTHS), optimize.MIRROR_UNITS[many]),
+        bias_unit_w_um=w, bias_l_um=pick(optimize.BIAS_LENGTHS), k5=(1, optimize.K5_MOST)[many], k7=(2, 40)[many],
+        m6=record.Group(w, pick(optimize.M6_LENGTHS), optimize.M6_UNITS[many]), cc_units=optimize.CC_UNITS[many],
+        rc_l_um=optimize.um(optimize.RC_L_STEPS[long]))
+
+
+CORNERS = list(itertools.product((0, 1), repeat=3))
+
+
+def corner_name(values):
+    wide, many, long = values
+    return f"{('narrow', 'wide')[wide]}-{('few', 'many')[many]}-{('short', 'long')[long]}"
+
+
+@pytest.mark.parametrize("values", CORNERS, ids=corner_name)
+def test_every_unit_lies_within_reach_of_a_tap_contact(values):
+    drawing = layout.plan(corner(*values))
+    assert out_of_reach(drawing) == []
+    # four sides of each of the five rings, and the strip between the pair's rows
+    assert sum(rect.layer in TAP_CONTACT.values() for rect in drawing.rects) == 4 * 5 + 1
+
+
+@pytest.mark.parametrize("steps", range(optimize.UNIT_W_STEPS[0], optimize.UNIT_W_STEPS[1] + 1, 100))
+def test_units_of_every_width_lie_within_reach(steps):
+    w = optimize.um(steps)
+    sizing = corner(1, 1, 0)
+    sizing = dataclasses.replace(
+        sizing, m1=dataclasses.replace(sizing.m1, unit_w_um=w), m2=dataclasses.replace(sizing.m2, unit_w_um=w),
+        mirror=dataclasses.replace(sizing.mirror, unit_w_um=w), bias_unit_w_um=w,
+        m6=dataclasses.replace(sizing.m6, unit_w_um=w))
+    assert out_of_reach(layout.plan(sizing)) == []
+
+
+def in_block(names, group):
+    """True when every instance name (X<device>_<n>) is a unit or a dummy of the group's block."""
+    devices = {name for name, device in topology.TRANSISTORS.items() if device.block == group} | {f"dummy_{group}"}
+    return {name.rsplit("_", 1)[0][1:] for name in names} <= devices
+
+
+def strip_of(drawing, group):
+    """The rectangles of the tap strip between a two-row group's rows."""
+    members = [device for device in drawing.devices if in_block([device.name], group)]
+    low, high = min(device.y for device in members), max(device.y for device in members)
+    left, right = min(device.x for device in members), max(device.x for device in members)
+    (middle,) = [rect for rect in drawing.rects if rect.layer in TAP_CONTACT.values()
+                 and low < rect.y0 and rect.y1 < high and rect.x0 < left and right < rect.x1]
+    inset = (layout.RING - primitives.RING_CUT) // 2
+    return [rect for rect in drawing.rects if rect.layer in ("mvnsd", "mvpsd", "li", "m1", "mvnsc", "mvpsc", "mcon")
+            and middle.y0 - inset <= rect.y0 and rect.y1 <= middle.y1 + inset
+            and rect.x0 < middle.x1 and middle.x0 < rect.x1]
+
+
+def without_strip(drawing, group):
+    strip = strip_of(drawing, group)
+    tap, contact = ("mvnsd", "mvnsc") if group in ("pair", "bias") else ("mvpsd", "mvpsc")
+    assert sorted(rect.layer for rect in strip) == sorted(["li", "m1", "mcon", tap, contact])
+    return dataclasses.replace(drawing, rects=[rect for rect in drawing.rects if rect not in strip])
+
+
+def two_rows(sizing):
+    """Placement patterns with the mirror and M6 in two rows, as the pair is by default."""
+    half_mirror = primitives.interleave({"A": sizing.mirror.units // 2, "B": sizing.mirror.units // 2})
+    half_m6 = "A" * (sizing.m6.units // 2)
+    return {"mirror": f"D{half_mirror}D/D{half_mirror[::-1]}D", "M6": f"D{half_m6}D/D{half_m6}D"}
+
+
+def test_pair_rows_without_their_tap_strip_are_out_of_reach():
+    lost = out_of_reach(without_strip(layout.plan(record.read(WIDEST)), "pair"))
+    assert lost and in_block(lost, "pair")
+
+
+def test_nmos_groups_in_two_rows_lie_within_reach():
+    widest = record.read(WIDEST)
+    drawing = layout.plan(widest, two_rows(widest))
+    assert out_of_reach(drawing) == []
+    assert sum(rect.layer == "mvpsc" for rect in drawing.rects) == 3 * 4 + 2
+    for group in ("mirror", "M6"):
+        lost = out_of_reach(without_strip(drawing, group))
+        assert lost and in_block(lost, group)
+
+
+def contact_and_unit(gap_x, gap_y):
+    """An N+ contact and a PMOS unit 2 um wide in one well, the unit's far corner gap_x and gap_y past the
+    contact's edges."""
+    contact = layout.Rect("mvnsc", 0, 0, 170, 170, "tail")
+    well = layout.Rect("nwell", -50000, -50000, 50000, 50000, "tail")
+    unit = layout.Device("XM1_1", f"sky130::{kit.PFET}", 0, 0, (("w", "2"), ("l", "1")))
+    across = layout.half(1000) + kit.DIFF_END
+    unit = unit.moved(170 + gap_x - across, 170 + gap_y - 1000)
+    return layout.Drawing([contact, well], [unit], [], (0, 0, 0, 0))
+
+
+@pytest.mark.parametrize("gap_x, gap_y, lost", [(REACH, REACH, []), (REACH + 5, 0, ["XM1_1"]),
+                                                (0, REACH + 5, ["XM1_1"]), (REACH, REACH + 5, ["XM1_1"])])
+def test_reach_ends_at_its_limit(gap_x, gap_y, lost):
+    assert out_of_reach(contact_and_unit(gap_x, gap_y)) == lost
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reach_of_two_contacts_together(order):
+    # a unit whose left half only the near contact reaches and whose right half only the far one
+    across = layout.half(1000) + kit.DIFF_END
+    drawing = contact_and_unit(REACH + across, 0)
+    near = drawing.rects[0]
+    far = layout.Rect("mvnsc", 170 + 2 * REACH - 100, 0, 170 + 2 * REACH + 70, 170, "tail")
+    rects = [far, *drawing.rects][::order]
+    assert out_of_reach(dataclasses.replace(drawing, rects=rects)) == []
+    for lost in (near, far):
+        kept = [rect for rect in rects if rect != lost]
+        assert out_of_reach(dataclasses.replace(drawing, rects=kept)) == ["XM1_1"]
+
+
+def test_widest_record_is_the_top_of_the_search_space():
+    widest = record.read(WIDEST)
+    top = optimize.um(optimize.UNIT_W_STEPS[1])
+    assert {widest.m1.unit_w_um, widest.m2.unit_w_um, widest.mirror.unit_w_um, widest.bias_unit_w_um,
+            widest.m6.unit_w_um} == {top}
+    assert (widest.m1.units, widest.mirror.units, widest.m6.units, widest.k5, widest.cc_units) == (
+        optimize.PAIR_UNITS[1], optimize.MIRROR_UNITS[1], optimize.M6_UNITS[1], optimize.K5_MOST, optimize.CC_UNITS[1])
+    assert widest.rc_l_um == optimize.um(optimize.RC_L_STEPS[1])
+    assert len(layout.default_patterns(widest)["pair"].split("/")) == 2
+
+
+# Magic's own DRC of a built layout
+
+DRC_SCRIPT = """\
+crashbackups stop
+gds read {cell}.gds
+load {cell}
+drc style drc(full)
+select top cell
+puts "hazsize drc cell: [box values]"
+drc check
+drc catchup
+foreach {{why boxes}} [drc listall why] {{ puts "hazsize drc: [llength $boxes] of $why" }}
+puts "hazsize drc total: [drc list count total]"
+quit -noprompt
+"""
+
+
+def magic_drc(folder, cell):
+    """Magic's full DRC of folder/CELL.gds as {rule text: count}."""
+    (folder / "drc.tcl").write_text(DRC_SCRIPT.format(cell=cell))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(os.environ["PDK_ROOT"]) / magic.MAGIC_RC), "drc.tcl"]
+    run = limited(command, magic.TIME_LIMIT, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                  stderr=subprocess.STDOUT, text=True)
+    lines = run.stdout.splitlines()
+    cells = [line.split()[3:] for line in lines if line.startswith("hazsize drc cell: ")]
+    totals = [line.split()[-1] for line in lines if line.startswith("hazsize drc total: ")]
+    assert run.returncode == 0 and len(cells) == len(totals) == 1, run.stdout[-3000:]
+    x0, y0, x1, y1 = map(int, cells[0])
+    assert x1 > x0 and y1 > y0, f"{cell} was not read: {run.stdout[-3000:]}"
+    found = {}
+    for line in lines:
+        if line.startswith("hazsize drc: "):
+            count, _, why = line.removeprefix("hazsize drc: ").partition(" of ")
+            found[why] = int(count)
+    assert sum(found.values()) == int(totals[0])
+    return found
+
+
+def test_widest_record_passes_magic_drc(tmp_path):
+    layout.build(record.read(WIDEST), tmp_path)
+    assert magic_drc(tmp_path, "miller_opamp") == {}
+
+
+def test_narrowest_corner_passes_magic_drc(tmp_path):
+    layout.build(corner(0, 0, 0), tmp_path)
+    assert magic_drc(tmp_path, "miller_opamp") == {}
+
+
+@pytest.mark.parametrize("length, refused", [(0.505, True), (0.51, False)])
+def test_rc_shorter_than_its_body_rule_is_refused(tmp_path, length, refused):
+    sizing = dataclasses.replace(corner(0, 0, 0), rc_l_um=length)
+    if refused:
+        with pytest.raises(LayoutError, match="body of 0.340 um"):
+            layout.build(sizing, tmp_path)
+    else:
+        layout.build(sizing, tmp_path)
+        assert magic_drc(tmp_path, "miller_opamp") == {}
+
+
+def test_narrowest_units_with_a_long_rc_pass_magic_drc(tmp_path):
+    layout.build(dataclasses.replace(corner(0, 0, 0), rc_l_um=optimize.um(optimize.RC_L_STEPS[1])), tmp_path)
+    assert magic_drc(tmp_path, "miller_opamp") == {}
+
+
+def test_widest_pair_without_its_tap_strip_fails_lu3_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(magic, "plan", lambda sizing, patterns=None: without_strip(layout.plan(sizing, patterns), "pair"))
+    layout.build(record.read(WIDEST), tmp_path)
+    found = magic_drc(tmp_path, "miller_opamp")
+    assert list(found) == ["P-diff distance to N-tap must be < 15.0um (LU.3)"] and found[list(found)[0]] > 0
+
+
+def test_nmos_groups_in_two_rows_pass_magic_drc(tmp_path):
+    widest = record.read(WIDEST)
+    layout.build(widest, tmp_path, two_rows(widest))
+    assert magic_drc(tmp_path, "miller_opamp") == {}
+
+
+def test_mirror_without_its_tap_strip_fails_lu2_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(magic, "plan", lambda sizing, patterns=None: without_strip(layout.plan(sizing, patterns), "mirror"))
+    widest = record.read(WIDEST)
+    layout.build(widest, tmp_path, two_rows(widest))
+    found = magic_drc(tmp_path, "miller_opamp")
+    assert list(found) == ["N-diff distance to P-tap must be < 15.0um (LU.2)"] and found[list(found)[0]] > 0

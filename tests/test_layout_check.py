@@ -13,7 +13,7 @@ from hazsize.layout_check import ROW_TOLERANCE, Ring, Transistor
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORDS = [ROOT / "designs" / "miller_opamp" / "sizing.toml", ROOT / "tests" / "cases" / "sizing_pair4.toml",
-           ROOT / "tests" / "cases" / "sizing_pair12.toml"]
+           ROOT / "tests" / "cases" / "sizing_pair12.toml", ROOT / "tests" / "cases" / "sizing_widest.toml"]
 
 
 @pytest.fixture(scope="module")
@@ -227,6 +227,17 @@ def test_centroid_bound_in_y(shift, met):
     assert item.met is met and "2.000 um pitch" in item.detail
 
 
+@pytest.mark.parametrize("first, second", [("inn", "inp"), ("inp", "inn")])
+def test_two_gates_at_one_point_have_no_unit_pitch(first, second):
+    item = layout_check.check_centroid("pair", units(first, (3000,)), units(second, (3000,)), ("M1", "M2"))
+    assert not item.met and item.detail == "no unit pitch between neighbouring gates"
+
+
+def test_gates_10_nm_apart_have_a_pitch():
+    item = layout_check.check_centroid("pair", units("inn", (0, 30)), units("inp", (10, 20)), ("M1", "M2"))
+    assert item.met and "0.010 um pitch" in item.detail
+
+
 def test_common_centroid_passes():
     a, b = units("inn", (0, 6000)), units("inp", (2000, 4000))
     assert layout_check.check_centroid("pair", a, b, ("M1", "M2")).met
@@ -295,3 +306,24 @@ def test_gds_without_a_port_label(built, tmp_path):
     drawn.write(str(path))
     with pytest.raises(layout_check.LayoutCheckError, match="no net labelled ibias"):
         layout_check.read(path)
+
+
+def test_gds_with_two_ports_on_one_net(built, tmp_path, capsys):
+    # the out label moved onto the vdd pin's shape, as a line from the pair's dummies to vdd crossing out did
+    db = layout_check._klayout()
+    gds, sizing = built["sizing_pair4"]
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    top = drawn.top_cell()
+    labels = top.shapes(drawn.find_layer(70, 5))
+    texts = {shape.text.string: shape for shape in labels.each() if shape.is_text()}
+    place = texts["vdd"].text.trans
+    labels.erase(texts["out"])
+    labels.insert(db.Text("out", place))
+    path = tmp_path / "out_on_vdd.gds"
+    drawn.write(str(path))
+    items = layout_check.check(path, sizing)
+    assert [(item.group, item.item, item.met) for item in items] == [("ports", "shorts", False)]
+    assert "out,vdd" in items[0].detail or "vdd,out" in items[0].detail
+    assert layout_check.main(["--gds", str(path), "--record", str(ROOT / "tests" / "cases" / "sizing_pair4.toml")]) == 1
+    assert "layout check failed: ports shorts" in capsys.readouterr().err

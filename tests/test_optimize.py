@@ -1,12 +1,21 @@
 import dataclasses
 import io
+import math
+import os
 import re
+import shutil
+import sqlite3
+import types
 from pathlib import Path
 
+import docutils.core
+import docutils.nodes
 import optuna
 import pytest
+import sqlalchemy.exc
 
-from hazsize import corners, ngspice, optimize, record, recheck, schematic, sizing, spec, tables
+from hazsize import amplifier, cli, corners, engine, netlist, ngspice, optimize, record, recheck, schematic, sizing, \
+    spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "miller_opamp.toml"
@@ -84,6 +93,89 @@ def test_start_clamps_to_the_space():
 ])
 def test_ratio_bounds_from_the_supply_limit(supply, iref, bounds):
     assert optimize.ratios(dict(LIMITS, supply_current=supply), iref) == bounds
+
+
+def test_a_hand_sizing_inside_the_space_has_no_clamps():
+    assert optimize.clamps(record.read(HAND), BOUNDS) == []
+
+
+def test_clamps_name_each_value_that_the_space_holds():
+    hand = record.read(HAND)
+    wide = dataclasses.replace(hand, k7=40, m6=record.Group(16.2, 8.0, 2), cc_units=14)
+    found = optimize.clamps(wide, BOUNDS)
+    assert found == [("k7", 40, 23), ("m6_w", 16.2, 15.0), ("m6_l", 8.0, 2.0), ("cc_units", 14, 8)]
+    assert optimize.clamp_text(found) == ("k7 40 taken as 23, m6_w 16.2 um taken as 15 um, m6_l 8 um taken as 2 um, "
+                                          "cc_units 14 taken as 8")
+    assert optimize.start(wide, BOUNDS)["cc_units"] == 8
+
+
+# the search space and the inputs of a study against their tables in the optimizer's document
+
+def document_tables(title):
+    """The rows of each table in the section of doc/optimizer.rst with the given title, the header row first."""
+    tree = docutils.core.publish_doctree((ROOT / "doc" / "optimizer.rst").read_text(),
+                                         settings_overrides={"report_level": 5})
+    sections = [section for section in tree.findall(docutils.nodes.section) if section[0].astext() == title]
+    assert len(sections) == 1
+    return [[[entry.astext() for entry in row.findall(docutils.nodes.entry)]
+             for row in table.findall(docutils.nodes.row)] for table in sections[0].findall(docutils.nodes.table)]
+
+
+def space_table():
+    """{variable: range text} from the table under 'The search space'."""
+    [rows] = document_tables("The search space")
+    assert rows[0] == ["Variable", "Meaning", "Range"]
+    return {name: text for name, _, text in rows[1:]}
+
+
+def test_the_documented_inputs_of_a_study_are_the_optimizers():
+    [rows] = [rows for rows in document_tables("Resuming a study") if rows[0] == ["Input", "Kept as"]]
+    assert [row[0] for row in rows[1:]] == list(optimize.INPUTS.values())
+
+
+def documented(text):
+    """A range text as the search space holds it: a list of choices in um, or (least, most) in grid steps where
+    the text gives um, with the even step where it says so."""
+    if match := re.fullmatch(r"(\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) um in 5 nm steps", text):
+        return tuple(optimize.steps(float(value)) for value in match.groups())
+    if match := re.fullmatch(r"((?:\d+(?:\.\d+)?, )+)(\d+(?:\.\d+)?) or (\d+(?:\.\d+)?) um", text):
+        return tuple(float(value) for value in match.group(1).split(", ")[:-1] + list(match.groups()[1:]))
+    if match := re.fullmatch(r"(\d+) to (\d+)(, even)?", text):
+        return (int(match.group(1)), int(match.group(2))) + (("even",) if match.group(3) else ())
+    raise AssertionError(f"the table's range {text!r} is not in a known form")
+
+
+def test_the_documented_search_space_is_the_optimizers():
+    table = space_table()
+    default = optimize.ratios(sizing.limits(spec.read(SPEC)), spec.read(SPEC).bench["reference_current"])
+    space = optimize.space(default)
+    assert list(table) == list(space)
+    for name, allowed in space.items():
+        text = table[name]
+        if name == "k5":
+            assert text == f"1 to {optimize.K5_MOST}, or fewer where the supply limit leaves less room"
+            assert allowed == (1, optimize.K5_MOST)
+        elif name == "k7":
+            match = re.fullmatch(r"(\d+) up to what the supply limit allows with M8 \((\d+) for the default spec\)",
+                                 text)
+            assert match and (int(match.group(1)), int(match.group(2))) == allowed
+        elif name in ("pair_units", "mirror_units"):
+            assert documented(text) == (*allowed, "even")
+        else:
+            assert documented(text) == allowed
+
+
+@pytest.mark.parametrize("text, read", [
+    ("7 to 15 um in 5 nm steps", (1400, 3000)), ("1, 1.5, 2, 3 or 4 um", (1.0, 1.5, 2.0, 3.0, 4.0)),
+    ("2 to 40, even", (2, 40, "even")), ("1 to 16", (1, 16)),
+])
+def test_a_range_text_reads_as_written(text, read):
+    assert documented(text) == read
+
+
+def test_a_range_text_of_another_form_fails():
+    with pytest.raises(AssertionError, match="not in a known form"):
+        documented("7 to 15 um")
 
 
 def test_supply_limit_without_room_for_the_ratios():
@@ -168,9 +260,9 @@ def calls(monkeypatch, quick_tables):
     return Calls(monkeypatch, quick_tables)
 
 
-def run(tables_folder, folder, storage, trials, spec_path=SPEC, **options):
+def run(tables_folder, folder, storage, trials, spec_path=SPEC, every_corner=TWO_CORNERS, **options):
     out = io.StringIO()
-    text, _ = optimize.size(spec.read(spec_path), spec_path, TWO_CORNERS, tables_folder, folder, storage, trials,
+    text, _ = optimize.size(spec.read(spec_path), spec_path, every_corner, tables_folder, folder, storage, trials,
                             out=out, **options)
     return text, out.getvalue()
 
@@ -429,13 +521,127 @@ def test_a_warm_start_left_running_keeps_its_place(calls, tmp_path):
     assert without_resumes(parts) == whole.splitlines()
 
 
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("write", ["set_trial_state_values", "set_trial_system_attr"])
+def test_a_resume_stopped_after_its_first_write_is_repaired_by_the_next(calls, tmp_path, monkeypatch, write):
+    whole, _ = run(calls.tables, tmp_path / "whole", tmp_path / "whole.sqlite3", 6)
+    storage = tmp_path / "parts.sqlite3"
+    run(calls.tables, tmp_path / "parts", storage, 1)
+    left = interrupt(storage)
+
+    # the warm start left running is marked failed, or the waiting trial takes its params, and the run stops there
+    original = getattr(optuna.storages.RDBStorage, write)
+
+    def stop(backend, *arguments):
+        original(backend, *arguments)
+        raise Stop(write)
+
+    with monkeypatch.context() as stopped:
+        stopped.setattr(optuna.storages.RDBStorage, write, stop)
+        with pytest.raises(Stop):
+            run(calls.tables, tmp_path / "parts", storage, 6)
+
+    parts, _ = run(calls.tables, tmp_path / "parts", storage, 6)
+    assert left == 1 and stored_trials(storage)[1].state == FAIL
+    assert complete_params(storage) == complete_params(tmp_path / "whole.sqlite3")
+    assert complete_params(storage)[:3] == optimize.warm_starts(record.read(HAND), BOUNDS)
+    assert "# Resumed at 1 finished trial (trial 1 left running, marked failed)." in parts.splitlines()
+    assert without_resumes(parts) == whole.splitlines()
+
+
+def test_more_waiting_trials_than_warm_starts_left_are_refused(calls, tmp_path):
+    storage = tmp_path / "study.sqlite3"
+    run(calls.tables, tmp_path, storage, 1)
+    optuna.load_study(study_name=STUDY, storage=f"sqlite:///{storage}").enqueue_trial(
+        optimize.start(record.read(HAND), BOUNDS))
+    with pytest.raises(optimize.OptimizeError, match="holds 3 waiting trials, more than the 2 warm starts not yet "
+                                                     "finished"):
+        run(calls.tables, tmp_path, storage, 4)
+
+
+def test_each_trial_seed_follows_from_the_seed_and_the_count():
+    assert optimize.trial_seed(7, 5) == optimize.trial_seed(7, 5)
+    seeds = [optimize.trial_seed(seed, count) for seed in (7, 8) for count in range(200)]
+    assert len(set(seeds)) == len(seeds)
+
+
+def test_the_next_seed_does_not_draw_the_trials_of_this_one_shifted(quick_study, tmp_path):
+    hand = record.read(HAND)
+    params = {}
+    for seed in (7, 8):
+        search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+                                tmp_path / "study.sqlite3", trials=6, seed=seed, out=io.StringIO(),
+                                first=[optimize.start(hand, BOUNDS)], sampler_name="random")
+        params[seed] = [trial.params for trial in search.trials]
+
+    # with seed plus count as the sampler's seed, seed 8 at trial k drew what seed 7 drew at trial k + 1
+    assert all(params[8][number] != params[7][number + 1] for number in range(1, 5))
+    again = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+                           tmp_path / "again.sqlite3", trials=6, seed=8, out=io.StringIO(),
+                           first=[optimize.start(hand, BOUNDS)], sampler_name="random")
+    assert [trial.params for trial in again.trials] == params[8]
+
+
+def size_command(words, tables_folder, folder, capfd):
+    """`hazsize size` with the given words, its record, study and runs in folder. Returns (status, record text,
+    printed lines)."""
+    scratch = ["--out", str(folder / "sizing.toml"), "--study", str(folder / "study.sqlite3"), "--runs",
+               str(folder / "runs"), "--tables", str(tables_folder)]
+    capfd.readouterr()
+    status = cli.main(["size", *words, *scratch])
+    return status, (folder / "sizing.toml").read_text(), capfd.readouterr().out.splitlines()
+
+
+def test_the_header_names_the_command_that_makes_the_record_again(calls, tmp_path, monkeypatch, capfd):
+    # figures alike at every corner, so that the corners of --config leave trials feasible
+    monkeypatch.setattr(schematic, "measure", fake_measure)
+    original = calls.size
+
+    def wide(*arguments):
+        result = original(*arguments)
+        return dataclasses.replace(result, record=dataclasses.replace(result.record, cc_units=14))
+
+    monkeypatch.setattr(sizing, "size", wide)
+    config = ROOT / "tests" / "cases" / "project_corners.toml"
+    status, text, printed = size_command([str(SPEC), "--config", str(config), "--trials", "3", "--seed", "8"],
+                                         calls.tables, tmp_path / "first", capfd)
+    assert status == 0
+    lines = text.splitlines()
+    command = f"hazsize size {SPEC} --config {config} --trials 3 --seed 8"
+    assert lines[0] == f"# Generated by `{command}` from {SPEC}, seed 8, 3 trials; do not edit, size again."
+    assert "ss_hot_low_rc_low" in lines[1]
+
+    # the hand sizing's Cc of 14 MiM units is held to 8, printed and named in the header
+    assert printed[0] == "the search space holds the hand sizing's cc_units 14 taken as 8"
+    assert lines[2] == "# The first trial holds the hand sizing to the search space: cc_units 14 taken as 8."
+
+    # the command of the header, in a folder of its own, writes the same record
+    words = re.fullmatch(r"# Generated by `hazsize size (.*)` from .*", lines[0]).group(1).split()
+    again = size_command(words, calls.tables, tmp_path / "again", capfd)
+    assert again[:2] == (0, text)
+
+
+def test_options_left_out_of_the_command_are_not_named(calls, tmp_path, monkeypatch, capfd):
+    monkeypatch.setattr(schematic, "measure", fake_measure)
+    status, text, printed = size_command([str(SPEC), "--trials", "2", "--workers", "1"], calls.tables, tmp_path,
+                                         capfd)
+    assert status == 0
+    assert text.splitlines()[0] == (f"# Generated by `hazsize size {SPEC} --trials 2` from {SPEC}, seed 7, 2 trials; "
+                                    f"do not edit, size again.")
+    assert not any("search space" in line for line in printed + text.splitlines())
+
+
 def test_fewer_trials_than_stored_run_none_and_give_the_record_of_that_count(calls, tmp_path):
     storage = tmp_path / "study.sqlite3"
     whole, _ = run(calls.tables, tmp_path / "a", storage, WHOLE)
     measured = calls.measured
     fewer, out = run(calls.tables, tmp_path / "a", storage, 6)
     assert calls.measured == measured and len(stored_trials(storage)) == WHOLE
-    assert out.splitlines() == [f"the study {STUDY} in {storage} holds 16 finished trials, so no trial is run"]
+    assert out.splitlines()[0] == f"the study {STUDY} in {storage} holds 16 finished trials, so no trial is run"
+    assert len(out.splitlines()) == 2 and out.splitlines()[1].startswith("study: first feasible at trial 0 of 6, ")
     fresh, _ = run(calls.tables, tmp_path / "b", tmp_path / "fresh.sqlite3", 6)
     assert fewer == fresh
 
@@ -483,6 +689,266 @@ def test_a_study_whose_inputs_changed_is_refused(calls, tmp_path, monkeypatch):
     with pytest.raises(optimize.OptimizeError, match="the first of them the hand sizing's record"):
         run(calls.tables, tmp_path, storage, 6, spec_path=path)
     assert len(stored_trials(storage)) == 3 and calls.measured == 3
+
+
+# each kind of input changed after a study finished, by its value or by a changed copy that its reader is pointed at
+
+@dataclasses.dataclass
+class Change:
+    """What the second run of a study is given: the spec copy, and the options and corners of the run."""
+    monkeypatch: pytest.MonkeyPatch
+    folder: Path
+    spec_path: Path
+    options: dict
+    every_corner: list
+
+
+def changed_copy(source, folder, old, new):
+    text = Path(source).read_text()
+    assert old in text
+    path = Path(folder, Path(source).name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def changed_module(change, attribute, module, old, new):
+    """The module list under attribute, with module read from a changed copy."""
+    copy = changed_copy(module.__file__, change.folder / module.__name__, old, new)
+    stand_in = types.SimpleNamespace(__name__=module.__name__, __file__=str(copy))
+    modules = getattr(optimize, attribute)
+    change.monkeypatch.setattr(optimize, attribute,
+                               tuple(stand_in if each is module else each for each in modules))
+
+
+def appended(change, function, name):
+    """function's {name: text} with one line more in name's text."""
+    original = getattr(optimize, function)
+
+    def changed(*arguments, **keywords):
+        found = original(*arguments, **keywords)
+        assert name in found
+        found[name] += "* one line more\n"
+        return found
+
+    change.monkeypatch.setattr(optimize, function, changed)
+
+
+def change_spec(change):
+    change.spec_path.write_text(change.spec_path.read_text() + "# another comment\n")
+
+
+def change_limits(change):
+    limits = change.spec_path.parent / "miller_opamp.limits.toml"
+    limits.write_text(limits.read_text().replace("min = 70\n", "min = 71\n", 1))
+
+
+def change_hand(change):
+    original = sizing.size
+
+    def size(*arguments, **keywords):
+        result = original(*arguments, **keywords)
+        return dataclasses.replace(result, record=dataclasses.replace(result.record, k7=14))
+
+    change.monkeypatch.setattr(sizing, "size", size)
+
+
+def change_corners(change):
+    change.every_corner.append(corners.Corner("ff_cold_high", "ff", -40, 3.6, "low", "low"))
+
+
+def change_corner_conditions(change):
+    change.every_corner[1] = dataclasses.replace(change.every_corner[1], vdd=3.1)
+
+
+def one_study_name(change):
+    """Every seed and sampler in the study of seed 7 and tpe, which only a renamed study can come to."""
+    change.monkeypatch.setattr(optimize, "study_name", lambda design, sampler_name, seed: STUDY)
+
+
+def change_seed(change):
+    one_study_name(change)
+    change.options["seed"] = 8
+
+
+def change_sampler(change):
+    one_study_name(change)
+    change.options["sampler_name"] = "random"
+
+
+def change_benches(change):
+    templates = Path(optimize.__file__).parent / "benches"
+    folder = change.folder / "benches"
+    folder.mkdir()
+    for path in templates.glob("*.sp"):
+        shutil.copy(path, folder / path.name)
+    (folder / "slew.sp").write_text((templates / "slew.sp").read_text() + "* one line more\n")
+    change.monkeypatch.setattr(optimize, "resources", types.SimpleNamespace(files=lambda package: folder))
+
+
+def change_ngspice(change):
+    fake_ngspice(change.folder, 'echo "** ngspice-44 : Circuit level simulation program"')
+    change.monkeypatch.setenv("PATH", f"{change.folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def change_hazsize(change):
+    copy = changed_copy(optimize.PYPROJECT, change.folder, 'version = "', 'version = "9.')
+    change.monkeypatch.setattr(optimize, "PYPROJECT", copy)
+    change.monkeypatch.setattr(optimize.importlib.metadata, "version", not_installed)
+
+
+def not_installed(name):
+    raise optimize.importlib.metadata.PackageNotFoundError(name)
+
+
+def fake_ngspice(folder, body):
+    path = Path(folder, "ngspice")
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(0o755)
+    return path
+
+
+CHANGES = {
+    "the spec file's text": change_spec,
+    "the limits": change_limits,
+    "the hand sizing's record": change_hand,
+    "the corners": change_corners,
+    "the corners' conditions": change_corner_conditions,
+    "the seed": change_seed,
+    "the sampler": change_sampler,
+    "the search space": lambda change: change.monkeypatch.setattr(optimize, "M6_UNITS", (1, 15)),
+    "the warm starts": lambda change: change.monkeypatch.setattr(optimize, "CURRENT_SCALES", (0.75, 0.4)),
+    "the optuna version": lambda change: change.monkeypatch.setattr(optuna, "__version__", "4.9.1"),
+    "the bench templates": change_benches,
+    "the margins": lambda change: change.monkeypatch.setitem(optimize.MARGINS, "phase_margin", ("absolute", 3.0)),
+    "the figures of the rows": lambda change: change.monkeypatch.setitem(optimize.ROW_FIGURES, "ugf", "ugf_hz"),
+    "the sigmas of the offset bound": lambda change: change.monkeypatch.setattr(sizing, "OFFSET_SIGMAS", 3.0),
+    "the count of mismatch samples": lambda change: change.monkeypatch.setattr(optimize, "MISMATCH_SAMPLES", 20),
+    "the netlist writer": lambda change: changed_module(change, "NETLIST_WRITER", netlist, "nf=1", "nf=2"),
+    "the code that runs and reads the benches": lambda change: changed_module(
+        change, "BENCH_RUNNER", schematic, '"vos_mv")', '"vos_mv", "idd_ua")'),
+    "the code of the offset bound": lambda change: changed_module(change, "OFFSET_CODE", amplifier, "1e-", "2e-"),
+    "the gm/ID tables at tt": lambda change: appended(change, "table_texts", f"{amplifier.PFET}_tt_27C.csv"),
+    "the kit's model files": lambda change: appended(change, "model_files",
+                                                     "libs.tech/combined/continuous/models_fet.spice"),
+    "the ngspice version": change_ngspice,
+    "the hazsize version": change_hazsize,
+}
+
+
+def test_every_input_of_a_study_has_a_change_here():
+    assert sorted(CHANGES) == sorted(optimize.INPUTS.values())
+
+
+@pytest.mark.parametrize("label", list(CHANGES))
+def test_a_finished_study_whose_input_changed_is_refused_by_name(calls, tmp_path, monkeypatch, label):
+    storage = tmp_path / "study.sqlite3"
+    shutil.copy(ROOT / "signoff" / "miller_opamp.limits.toml", tmp_path)
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace('"../signoff/miller_opamp.limits.toml"', '"miller_opamp.limits.toml"'))
+    run(calls.tables, tmp_path, storage, 3, spec_path=path)
+    measured = calls.measured
+
+    folder = tmp_path / "changed"
+    folder.mkdir()
+    change = Change(monkeypatch, folder, path, {}, list(TWO_CORNERS))
+    CHANGES[label](change)
+
+    # the same count of trials, which the study already holds, is refused too and not answered from the study
+    message = (rf"{re.escape(str(storage))}: the study {STUDY} was made from other inputs, the first of them "
+               rf"{re.escape(label)} \(.+ stored, .+ now\); remove ")
+    with pytest.raises(optimize.OptimizeError, match=message):
+        run(calls.tables, tmp_path, storage, 3, spec_path=path, every_corner=change.every_corner, **change.options)
+    assert calls.measured == measured and len(stored_trials(storage)) == 3
+
+
+def test_the_bench_templates_of_the_package():
+    assert {"op.sp", "loop.sp", "slew.sp"} <= set(optimize.bench_templates())
+
+
+def test_a_package_without_bench_templates_fails(tmp_path, monkeypatch):
+    (tmp_path / "__init__.py").write_text("")
+    monkeypatch.setattr(optimize, "resources", types.SimpleNamespace(files=lambda package: tmp_path))
+    with pytest.raises(optimize.OptimizeError, match="the package holds no bench templates"):
+        optimize.bench_templates()
+
+
+def test_missing_tables_at_tt_fail_before_any_trial(calls, tmp_path):
+    with pytest.raises(optimize.OptimizeError, match=rf"{amplifier.NFET}_tt_27C\.csv: cannot read"):
+        run(tmp_path / "no_tables", tmp_path, tmp_path / "study.sqlite3", 2)
+    assert calls.measured == 0 and not (tmp_path / "study.sqlite3").exists()
+
+
+def test_the_model_files_follow_every_include(tmp_path, monkeypatch):
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (tmp_path / "sky130A" / "libs.ref").mkdir()
+    (combined / "sky130.lib.spice").write_text(
+        "* a made-up kit\n.lib tt\n.param MC_MM_SWITCH=0\n.include continuous/fet.spice\n.endl tt\n")
+    (combined / "continuous" / "fet.spice").write_text(
+        '.include "../../../libs.ref/nfet.pm3.spice"\n.lib \'corner.spice\' tt\n* .include commented.spice\n')
+    (tmp_path / "sky130A" / "libs.ref" / "nfet.pm3.spice").write_text(".model nfet nmos\n")
+    (combined / "continuous" / "corner.spice").write_text(".lib tt\n.param slow=0\n.endl tt\n")
+    tt = [corners.Corner("tt", "tt", 27, 3.3)]
+
+    found = optimize.model_files(tt, tmp_path)
+    assert sorted(found) == ["libs.ref/nfet.pm3.spice", "libs.tech/combined/continuous/corner.spice",
+                             "libs.tech/combined/continuous/fet.spice"]
+    (tmp_path / "sky130A" / "libs.ref" / "nfet.pm3.spice").write_text(".model nfet nmos level=54\n")
+    assert optimize.digest(optimize.model_files(tt, tmp_path)) != optimize.digest(found)
+
+    (tmp_path / "sky130A" / "libs.ref" / "nfet.pm3.spice").unlink()
+    with pytest.raises(optimize.OptimizeError, match=r"libs\.ref/nfet\.pm3\.spice: cannot read"):
+        optimize.model_files(tt, tmp_path)
+
+
+def test_the_model_files_of_the_kit_on_this_machine():
+    found = optimize.model_files(TWO_CORNERS)
+    for name in ("continuous/models_fet.spice", "continuous/parameters_fet_ss.spice",
+                 "continuous/parameters_res_high.spice", "rescap/res_high__cap_high.spice"):
+        assert f"libs.tech/combined/{name}" in found
+    assert any(name.startswith("libs.ref/sky130_fd_pr/spice/") for name in found)
+    assert "libs.tech/combined/continuous/parameters_res_low.spice" not in found
+
+
+def test_the_ngspice_version_on_this_machine():
+    assert re.fullmatch(r"ngspice-\d+", optimize.ngspice_version())
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "ngspice cannot be started to tell its version"),
+    ('echo "a tool of another name"', r"`ngspice -v` printed no version \(exit status 0\)"),
+    ('echo "** ngspice-45 : Circuit level simulation program"; exit 3', r"printed no version \(exit status 3\)"),
+])
+def test_an_ngspice_that_tells_no_version_fails(tmp_path, monkeypatch, body, message):
+    if body is not None:
+        fake_ngspice(tmp_path, body)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(optimize.OptimizeError, match=message):
+        optimize.ngspice_version()
+
+
+def test_the_hazsize_version_from_the_package_or_from_pyproject(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize.importlib.metadata, "version", lambda name: "0.3.1")
+    assert optimize.hazsize_version() == "0.3.1"
+    monkeypatch.setattr(optimize.importlib.metadata, "version", not_installed)
+    assert optimize.hazsize_version() == "0.1.0"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "pyproject.toml: cannot read"),
+    ('[project]\nname = "hazsize"\n', r"pyproject\.toml: no version in \[project\]"),
+    ('[project]\nversion = ""\n', r"pyproject\.toml: no version in \[project\]"),
+    ("[project\nversion = 1\n", r"pyproject\.toml: no version in \[project\]"),
+])
+def test_a_missing_hazsize_version_fails(tmp_path, monkeypatch, text, message):
+    path = tmp_path / "pyproject.toml"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(optimize, "PYPROJECT", path)
+    monkeypatch.setattr(optimize.importlib.metadata, "version", not_installed)
+    with pytest.raises(optimize.OptimizeError, match=message):
+        optimize.hazsize_version()
 
 
 def test_a_garbled_storage_is_an_optimize_error(calls, tmp_path):
@@ -719,10 +1185,13 @@ def test_garbled_figures_in_a_record(old, new, words):
 # determinism (design review R10)
 
 def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path):
-    # the heavy-load spec, whose hand sizing is feasible already, so that 8 trials write a record
-    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
+    # the heavy-load spec, whose hand sizing is feasible already, so that 8 trials write a record; the hand sizing
+    # reads the tables at tt and at its worst corner
     path = "tests/cases/heavy_load.toml"
     conditions = spec.read(ROOT / path)
+    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
+    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=(sizing.WORST_PROCESS,),
+                 temps=(conditions.temp_max,))
     every_corner = corners.every(conditions, ROOT / "signoff" / "miller_opamp.toml")
 
     def size(name, trials, workers):
@@ -759,20 +1228,139 @@ def test_test_design_record_meets_its_rows_at_every_corner(name):
     assert abs(offset["mean_mv"]) + 3 * offset["sigma_mv"] <= limits["offset"]
 
 
-@pytest.mark.parametrize("name", [
-    "buffer_1p",
-    pytest.param("amp_7p", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: the default 120 trials found no feasible sizing of tests/cases/amp_7p.toml (the least-violating "
-        "trial missed the rise slew's margin at ss_hot_low, 5.404 against 5.5 V/us), and the committed record came "
-        "from the same study extended to 300 trials, first feasible at trial 167"))),
-    "amp_20p",
-    "heavy_load",
-    pytest.param("light_fast", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "listed miss: the default 120 trials found no feasible sizing of tests/cases/light_fast.toml (the "
-        "least-violating trial missed the unity-gain frequency's margin at ss_hot_low_rc_low, 26.85 against 27.5 MHz, "
-        "and the rise slew's at ss_hot_low, 16.27 against 16.5 V/us), and the committed record came from the same "
-        "study extended to 300 trials, first feasible at trial 123"))),
-])
-def test_default_trial_count_sized_the_test_design(name):
-    first = (ROOT / "designs" / name / "sizing.toml").read_text().splitlines()[0]
-    assert f"seed {optimize.SEED}, {optimize.TRIALS} trials;" in first
+# survivors of the mutation draw: the storage error, the progress line at a zero margin, the offset bound and the
+# offset samples of the chosen trial
+
+OFFSET_BOUND = optimize.offset_bound
+COMMITTED = ROOT / "designs" / "miller_opamp" / "sizing.toml"
+
+
+@pytest.mark.parametrize("attr", ["made_from", "offset_samples_trial_"], ids=["study", "record"])
+def test_a_storage_error_names_the_storage_then_the_study(calls, tmp_path, monkeypatch, attr):
+    # the study's first write, inside study(), or the write of the chosen trial's offset samples, inside size()
+    original = optuna.study.Study.set_user_attr
+
+    def locked(search, key, value):
+        if key.startswith(attr):
+            raise sqlalchemy.exc.OperationalError("UPDATE", {}, sqlite3.OperationalError("database is locked"))
+        original(search, key, value)
+
+    monkeypatch.setattr(optuna.study.Study, "set_user_attr", locked)
+    storage = tmp_path / "study.sqlite3"
+    with pytest.raises(optimize.OptimizeError) as caught:
+        run(calls.tables, tmp_path, storage, 2)
+    assert str(caught.value) == (f"{storage}: the study {STUDY} cannot be read or written "
+                                 f"((sqlite3.OperationalError) database is locked)")
+
+
+@pytest.mark.parametrize("current, verdict", [(250.0, "feasible"), (250.01, "infeasible")])
+def test_trial_line_with_a_supply_current_at_its_limit(current, verdict):
+    figures = dict(EDGE, dc_gain_db=80.0, ugf_mhz=20.0, pm_deg=70.0, rise_v_per_us=8.0, fall_v_per_us=8.0,
+                   idd_ua=current)
+    violations = optimize.constraints({"tt": figures}, LIMITS, 3.0)
+    row, margin = optimize.worst_margin(violations)
+    assert row == "supply_current" and (margin == 0.0) == (verdict == "feasible")
+    found = optimize.worst({"tt": figures})
+    assert optimize.line(9, found, 3.0, violations, 240.0) == (
+        f"trial 9: worst supply_current {margin:+.1%}, gain 80.0 dB, ugf 20.00 MHz, pm 70.0 deg, rise 8.00, "
+        f"fall 8.00 V/us, idd {current:.1f} uA, offset bound 3.00 mV, {verdict}, best 240.0 uA")
+
+
+def tt_devices(quick_tables):
+    nmos = tables.load(amplifier.NFET, "tt", 27, quick_tables)
+    pmos = tables.load(amplifier.PFET, "tt", 27, quick_tables)
+    conditions = spec.read(SPEC)
+    bench = amplifier.Conditions(conditions.vdd_nom, conditions.bench["common_mode"],
+                                          conditions.bench["load"], conditions.bench["reference_current"])
+    return nmos, pmos, bench
+
+
+def hand_sigma_mv(pair_area_um2, mirror_area_um2, sizing_record, nmos, pmos, bench):
+    """Pelgrom sigma of the offset: 12 mV um over the pair's equal areas and 8.2 mV um over the mirror's, the
+    mirror's by gm3/gm1 at the bias point."""
+    points, _ = amplifier.bias(sizing_record, nmos, pmos, bench)
+    pair = 12.0 * math.sqrt(2 / pair_area_um2)
+    mirror = 8.2 * math.sqrt(2 / mirror_area_um2)
+    return math.hypot(pair, points["M3"].gm / points["M1"].gm * mirror)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_offset_bound_of_the_committed_record_against_a_hand_calculation(quick_tables, sense):
+    nmos, pmos, bench = tt_devices(quick_tables)
+    committed = record.read(COMMITTED)
+
+    # M1 and M2 are 16 units of 8.88/1.5 um each, and M3 and M4 are 6 units of 14.735/3 um each
+    assert (committed.m1, committed.m2) == (record.Group(8.88, 1.5, 16),) * 2
+    assert committed.mirror == record.Group(14.735, 3.0, 6)
+    pair_area, mirror_area = 16 * 8.88 * 1.5, 6 * 14.735 * 3.0
+    assert (pair_area, mirror_area) == pytest.approx((213.12, 265.23))
+    sigma = hand_sigma_mv(pair_area, mirror_area, committed, nmos, pmos, bench)
+
+    # vos at tt is 0.1355 mV, and the larger vos of another corner takes no part
+    figures = {corner: dict(values) for corner, values in committed.figures.items()}
+    figures["tt"]["vos_mv"] *= sense
+    assert figures["tt"]["vos_mv"] == sense * 0.1355023 and figures["ss_hot_low"]["vos_mv"] == 0.3572841
+    bound = OFFSET_BOUND(committed, figures, nmos, pmos, bench, engine.kit_mismatch())
+    assert bound == pytest.approx(0.1355023 + 4 * sigma, rel=1e-9)
+    assert sizing.OFFSET_SIGMAS == 4
+
+
+def signed_offsets(sizing_record, spec_, every_corner, folder, workers=None, generator="", pdk_root=None):
+    """graded_measure with vos below zero at tt and larger at the other corners."""
+    figures = graded_measure(sizing_record, spec_, every_corner, folder, workers, generator, pdk_root)
+    for corner, values in figures.items():
+        values["vos_mv"] = -0.25 if corner == "tt" else 0.8
+    return figures
+
+
+def test_each_trial_stores_its_own_offset_bound(quick_tables, tmp_path, monkeypatch):
+    monkeypatch.setattr(schematic, "measure", signed_offsets)
+    hand = record.read(HAND)
+    nmos, pmos, bench = tt_devices(quick_tables)
+
+    # the hand sizing, then a pair of 12 units of 12.5/1.5 um and a mirror of 4 units of 10/4 um a side
+    other = dict(optimize.start(hand, BOUNDS), pair_l=1.5, pair_units=12, mirror_units=4)
+    search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_tables, tmp_path / "runs",
+                            tmp_path / "study.sqlite3", trials=2, out=io.StringIO(),
+                            first=[optimize.start(hand, BOUNDS), other])
+    areas = [(8 * 12.5 * 2.0, 2 * 10.0 * 4.0), (12 * 12.5 * 1.5, 4 * 10.0 * 4.0)]
+    for trial, (pair_area, mirror_area) in zip(search.trials, areas):
+        assert "failure" not in trial.user_attrs
+        sized = optimize.rebuild(trial, hand, BOUNDS)
+        assert sized.m1.w_um * sized.m1.l_um == pytest.approx(pair_area)
+        assert sized.mirror.w_um * sized.mirror.l_um == pytest.approx(mirror_area)
+        sigma = hand_sigma_mv(pair_area, mirror_area, sized, nmos, pmos, bench)
+        assert trial.user_attrs["offset_bound"] == pytest.approx(0.25 + 4 * sigma, rel=1e-9)
+    assert search.trials[0].user_attrs["offset_bound"] != pytest.approx(search.trials[1].user_attrs["offset_bound"])
+
+
+def test_offset_samples_of_the_chosen_trial_run_once_and_are_stored(monkeypatch, tmp_path):
+    calls = []
+
+    def offset_samples(sizing_record, spec_, corner, folder, samples, workers=None, generator="hazsize"):
+        calls.append((sizing_record, corner.name, folder, folder.exists(), samples, workers, generator))
+        return {"samples": samples, "mean_mv": -0.123456789, "sigma_mv": 1.23456789}
+
+    monkeypatch.setattr(schematic, "offset_samples", offset_samples)
+    storage = f"sqlite:///{tmp_path / 'study.sqlite3'}"
+    search = optuna.create_study(storage=storage, study_name=STUDY)
+    best = record.read(HAND)
+    conditions = spec.read(SPEC)
+    every_corner = TWO_CORNERS[::-1]
+
+    # samples left from an earlier run are cleared before the new ones
+    folder = tmp_path / "samples"
+    (folder / "sample_1").mkdir(parents=True)
+    (folder / "sample_1" / "sample_1.log").write_text("vos_mv = 9\n")
+
+    offset = optimize._offset(search, frozen(5, [-0.1]), best, conditions, every_corner, folder, 2)
+    assert offset == {"samples": 30, "mean_mv": -0.123457, "sigma_mv": 1.23457}
+    assert calls == [(best, "tt", folder, False, 30, 2, "hazsize size")]
+
+    # read back from the storage without a run, and another trial's samples run apart
+    again = optuna.load_study(study_name=STUDY, storage=storage)
+    assert again.user_attrs["offset_samples_trial_5"] == offset
+    assert optimize._offset(again, frozen(5, [-0.1]), best, conditions, every_corner, folder, 2) == offset
+    assert len(calls) == 1
+    optimize._offset(again, frozen(6, [-0.1]), best, conditions, every_corner, folder, 2)
+    assert len(calls) == 2 and set(again.user_attrs) == {"offset_samples_trial_5", "offset_samples_trial_6"}

@@ -35,6 +35,8 @@ ENCLOSE = 60
 
 # res_xhigh_po as the kit's generator draws it
 RES_END_DELTA = 80
+# poly.1a: xhrpoly body between the contacts
+RES_BODY_LEAST = 350
 RES_TO_CONTACT = 2130
 RES_MARK_END = 2360
 RES_MARK_SIDE = 200

@@ -22,6 +22,10 @@ class LayoutCheckError(RuntimeError):
     pass
 
 
+class PortsShorted(LayoutCheckError):
+    """Two port labels on one net: a finding of the check, not a layout it cannot read."""
+
+
 @dataclass(frozen=True)
 class Transistor:
     kind: str
@@ -90,6 +94,11 @@ def read(gds):
     l2n, drawn, derived = _extract(db, layout, top, through_substrate=True)
     circuit = l2n.netlist().circuit_by_name(top.name)
     named = {net.name for net in circuit.each_net() if net.name}
+
+    # KLayout names a net that carries several labels by all of them, joined with commas
+    shorted = sorted(name for name in named if "," in name and set(name.split(",")) & set(PORTS))
+    if shorted:
+        raise PortsShorted(f"labelled nets joined in one: {'; '.join(shorted)}")
     missing = [port for port in PORTS if port not in named]
     if missing:
         raise LayoutCheckError(f"{gds}: no net labelled {', '.join(missing)}")
@@ -294,7 +303,10 @@ def check_centroid(name, first, second, label):
 
 
 def check(gds, sizing):
-    transistors, rings, resistors = read(gds)
+    try:
+        transistors, rings, resistors = read(gds)
+    except PortsShorted as error:
+        return [Item("ports", "shorts", False, str(error))]
     groups = groups_of(transistors)
     expected = {"pair": sizing.m1.units + sizing.m2.units, "bias": 1 + sizing.k5 + sizing.k7,
                 "mirror": 2 * sizing.mirror.units, "M6": sizing.m6.units}

@@ -1,18 +1,18 @@
-"""Sizing by optimization: an Optuna study over batch ngspice runs at every corner, starting from the hand sizing.
-
-The study lives in an SQLite file, so a larger trial count extends it and an interrupted run resumes where it stopped.
-Optuna's samplers keep their random state in memory, so we set a new sampler before every trial, seeded from the
-seed and the count of finished trials, and a resumed study draws the same trials as one that ran without a break.
-Each trial's figures are stored with it, so that a record can be written again without a simulation."""
+"""Sizing by optimization: an Optuna study over batch ngspice runs at every corner, starting from the hand sizing."""
 
 import contextlib
 import dataclasses
 import hashlib
+import importlib.metadata
 import json
 import math
+import re
 import shutil
+import subprocess
 import sys
+import tomllib
 import warnings
+from importlib import resources
 from pathlib import Path
 
 import numpy
@@ -20,7 +20,8 @@ import optuna
 import sqlalchemy.exc
 from optuna.trial import TrialState
 
-from hazsize import amplifier, corners, engine, kit, ngspice, record, schematic, sizing, tables
+from hazsize import amplifier, benches, corners, engine, kit, netlist, ngspice, record, schematic, sizing, tables, \
+    topology
 from hazsize.files import read_text
 
 SEED = 7
@@ -57,7 +58,8 @@ MIRROR_UNITS = (2, 8)
 M6_UNITS = (1, 16)
 K5_MOST = 8
 CC_UNITS = (1, 8)
-RC_L_STEPS = (100, 1600)
+# Rc's body between its contacts is 0.16 um shorter than its length, and poly.1a asks for 0.35 um of it
+RC_L_STEPS = (105, 1600)
 
 
 class OptimizeError(engine.EngineError):
@@ -90,25 +92,62 @@ def ratios(limits, iref):
     return {"k5": (1, min(K5_MOST, units - 3)), "k7": (2, units - 2)}
 
 
+def space(bounds):
+    """Each search variable's range (least, most) or its choices. Widths and Rc's length are in grid steps."""
+    return {"pair_w": UNIT_W_STEPS, "pair_l": PAIR_LENGTHS, "pair_units": PAIR_UNITS,
+            "mirror_w": UNIT_W_STEPS, "mirror_l": MIRROR_LENGTHS, "mirror_units": MIRROR_UNITS,
+            "bias_w": UNIT_W_STEPS, "bias_l": BIAS_LENGTHS, "k5": bounds["k5"], "k7": bounds["k7"],
+            "m6_w": UNIT_W_STEPS, "m6_l": M6_LENGTHS, "m6_units": M6_UNITS, "cc_units": CC_UNITS, "rc_l": RC_L_STEPS}
+
+
+IN_STEPS = {"pair_w", "mirror_w", "bias_w", "m6_w", "rc_l"}
+CHOICES = {"pair_l", "mirror_l", "bias_l", "m6_l"}
+
+
+def _hand_values(hand):
+    return {"pair_w": hand.m1.unit_w_um, "pair_l": hand.m1.l_um, "pair_units": hand.m1.units,
+            "mirror_w": hand.mirror.unit_w_um, "mirror_l": hand.mirror.l_um, "mirror_units": hand.mirror.units,
+            "bias_w": hand.bias_unit_w_um, "bias_l": hand.bias_l_um, "k5": hand.k5, "k7": hand.k7,
+            "m6_w": hand.m6.unit_w_um, "m6_l": hand.m6.l_um, "m6_units": hand.m6.units, "cc_units": hand.cc_units,
+            "rc_l": hand.rc_l_um}
+
+
+def _held(hand, bounds):
+    """(hand value, value taken) of each search variable: the nearest choice, or the value held to its range."""
+    values = _hand_values(hand)
+    found = {}
+    for name, allowed in space(bounds).items():
+        value = values[name]
+        if name in CHOICES:
+            taken = min(allowed, key=lambda choice: abs(choice - value))
+        else:
+            count = steps(value) if name in IN_STEPS else value
+            taken = min(max(count, allowed[0]), allowed[1])
+        found[name] = (value, taken)
+    return found
+
+
 def start(hand, bounds):
     """The hand sizing as the study's first trial, each value held to the search space."""
-    def clamp(value, bounds):
-        return min(max(value, bounds[0]), bounds[1])
+    return {name: taken for name, (_, taken) in _held(hand, bounds).items()}
 
-    def nearest(value, choices):
-        return min(choices, key=lambda choice: abs(choice - value))
 
-    return {
-        "pair_w": clamp(steps(hand.m1.unit_w_um), UNIT_W_STEPS), "pair_l": nearest(hand.m1.l_um, PAIR_LENGTHS),
-        "pair_units": clamp(hand.m1.units, PAIR_UNITS),
-        "mirror_w": clamp(steps(hand.mirror.unit_w_um), UNIT_W_STEPS),
-        "mirror_l": nearest(hand.mirror.l_um, MIRROR_LENGTHS), "mirror_units": clamp(hand.mirror.units, MIRROR_UNITS),
-        "bias_w": clamp(steps(hand.bias_unit_w_um), UNIT_W_STEPS), "bias_l": nearest(hand.bias_l_um, BIAS_LENGTHS),
-        "k5": clamp(hand.k5, bounds["k5"]), "k7": clamp(hand.k7, bounds["k7"]),
-        "m6_w": clamp(steps(hand.m6.unit_w_um), UNIT_W_STEPS), "m6_l": nearest(hand.m6.l_um, M6_LENGTHS),
-        "m6_units": clamp(hand.m6.units, M6_UNITS),
-        "cc_units": clamp(hand.cc_units, CC_UNITS), "rc_l": clamp(steps(hand.rc_l_um), RC_L_STEPS),
-    }
+def clamps(hand, bounds):
+    """(variable, hand value, value taken) of each variable where the first trial is not the hand sizing, widths
+    and lengths in um."""
+    found = []
+    for name, (value, taken) in _held(hand, bounds).items():
+        shown = um(taken) if name in IN_STEPS else taken
+        if shown != value:
+            found.append((name, value, shown))
+    return found
+
+
+def clamp_text(found):
+    def size(name, value):
+        return f"{value:g} um" if name in IN_STEPS or name in CHOICES else f"{value:g}"
+
+    return ", ".join(f"{name} {size(name, value)} taken as {size(name, taken)}" for name, value, taken in found)
 
 
 # The hand sizing aims high with its margins. The study also starts from it with less current in both stages,
@@ -266,7 +305,30 @@ INPUTS = {
     "space": "the search space",
     "warm_starts": "the warm starts",
     "optuna": "the optuna version",
+    "benches": "the bench templates",
+    "margins": "the margins",
+    "row_figures": "the figures of the rows",
+    "offset_sigmas": "the sigmas of the offset bound",
+    "mismatch_samples": "the count of mismatch samples",
+    "netlist_writer": "the netlist writer",
+    "bench_runner": "the code that runs and reads the benches",
+    "offset_code": "the code of the offset bound",
+    "tables": "the gm/ID tables at tt",
+    "models": "the kit's model files",
+    "ngspice": "the ngspice version",
+    "hazsize": "the hazsize version",
 }
+
+# the modules that render the amplifier's netlist, that fill, run and read the benches, and that give the offset
+# bound from the tables
+NETLIST_WRITER = (netlist, topology, kit)
+BENCH_RUNNER = (schematic, benches, corners, ngspice)
+OFFSET_CODE = (amplifier, engine)
+PYPROJECT = Path(__file__).resolve().parents[2] / "pyproject.toml"
+VERSION_LIMIT = 60
+
+# An .include or a .lib line that names a file. A .lib line with one word opens a section and names none.
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)([ \t]+\S+)?", re.I | re.M)
 
 
 def _stored_constraints(trial):
@@ -288,6 +350,12 @@ def sampler(name, seed):
             warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
             return optuna.samplers.TPESampler(seed=seed, multivariate=True, constraints_func=_stored_constraints)
     return optuna.samplers.RandomSampler(seed=seed)
+
+
+def trial_seed(seed, count):
+    """The sampler's seed of the trial after count finished ones. Optuna's samplers keep their random state in
+    memory, so each trial gets a new sampler, and a resumed study draws what one run without a break draws."""
+    return int(numpy.random.SeedSequence([seed, count]).generate_state(1)[0])
 
 
 def study_name(design, sampler_name, seed):
@@ -314,11 +382,78 @@ def digest(value):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, starts):
+def bench_templates():
+    found = {entry.name: entry.read_text() for entry in resources.files("hazsize.benches").iterdir()
+             if entry.name.endswith(".sp")}
+    if not found:
+        raise OptimizeError("the package holds no bench templates")
+    return found
+
+
+def sources(modules):
+    return {module.__name__: read_text(module.__file__, OptimizeError) for module in modules}
+
+
+def table_texts(tables_folder):
+    """{file name: text} of the tables that the offset bound reads."""
+    names = [f"{tables.table_name(device, 'tt', 27)}.csv" for device in (amplifier.NFET, amplifier.PFET)]
+    return {name: read_text(Path(tables_folder, name), OptimizeError) for name in names}
+
+
+def model_files(every_corner, pdk_root=None):
+    """{path under the kit: text} of every file that the corners' deck headers include, and of every file that
+    those include in turn. A file named on a .lib line is taken whole, not only the section that it names."""
+    root = corners.library(pdk_root).parents[2].resolve()
+    queue = [Path(line.split(None, 1)[1]) for corner in every_corner for line in corners.header(corner, pdk_root)
+             if line.startswith(".include ")]
+    found = {}
+    while queue:
+        path = queue.pop(0).resolve()
+        name = str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+        if name in found:
+            continue
+        found[name] = text = read_text(path, OptimizeError)
+
+        # ngspice reads an included file's own includes from that file's folder
+        for kind, included, section in INCLUDE.findall(text):
+            if kind.lower() == "lib" and not section:
+                continue
+            queue.append(path.parent / included.strip("\"'"))
+    return found
+
+
+def ngspice_version():
+    """The version that `ngspice -v` prints, such as ngspice-45."""
+    try:
+        result = ngspice.limited(["ngspice", "-v"], VERSION_LIMIT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                 stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise OptimizeError(f"ngspice cannot be started to tell its version ({error.strerror})") from None
+    except subprocess.TimeoutExpired:
+        raise OptimizeError(f"`ngspice -v` ran past its {VERSION_LIMIT} s limit and was stopped") from None
+    match = re.search(r"\bngspice-\S+", result.stdout)
+    if result.returncode != 0 or not match:
+        raise OptimizeError(f"`ngspice -v` printed no version (exit status {result.returncode})")
+    return match.group(0)
+
+
+def hazsize_version():
+    """The installed package's version, or that of pyproject.toml when hazsize runs from its source."""
+    try:
+        return importlib.metadata.version("hazsize")
+    except importlib.metadata.PackageNotFoundError:
+        pass
+    try:
+        version = tomllib.loads(read_text(PYPROJECT, OptimizeError))["project"]["version"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError):
+        version = None
+    if not isinstance(version, str) or not version.strip():
+        raise OptimizeError(f"{PYPROJECT}: no version in [project]")
+    return version
+
+
+def made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, starts, tables_folder):
     """The inputs of a study, as it stores them."""
-    space = {"unit_w": UNIT_W_STEPS, "pair_l": PAIR_LENGTHS, "mirror_l": MIRROR_LENGTHS, "bias_l": BIAS_LENGTHS,
-             "m6_l": M6_LENGTHS, "pair_units": PAIR_UNITS, "mirror_units": MIRROR_UNITS, "m6_units": M6_UNITS,
-             "cc_units": CC_UNITS, "rc_l": RC_L_STEPS, "ratios": bounds}
     return {
         "spec": digest(read_text(spec_path, OptimizeError)),
         "limits": digest(sizing.limits(spec)),
@@ -327,9 +462,21 @@ def made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, s
         "corner_conditions": digest([dataclasses.astuple(corner) for corner in every_corner]),
         "seed": seed,
         "sampler": sampler_name,
-        "space": digest(space),
+        "space": digest(space(bounds)),
         "warm_starts": digest(starts),
         "optuna": optuna.__version__,
+        "benches": digest(bench_templates()),
+        "margins": digest(MARGINS),
+        "row_figures": digest(ROW_FIGURES),
+        "offset_sigmas": sizing.OFFSET_SIGMAS,
+        "mismatch_samples": MISMATCH_SAMPLES,
+        "netlist_writer": digest(sources(NETLIST_WRITER)),
+        "bench_runner": digest(sources(BENCH_RUNNER)),
+        "offset_code": digest(sources(OFFSET_CODE)),
+        "tables": digest(table_texts(tables_folder)),
+        "models": digest(model_files(every_corner)),
+        "ngspice": ngspice_version(),
+        "hazsize": hazsize_version(),
     }
 
 
@@ -349,28 +496,36 @@ def _check_inputs(stored, found, path, name):
                                 f"({_shown(stored.get(key))} stored, {_shown(found[key])} now); {again}")
 
 
-def _resume(backend, study_id):
+def _resume(backend, study_id, starts, resumes):
     """Marks each trial that an interrupted run left running as failed. Returns the resume point and the warm
-    starts to enqueue again."""
-    finished = len(backend.get_all_trials(study_id, deepcopy=False, states=(TrialState.COMPLETE,)))
-    running = backend.get_all_trials(study_id, deepcopy=False, states=(TrialState.RUNNING,))
-    waiting = backend.get_all_trials(study_id, deepcopy=False, states=(TrialState.WAITING,))
-    pending = []
-    for trial in running:
-        backend.set_trial_state_values(backend.get_trial_id_from_study_id_trial_number(study_id, trial.number),
-                                       TrialState.FAIL)
-        if "fixed_params" in trial.system_attrs:
-            pending.append(trial.system_attrs["fixed_params"])
+    starts to enqueue again.
 
-    # A warm start that was left running goes back ahead of those still waiting, so that the warm starts keep
-    # their order: each waiting trial takes the params of the one before it, and the last is enqueued anew.
-    if pending:
-        queue = pending + [trial.system_attrs.get("fixed_params", {}) for trial in waiting]
-        for trial, params in zip(waiting, queue):
-            backend.set_trial_system_attr(backend.get_trial_id_from_study_id_trial_number(study_id, trial.number),
-                                          "fixed_params", params)
-        pending = queue[len(waiting):]
-    return {"finished": finished, "failed": [trial.number for trial in running]}, pending
+    Every write here can be cut short and made again, so that the next resume repairs what a stop left. The
+    waiting trials follow from the finished ones alone: they are the warm starts not yet finished, in order, and
+    each waiting trial takes the params of its place. A failed trial that no earlier resume point names is named
+    in this one."""
+    def trials(state):
+        return sorted(backend.get_all_trials(study_id, deepcopy=False, states=(state,)),
+                      key=lambda trial: trial.number)
+
+    def identity(trial):
+        return backend.get_trial_id_from_study_id_trial_number(study_id, trial.number)
+
+    finished = len(trials(TrialState.COMPLETE))
+    for trial in trials(TrialState.RUNNING):
+        backend.set_trial_state_values(identity(trial), TrialState.FAIL)
+    named = {number for point in resumes for number in point["failed"]}
+    failed = [trial.number for trial in trials(TrialState.FAIL) if trial.number not in named]
+
+    waiting = trials(TrialState.WAITING)
+    wanted = list(starts[finished:])
+    if len(waiting) > len(wanted):
+        raise OptimizeError(f"the study holds {len(waiting)} waiting trials, more than the {len(wanted)} warm starts "
+                            f"not yet finished")
+    for trial, params in zip(waiting, wanted):
+        if trial.system_attrs.get("fixed_params") != params:
+            backend.set_trial_system_attr(identity(trial), "fixed_params", params)
+    return {"finished": finished, "failed": failed}, wanted[len(waiting):]
 
 
 def _open(backend, path, name, found, starts, trials, seed, sampler_name, out):
@@ -396,11 +551,12 @@ def _open(backend, path, name, found, starts, trials, seed, sampler_name, out):
               flush=True)
         return optuna.load_study(study_name=name, storage=backend, sampler=sampler(sampler_name, seed))
 
-    point, pending = _resume(backend, study_id)
+    resumes = list(attrs.get("resumes", []))
+    point, pending = _resume(backend, study_id, starts, resumes)
     search = optuna.load_study(study_name=name, storage=backend, sampler=sampler(sampler_name, seed))
     for params in pending:
         search.enqueue_trial(params)
-    search.set_user_attr("resumes", list(attrs.get("resumes", [])) + [point])
+    search.set_user_attr("resumes", resumes + [point])
     print(f"resuming the study {name} in {path} {_point(point)}", file=out, flush=True)
     return search
 
@@ -420,16 +576,17 @@ def _storage_errors(path, name):
 
 
 def study(spec, spec_path, hand, every_corner, tables_folder, folder, storage, trials=TRIALS, seed=SEED, workers=None,
-          out=sys.stdout, first=None, sampler_name="tpe"):
+          out=None, first=None, sampler_name="tpe"):
     """Runs the study in the storage file until it holds the given count of finished trials, and returns it. A new
     study's first trials are the warm starts from the hand sizing, unless a list of other choices is given."""
+    out = sys.stdout if out is None else out
     limits = sizing.limits(spec)
     _need_tt(every_corner)
     known_sampler(sampler_name)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     bounds = ratios(limits, spec.bench["reference_current"])
     starts = first or warm_starts(hand, bounds)
-    found = made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, starts)
+    found = made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, starts, tables_folder)
     path = Path(storage)
     name = study_name(spec.design, sampler_name, seed)
     backend = open_storage(path)
@@ -454,7 +611,7 @@ def _run(search, spec, hand, every_corner, tables_folder, folder, limits, bounds
     best = None if chosen is None else chosen.value
     count = len(finished)
     while count < trials:
-        search.sampler = sampler(sampler_name, seed + count)
+        search.sampler = sampler(sampler_name, trial_seed(seed, count))
         trial = search.ask()
         candidate = suggest(trial, hand, bounds)
 
@@ -516,15 +673,32 @@ def rounded(figures):
     return {corner: {key: float(f"{value:.7g}") for key, value in values.items()} for corner, values in figures.items()}
 
 
-def header(spec_path, seed, trials, sampler_name, every_corner, resumes):
-    """The record's first lines. A resume point after the record's last trial is left out, since it changed none
-    of the trials that the record is made from."""
+def header(spec_path, seed, trials, sampler_name, every_corner, resumes, options=(), clamped=()):
+    """The record's first lines, with the command and its options as given. A resume point after the record's last
+    trial is left out, since it changed none of the trials that the record is made from."""
+    command = " ".join(["hazsize size", str(spec_path), *options])
     sampler_text = "" if sampler_name == "tpe" else f", {sampler_name} sampler"
-    lines = [f"Generated by `hazsize size {spec_path}` from {spec_path}, seed {seed}, {trials} trials{sampler_text}; "
+    lines = [f"Generated by `{command}` from {spec_path}, seed {seed}, {trials} trials{sampler_text}; "
              f"do not edit, size again.",
              f"Optimized over the corners {', '.join(corner.name for corner in every_corner)} with {versions()}."]
+    if clamped:
+        lines.append(f"The first trial holds the hand sizing to the search space: {clamp_text(clamped)}.")
     points = [point for point in resumes if point["finished"] < trials]
     return lines + ([resumed(points)] if points else [])
+
+
+def _blocked(trial, limits):
+    """The text of each row that a trial misses."""
+    attrs = trial.user_attrs
+    texts = []
+    for row, violation in zip(ROWS, attrs["constraints"]):
+        if violation <= 0:
+            continue
+        if row == "offset":
+            texts.append(blocking(row, attrs["offset_bound"], "tt", limits[row], violation))
+        else:
+            texts.append(blocking(row, attrs["worst"][row], attrs["worst_corners"][row], limits[row], violation))
+    return texts
 
 
 def infeasible(trials, count, hand, bounds, limits, lines):
@@ -535,14 +709,7 @@ def infeasible(trials, count, hand, bounds, limits, lines):
         return OptimizeError(f"no trial of {count} ran to its end; the last failed with: {failure}")
     chosen = least_violating(ran)
     attrs = chosen.user_attrs
-    texts = []
-    for row, violation in zip(ROWS, attrs["constraints"]):
-        if violation <= 0:
-            continue
-        if row == "offset":
-            texts.append(blocking(row, attrs["offset_bound"], "tt", limits[row], violation))
-        else:
-            texts.append(blocking(row, attrs["worst"][row], attrs["worst_corners"][row], limits[row], violation))
+    texts = _blocked(chosen, limits)
     sized = dataclasses.replace(rebuild(chosen, hand, bounds), figures=rounded(attrs["figures"]))
     lines = [f"NOT feasible: no trial of {count} meets every row with its margin, and this is the least-violating "
              f"one, trial {chosen.number}."] + lines + [f"blocked by {text}" for text in texts]
@@ -551,10 +718,28 @@ def infeasible(trials, count, hand, bounds, limits, lines):
     return Infeasible(message, record.text(sized, lines), texts)
 
 
+def summary(trials, count, limits):
+    """The study's closing line: its first feasible trial and its best, or the rows that blocked the
+    least-violating trial."""
+    chosen = best_trial(trials)
+    if chosen is None:
+        ran = [trial for trial in trials if "worst" in trial.user_attrs]
+        if not ran:
+            return f"study: no trial of {count} ran to its end"
+        chosen = least_violating(ran)
+        return (f"study: no feasible trial in {count}; the least-violating one, trial {chosen.number}, is blocked by "
+                f"{'; '.join(_blocked(chosen, limits))}")
+    first = min((trial for trial in trials if feasible(trial)), key=lambda trial: trial.number)
+    return (f"study: first feasible at trial {first.number} of {count}, best trial {chosen.number} at "
+            f"{chosen.value:.1f} uA")
+
+
 def size(spec, spec_path, every_corner, tables_folder, folder, storage, trials=None, seed=None, workers=None,
-         out=sys.stdout, sampler_name="tpe"):
+         out=None, sampler_name="tpe", options=()):
     """(record text, record) of the optimized amplifier, from the study in the storage file that starts from the
-    hand sizing. Raises Infeasible when none of the study's first trials is feasible."""
+    hand sizing. Raises Infeasible when none of the study's first trials is feasible. The options are the words
+    of the command line after the spec, which the record's header names."""
+    out = sys.stdout if out is None else out
     trials = TRIALS if trials is None else trials
     seed = SEED if seed is None else seed
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
@@ -567,14 +752,22 @@ def size(spec, spec_path, every_corner, tables_folder, folder, storage, trials=N
         print(f"the hand sizing misses {', '.join(str(miss) for miss in hand_sizing.misses)}; the study takes it as "
               f"its first trial all the same", file=out, flush=True)
     hand = hand_sizing.record
-    search = study(spec, spec_path, hand, every_corner, tables_folder, Path(folder, "trials"), storage, trials, seed,
-                   workers, out, sampler_name=sampler_name)
-
     limits = sizing.limits(spec)
     bounds = ratios(limits, spec.bench["reference_current"])
+
+    # The space stays fixed, since the layout's taps are placed for every size in it, so a hand sizing outside it
+    # is not the first trial.
+    clamped = clamps(hand, bounds)
+    if clamped:
+        print(f"the search space holds the hand sizing's {clamp_text(clamped)}", file=out, flush=True)
+
+    search = study(spec, spec_path, hand, every_corner, tables_folder, Path(folder, "trials"), storage, trials, seed,
+                   workers, out, sampler_name=sampler_name)
     with _storage_errors(storage, search.study_name):
         finished = search.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))[:trials]
-        lines = header(spec_path, seed, trials, sampler_name, every_corner, search.user_attrs.get("resumes", []))
+        lines = header(spec_path, seed, trials, sampler_name, every_corner, search.user_attrs.get("resumes", []),
+                       options, clamped)
+        print(summary(finished, trials, limits), file=out, flush=True)
         chosen = best_trial(finished)
         if chosen is None:
             raise infeasible(finished, trials, hand, bounds, limits, lines)

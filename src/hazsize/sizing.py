@@ -1,6 +1,8 @@
-"""Hand sizing of the two-stage amplifier from a spec, with the engine and the gm/ID tables at tt."""
+"""Hand sizing of the two-stage amplifier from a spec, with the engine and the gm/ID tables at tt and at the corner
+that costs the most phase margin."""
 
 import dataclasses
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,23 +47,41 @@ class SizingError(engine.EngineError):
 
 @dataclass
 class Result:
-    """A hand sizing: its record, the engine's prediction at tt, the log of its steps, and each row that the
-    prediction misses (empty when every row is met)."""
+    """A hand sizing: its record, the engine's prediction at tt and at the worst corner, the log of its steps, and
+    each row that the prediction misses (empty when every row is met)."""
 
     record: record.Record
     prediction: amplifier.Prediction
     log: "Log"
     misses: list = field(default_factory=list)
     choice: "Choice" = None
-    missed_keys: tuple = ()
+    missed: tuple = ()
+    worst: "EngineCorner" = None
+    worst_prediction: amplifier.Prediction = None
+
+    @property
+    def missed_keys(self):
+        return tuple(row.key for row in self.missed)
+
+    def loop_lines(self):
+        """The phase margin and unity-gain frequency at tt and at the worst corner, for the log and the header."""
+        lines = []
+        for where, prediction in (("tt", self.prediction), (self.worst.text(), self.worst_prediction)):
+            figures = predict.predicted_figures(prediction)
+            lines.append(f"Predicted at {where}: phase margin {figures['phase_margin']:.2f} deg, unity-gain "
+                         f"frequency {figures['ugf']:.4g} MHz.")
+        return lines
 
     def advice(self, spec_path):
-        """What to try when the hand sizing misses a row."""
-        lines = [f"The optimizer takes this record as its first trial and holds every row at every corner instead "
-                 f"of these targets at tt: run `hazsize size {spec_path}`."]
+        """What is known when the hand sizing misses a row, and what to run next. The misses themselves say by how
+        much."""
+        lines = ["These misses are the engine's figures for the closest of the hand sizing's own choices against its "
+                 "targets, so they do not show that the spec cannot be met, and the optimizer may still find a "
+                 "sizing that meets it."]
+        lines.append(f"The optimizer takes this record as its first trial and holds every row at every corner by "
+                     f"simulation: run `hazsize size {spec_path}`. Where its trials find no feasible sizing, run it "
+                     f"again with a larger --trials, which extends the same study.")
         lines += [HINTS[key] for key in dict.fromkeys(self.missed_keys)]
-        lines.append("If the optimizer finds no feasible trial either, its least-violating record names the rows that "
-                     "block it, and those rows ask more of this amplifier than the spec's supply current gives.")
         return lines
 
 
@@ -181,6 +201,17 @@ TT_MARGINS = {
     "supply_current": ("relative", 0.05),
     "offset": ("relative", 0.0),
 }
+
+# ss at the spec's lowest supply and highest temperature with Cc and Rc at their low corner, where the unity-gain
+# frequency rises against gmII and the zero moves above p2, so the phase margin is least there
+WORST_CORNER = "ss_hot_low_rc_low"
+WORST_PROCESS = "ss"
+
+# What the prediction at the worst corner must reach, the optimizer's margins at every corner
+CORNER_MARGINS = {
+    "ugf": ("relative", 0.1),
+    "phase_margin": ("absolute", 5.0),
+}
 HINTS = {
     "dc_gain": "The gain grows with the lengths, which the optimizer takes up to 4 um for the pair and 6 um for the "
                "mirror.",
@@ -198,17 +229,24 @@ UNITS = {"dc_gain": "dB", "ugf": "MHz", "phase_margin": "deg", "slew_rise": "V/u
 
 @dataclass(frozen=True)
 class Row:
-    """One row of the spec against the prediction at tt. The offset row reads OFFSET_SIGMAS sigmas."""
+    """One row of the spec against the prediction at a corner, tt unless named. The offset row reads OFFSET_SIGMAS
+    sigmas."""
 
     key: str
     name: str
     predicted: float
     limit: float
     side: str
+    corner: str = "tt"
+
+    @property
+    def rule(self):
+        """(kind, margin) of the target, from TT_MARGINS at tt and CORNER_MARGINS elsewhere."""
+        return (TT_MARGINS if self.corner == "tt" else CORNER_MARGINS)[self.key]
 
     @property
     def target(self):
-        kind, margin = TT_MARGINS[self.key]
+        kind, margin = self.rule
         if self.side == "max":
             return self.limit * (1 - margin)
         return self.limit * (1 + margin) if kind == "relative" else self.limit + margin
@@ -228,7 +266,7 @@ class Row:
     def margin(self):
         """The prediction's distance from the limit itself, positive on the good side."""
         difference = self.limit - self.predicted if self.side == "max" else self.predicted - self.limit
-        if TT_MARGINS[self.key][0] == "absolute":
+        if self.rule[0] == "absolute":
             return f"{difference:+.1f} {UNITS[self.key]}"
         return f"{difference / self.limit:+.0%}"
 
@@ -239,9 +277,10 @@ class Row:
                 f"limit {self.limit:<6g} margin {self.margin:>9}  {verdict}")
 
     def miss(self):
-        sign = "<=" if self.side == "max" else ">="
+        sign, gap = ("<=", "over") if self.side == "max" else (">=", "short of")
         unit = UNITS[self.key]
-        return (f"{self.name}: {self.predicted:.4g} {unit} predicted at tt, target {sign} {self.target:.4g} {unit} "
+        return (f"{self.name}: {self.predicted:.4g} {unit} predicted at {self.corner}, "
+                f"{abs(self.predicted - self.target):.3g} {unit} {gap} the target {sign} {self.target:.4g} {unit} "
                 f"(limit {self.limit:g} {unit})")
 
 
@@ -256,6 +295,11 @@ def rows(spec, prediction):
     return [Row(key, names[key], predicted[key], target[key], ROWS[key][1]) for key in ROWS]
 
 
+def corner_rows(spec, prediction, corner_name):
+    """The rows of CORNER_MARGINS with the engine's figure at another corner."""
+    return [dataclasses.replace(row, corner=corner_name) for row in rows(spec, prediction) if row.key in CORNER_MARGINS]
+
+
 def rank(shortfalls):
     """(largest shortfall, sum of the positive ones), the less the closer to every target."""
     return max(shortfalls), sum(max(value, 0.0) for value in shortfalls)
@@ -267,7 +311,7 @@ def ranking(found):
 
 
 class Passives:
-    """The kit's MiM and res_xhigh_po at tt, each geometry measured once and reused by every choice."""
+    """The kit's MiM and res_xhigh_po at a corner, each geometry measured once and reused by every choice."""
 
     def __init__(self, corner, folder, pdk_root=None):
         self.corner, self.folder, self.pdk_root = corner, Path(folder), pdk_root
@@ -295,23 +339,61 @@ class Passives:
         return r_a + (length - 2.0) * per_um
 
 
+class EngineCorner:
+    """A corner as the engine sees it: the gm/ID tables of its process and temperature, the bench at its supply,
+    and the kit's passives there."""
+
+    def __init__(self, corner, spec, tables_folder, folder, pdk_root=None):
+        if corner.temp not in tables.TEMPS:
+            raise SizingError(f"{spec.source}: no gm/ID table at {corner.temp:g} C for corner {corner.name} (the "
+                              f"tables are swept at {', '.join(f'{temp:g}' for temp in tables.TEMPS)} C)")
+        self.corner, self.pdk_root = corner, pdk_root
+        self.nmos = tables.load(amplifier.NFET, corner.process, corner.temp, tables_folder)
+        self.pmos = tables.load(amplifier.PFET, corner.process, corner.temp, tables_folder)
+        bench = spec.bench
+        self.conditions = amplifier.Conditions(corner.vdd, bench["common_mode"], bench["load"],
+                                               bench["reference_current"])
+        self.measured = Passives(corner, Path(folder, f"passives_{corner.name}"), pdk_root)
+
+    def text(self):
+        corner = self.corner
+        passives_text = "" if corner.res is None else f", Cc and Rc {corner.cap}"
+        return f"{corner.name} ({corner.process}, {corner.temp:g} C, {corner.vdd:g} V{passives_text})"
+
+    def predict(self, sizing, mismatch):
+        """The engine's figures of a record with Cc and Rc from the two-size fits of the kit's passives here."""
+        cc = self.measured.cc(sizing.cc_unit_side_um, sizing.cc_units)
+        rc = self.measured.resistance(sizing.rc_w_um, sizing.rc_l_um)
+        return amplifier.predict(sizing, self.nmos, self.pmos, self.conditions, cc, rc, mismatch)
+
+    def predict_drawn(self, sizing, mismatch, folder):
+        """The engine's figures of a record with Cc and Rc measured as drawn."""
+        cc, rc = passives.of_record(sizing, self.corner, Path(folder, f"drawn_{self.corner.name}"), self.pdk_root)
+        return amplifier.predict(sizing, self.nmos, self.pmos, self.conditions, cc, rc, mismatch)
+
+
+def worst_corner(spec):
+    """The corner of WORST_CORNER from the spec's supply and temperature."""
+    return corners.Corner(WORST_CORNER, WORST_PROCESS, spec.temp_max, spec.vdd_min, res="low", cap="low")
+
+
 def size(spec, tables_folder, folder, pdk_root=None):
-    """The hand sizing of a spec: the procedure's first choice, and where its prediction at tt misses a row, the
-    choice that meets every row with the least supply current, or else the one that misses by the least."""
+    """The hand sizing of a spec: the procedure's first choice, and where its prediction at tt or at the worst
+    corner misses a row, the choice that meets every row with the least supply current, or else the one that
+    misses by the least."""
     log = Log()
     target = limits(spec)
-    bench = spec.bench
-    tt = corners.Corner("tt_nominal", "tt", 27, spec.vdd_nom)
-    nmos = tables.load(amplifier.NFET, "tt", 27, tables_folder)
-    pmos = tables.load(amplifier.PFET, "tt", 27, tables_folder)
+    typical = EngineCorner(corners.Corner("tt_nominal", "tt", 27, spec.vdd_nom), spec, tables_folder, folder,
+                           pdk_root)
+    worst = EngineCorner(worst_corner(spec), spec, tables_folder, folder, pdk_root)
     mismatch = engine.kit_mismatch(pdk_root=pdk_root)
-    conditions = amplifier.Conditions(spec.vdd_nom, bench["common_mode"], bench["load"], bench["reference_current"])
-    measured = Passives(tt, Path(folder, "passives"), pdk_root)
 
     def attempt(choice):
         trial_log = Log()
-        sized, prediction = design(choice, target, conditions, nmos, pmos, mismatch, measured, trial_log)
-        return sized, trial_log, rows(spec, prediction), prediction
+        sized, prediction = design(choice, target, typical.conditions, typical.nmos, typical.pmos, mismatch,
+                                   typical.measured, worst.measured, trial_log)
+        found = rows(spec, prediction) + corner_rows(spec, worst.predict(sized, mismatch), WORST_CORNER)
+        return sized, trial_log, found, prediction
 
     first = Choice()
     log.add(f"first choice: {first.text()}")
@@ -322,35 +404,32 @@ def size(spec, tables_folder, folder, pdk_root=None):
         found = None
     else:
         log.steps += first_log.steps
-        log.add("predicted at tt against every row:")
-        log.steps += [f"  {row.text()}" for row in found]
+        _add_rows(log, found, worst)
         if all(row.met for row in found):
-            return _finish(spec, sized, first, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root)
-        missed = ", ".join(row.name for row in found if not row.met)
+            return _finish(spec, sized, first, typical, worst, mismatch, folder, log)
+        missed = ", ".join(f"{row.name} at {row.corner}" for row in found if not row.met)
         log.add(f"the first choice misses {missed}, so the other choices of Cc, M6's gm/ID, the lengths and p2 "
                 f"are tried")
 
     best = None
     tried = failed = meeting = 0
-    for cc_ratio in CC_OVER_LOAD_CHOICES:
-        for m6_gm_id in M6_GM_ID_CHOICES:
-            for pair_l in (None, *LENGTH_CHOICES_UM):
-                for m6_l in M6_L_CHOICES_UM:
-                    for p2 in P2_CHOICES:
-                        choice = Choice(cc_ratio, m6_gm_id, pair_l, m6_l, p2)
-                        if choice == first:
-                            continue
-                        tried += 1
-                        try:
-                            sized, trial_log, found, prediction = attempt(choice)
-                        except engine.EngineError:
-                            failed += 1
-                            continue
-                        met = all(row.met for row in found)
-                        meeting += met
-                        rank = (0, prediction.supply_current) if met else (1, *ranking(found))
-                        if best is None or rank < best[0]:
-                            best = (rank, choice, sized, trial_log)
+    choices = itertools.product(CC_OVER_LOAD_CHOICES, M6_GM_ID_CHOICES, (None, *LENGTH_CHOICES_UM), M6_L_CHOICES_UM,
+                                P2_CHOICES)
+    for values in choices:
+        choice = Choice(*values)
+        if choice == first:
+            continue
+        tried += 1
+        try:
+            sized, trial_log, found, prediction = attempt(choice)
+        except engine.EngineError:
+            failed += 1
+            continue
+        met = all(row.met for row in found)
+        meeting += met
+        standing = (0, prediction.supply_current) if met else (1, *ranking(found))
+        if best is None or standing < best[0]:
+            best = (standing, choice, sized, trial_log)
     log.add(f"{tried} other choices tried: {meeting} meet every row, {failed} cannot be drawn or biased")
     if best is None:
         raise SizingError(f"{spec.source}: no choice of the hand sizing can be drawn or biased")
@@ -358,23 +437,34 @@ def size(spec, tables_folder, folder, pdk_root=None):
     verdict = "meets every row with the least supply current" if meeting else "misses its targets by the least"
     log.add(f"chosen: {choice.text()}, which {verdict}")
     log.steps += trial_log.steps
-    return _finish(spec, sized, choice, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root)
+    return _finish(spec, sized, choice, typical, worst, mismatch, folder, log)
 
 
-def _finish(spec, sized, choice, tt, nmos, pmos, conditions, mismatch, folder, log, pdk_root):
-    """The chosen sizing's prediction with its Cc and Rc measured as drawn, and the rows it misses."""
-    cc_drawn, rc_drawn = passives.of_record(sized, tt, Path(folder, "drawn"), pdk_root)
-    prediction = amplifier.predict(sized, nmos, pmos, conditions, cc_drawn, rc_drawn, mismatch)
-    found = rows(spec, prediction)
-    log.add(f"with Cc ({cc_drawn * 1e12:.3f} pF) and Rc ({rc_drawn:.0f} Ohm) measured as drawn, predicted at tt:")
-    log.steps += [f"  {row.text()}" for row in found]
-    missed = [row for row in found if not row.met]
-    return Result(dataclasses.replace(sized, cell=spec.design), prediction, log, [row.miss() for row in missed],
-                  choice, tuple(row.key for row in missed))
+def _add_rows(log, found, worst):
+    log.add("predicted at tt against every row:")
+    log.steps += [f"  {row.text()}" for row in found if row.corner == "tt"]
+    log.add(f"predicted at {worst.text()}:")
+    log.steps += [f"  {row.text()}" for row in found if row.corner != "tt"]
 
 
-def design(choice, target, conditions, nmos, pmos, mismatch, measured, log):
-    """A record and its prediction at tt for one set of choices, each step written to the log."""
+def _finish(spec, sized, choice, typical, worst, mismatch, folder, log):
+    """The chosen sizing's predictions with its Cc and Rc measured as drawn, and the rows they miss."""
+    prediction = typical.predict_drawn(sized, mismatch, folder)
+    worst_prediction = worst.predict_drawn(sized, mismatch, folder)
+    found = rows(spec, prediction) + corner_rows(spec, worst_prediction, WORST_CORNER)
+    log.add(f"with Cc ({prediction.cc * 1e12:.3f} pF) and Rc ({prediction.rc:.0f} Ohm) measured as drawn at tt, and "
+            f"{worst_prediction.cc * 1e12:.3f} pF and {worst_prediction.rc:.0f} Ohm at {WORST_CORNER}:")
+    _add_rows(log, found, worst)
+    missed = tuple(row for row in found if not row.met)
+    result = Result(dataclasses.replace(sized, cell=spec.design), prediction, log, [row.miss() for row in missed],
+                    choice, missed, worst, worst_prediction)
+    log.steps += result.loop_lines()
+    return result
+
+
+def design(choice, target, conditions, nmos, pmos, mismatch, measured, low, log):
+    """A record and its prediction at tt for one set of choices, each step written to the log. measured holds the
+    passives at tt and low those at the resistor's low corner."""
     load, iref = conditions.load, conditions.iref
 
     # Cc from the load
@@ -409,7 +499,7 @@ def design(choice, target, conditions, nmos, pmos, mismatch, measured, log):
     for length in lengths:
         trial_log = Log()
         sizing, prediction = _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos,
-                                    mismatch, conditions, sigma_target, measured, trial_log)
+                                    mismatch, conditions, sigma_target, measured, low, trial_log)
         if choice.pair_l_um is None:
             log.add(f"L = {length:g} um: gain {prediction.gain_db:.1f} dB against {gain_target:g} dB, offset sigma "
                     f"{prediction.offset_sigma * 1e3:.2f} mV against {sigma_target * 1e3:.2f} mV")
@@ -424,13 +514,12 @@ def design(choice, target, conditions, nmos, pmos, mismatch, measured, log):
 
 
 def _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos, pmos, mismatch, conditions,
-           sigma_target, measured, log):
-    l = length * 1e-6
+           sigma_target, measured, low, log):
     iref = conditions.iref
     m6_l = choice.m6_l_um
 
     # input pair at its gm/ID
-    pair = pmos.at_gm_id(l, pair_gm_id, SIZING_VDS)
+    pair = pmos.at_gm_id(length * 1e-6, pair_gm_id, SIZING_VDS)
     w1 = (i5 / 2) / pair.id_w * 1e6
     log.add(f"M1, M2: id/W = {pair.id_w:.4g} A/m at gm/ID {pair_gm_id:.2f} and L = {length:g} um, "
             f"W = I5/2 / (id/W) = {w1:.2f} um")
@@ -513,10 +602,14 @@ def _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos
     unit3, units3 = split(w3, even=True)
     unit6, units6 = split(w6, even=False)
 
-    # Rc from 1/gmII, raised so that the zero lands on p2 (Operational Amplifiers II, Part 7.A)
+    # Rc from 1/gmII, raised so that the zero lands on p2 (Operational Amplifiers II, Part 7.A). It is raised again
+    # by the resistor's spread to its low corner, because a zero above p2 there costs the most phase margin.
     rc_target = engine.cancelling_resistor(k7 * iref * point6.gm_id, cc, c_i, c_ii)
     rc_w, rc_l = measured.rc(rc_target)
-    log.add(f"Rc = (1/gmII)(CI + CII + Cc)/Cc = {rc_target:.0f} Ohm, a res_xhigh_po of {rc_w:g} x {rc_l:g} um")
+    spread = measured.resistance(rc_w, rc_l) / low.resistance(rc_w, rc_l)
+    rc_w, rc_l = measured.rc(rc_target * spread)
+    log.add(f"Rc = (1/gmII)(CI + CII + Cc)/Cc = {rc_target:.0f} Ohm, times {spread:.3f} for the resistor's low corner "
+            f"at {low.corner.name}, {rc_target * spread:.0f} Ohm, a res_xhigh_po of {rc_w:g} x {rc_l:g} um")
 
     sizing = record.check(record.Record(
         cell="hand",
@@ -534,8 +627,8 @@ def _trial(length, choice, pair_gm_id, i5, k5, omega_u, cc, side, cc_units, nmos
         rc_l_um=rc_l,
         source="hazsize size",
     ))
-    log.add(f"units: M1 and M2 {units1} x {unit1:g}/{length:g} um, M3 and M4 {units3} x {unit3:g}/{mirror_length:g} um, "
-            f"M6 {units6} x {unit6:g}/{m6_l:g} um, bias unit {BIAS_UNIT_W_UM:g}/{length:g} um")
+    log.add(f"units: M1 and M2 {units1} x {unit1:g}/{length:g} um, M3 and M4 {units3} x {unit3:g}/{mirror_length:g} "
+            f"um, M6 {units6} x {unit6:g}/{m6_l:g} um, bias unit {BIAS_UNIT_W_UM:g}/{length:g} um")
 
     prediction = amplifier.predict(sizing, nmos, pmos, conditions, measured.cc(side, cc_units),
                                    measured.resistance(rc_w, rc_l), mismatch)

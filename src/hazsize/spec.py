@@ -46,6 +46,7 @@ class Spec:
     corners: list
     rows: list
     source: str
+    limits: Path | None = None
 
 
 def quantity(text, unit, where):
@@ -156,6 +157,7 @@ def parse(text, source="spec", base=Path(".")):
         corners=corners,
         rows=rows,
         source=source,
+        limits=limits,
     )
 
 

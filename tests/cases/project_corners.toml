@@ -1,5 +1,4 @@
-# The project's own corner of every sign-off configuration, for the optimizer and the record check of the test
-# designs, which have no configuration: a low Cc and Rc at ss and 125 C cost the most phase margin.
+# A --config of the project's own corner alone, for the optimizer's tests of the command's options
 [[corner]]
 name = "ss_hot_low_rc_low"
 process = "ss"

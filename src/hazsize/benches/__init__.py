@@ -6,6 +6,12 @@ from pathlib import Path
 
 NAMES = ("op", "loop", "slew")
 
+# Slew bench timing (s). The step rises after STEP_DELAY, stays high for STEP_WIDTH after its edge and the run ends
+# STEP_SETTLE after the falling edge starts. slew.sp works out every sample time and window from these.
+STEP_DELAY = 2e-6
+STEP_WIDTH = 8e-6
+STEP_SETTLE = 4e-6
+
 
 class BenchError(ValueError):
     pass
@@ -27,6 +33,9 @@ def conditions(spec, cell):
         "edge": _number(bench["edge"]),
         "slope_from": _number(bench["slope_from"]),
         "slope_to": _number(bench["slope_to"]),
+        "step_delay": _number(STEP_DELAY),
+        "step_width": _number(STEP_WIDTH),
+        "step_settle": _number(STEP_SETTLE),
     }
 
 

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 from hazsize.kit import (DIFF_END, ENCLOSE, MIM, MIM_CONTACT_END, MIM_END, MIM_SPACE, MIM_SURROUND, NFET, PFET,
-                         POLY_CONTACT, RES_END_DELTA, RES_MARK_END, RES_MARK_SIDE, RES_TO_CONTACT, SD_CENTRE, XHIGH_PO)
+                         POLY_CONTACT, RES_BODY_LEAST, RES_END_DELTA, RES_MARK_END, RES_MARK_SIDE, RES_TO_CONTACT, SD_CENTRE, XHIGH_PO)
 from hazsize.layout.geometry import Block, Device, LayoutError, cut, drawn_half, half, nm, um_text
 
 # our wiring on and around a row of units
@@ -15,12 +15,16 @@ TRUNK_LEAST = 400
 TRUNK_GAP = 300
 TRUNK_INSET = 100
 BAR_REACH = 700
-ROW_GAP = 400
 RING = 410
 RING_CUT = 170
 RING_CLEAR_X = 1000
 RING_CLEAR_Y = 400
 WELL_OVER_RING = 500
+# A contacted tap strip runs between neighbouring rows. Without it the facing halves of two rows of wide units
+# lie more than 15 um from the ring's contacts (latch-up rules LU.2 and LU.3).
+STRIP_CLEAR = 300
+STRIP_END = 500
+ROW_GAP = 2 * STRIP_CLEAR + RING
 
 # around the resistor and the MiM units
 RES_CLEAR = 600
@@ -178,6 +182,17 @@ def mos_block(name, kind, pattern, roles, ring_net, exits):
         extent = outer
     group.extent = extent
 
+    # tap strips between rows, tied to the ring by their met1
+    inset = (RING - RING_CUT) // 2
+    for centre, height in zip(centres[1:], heights[1:]):
+        y0 = centre + height + STRIP_CLEAR
+        x0, x1 = inner[0] + STRIP_END, inner[2] - STRIP_END
+        group.add(tap, x0, y0, x1, y0 + RING, ring_net)
+        group.add("li", x0, y0, x1, y0 + RING, ring_net)
+        group.add("m1", outer[0], y0, outer[2], y0 + RING, ring_net)
+        group.add(contact, x0 + inset, y0 + inset, x1 - inset, y0 + RING - inset, ring_net)
+        group.add("mcon", x0 + inset, y0 + inset, x1 - inset, y0 + RING - inset, ring_net)
+
     def edge(side):
         return extent[0] if side == "left" else extent[2]
 
@@ -224,6 +239,11 @@ def mos_block(name, kind, pattern, roles, ring_net, exits):
                 x1 = edge("right")
             elif side == "tie":
                 x1 = outer[2] + 200
+            else:
+                # Lines from above land on this trunk wherever the floorplan puts them, and a net with few units
+                # (k5 = 1 in the bias row) would give them too short a trunk, so it runs the length of the row.
+                x0 = min(min(xs) for xs in strips.values()) - 200
+                x1 = max(max(xs) for xs in strips.values()) + 200
             trunk = group.add("m2", x0, y0, x1, y1, net)
             group.trunks.setdefault(net, []).append(trunk)
             for x in strips[net]:
@@ -277,6 +297,9 @@ def resistor_block(sizing, top_net, bottom_net, ring_net):
     group = Block("Rc")
     w, l = nm(sizing.rc_w_um), nm(sizing.rc_l_um)
     body = half(l) - RES_END_DELTA
+    if 2 * body < RES_BODY_LEAST:
+        raise LayoutError(f"Rc: a length of {um_text(l)} um leaves a body of {um_text(2 * body)} um between its "
+                          f"contacts, under the {um_text(RES_BODY_LEAST)} um of poly.1a")
     name = f"{XHIGH_PO}_{f'{sizing.rc_w_um:.2f}'.replace('.', 'p')}"
     group.devices.append(Device("XRc", f"sky130::{name}", 0, 0, (("w", um_text(w)), ("l", um_text(l)), ("m", "1"), ("nx", "1"), ("guard", "0"))))
 

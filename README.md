@@ -30,7 +30,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 ## Designs
 
-A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Five of them, buffer_1p, amp_7p, amp_20p, heavy_load and light_fast, are the test designs of the sizing study (doc/own_spec.rst). They have records in designs/ but no sign-off configuration, so they are not signed off, and `make DESIGN=amp_20p` builds their views and layout and then stops at the missing configuration. doc/own_spec.rst takes a new spec through every step.
+A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Six of them, buffer_1p, amp_7p, amp_20p, heavy_load, light_fast and wide_pair, are the test designs of the sizing study (doc/own_spec.rst). Each has a record, a committed netlist and LEF in designs/ and a configuration in signoff/ written by `hazsize configuration SPEC --write`, so CI signs them off with the default design. doc/own_spec.rst takes a new spec through every step.
 
 ## Commands
 
@@ -45,9 +45,11 @@ A design is one name shared by its spec (specs/NAME.toml, whose `design` key is 
 | `make layout` | writes the Magic Tcl and runs Magic, giving build/NAME/NAME.gds, .mag and .lef |
 | `make layout-check` | reads the built GDS with KLayout and checks the guard rings, the dummies at both ends of every row and the common centroid of the pair and the mirror |
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built; stops with an explanation when the design has no configuration |
+| `hazsize configuration SPEC --write` | writes signoff/NAME.toml from the spec (its limits, the benches, the project's corner, the rebuilt views, RC extraction and the fixed list of faults) and the record's fault patches into tests/faults/NAME |
+| `make study-check` | the default study of every test design in build/study-check, with the first feasible trial and the best current of each, or the rows that blocked it; outside CI |
 | `make update-views` | copies the built netlist and LEF over the committed ones in designs/NAME, after a change to the record or a generator |
 | `make test` | pytest |
 
-Sign-off compares the committed netlist and LEF with the ones it finds freshly built, so a change to the record must be followed by `make update-views` and a commit of both views. CI (.ci/run) runs `make test` once, then the record check and sign-off of every design that has a configuration in signoff/.
+Sign-off compares the committed netlist and LEF with the ones it finds freshly built, so a change to the record must be followed by `make update-views` and a commit of both views. CI (.ci/run) runs `make test` once, then the record check and sign-off of every design that has a configuration in signoff/. It prints each design as passed, open or failed from the last line of its sign-off, and only SIGNOFF PASS counts as passed.
 
 The limits in signoff/*.limits.toml are locked and never edited here.
