@@ -177,20 +177,35 @@ def test_slew_reads_the_ramp_after_a_spike(conditions, tmp_path):
 
 # The spike of standin_spike.sp with rebounds that stop 0.1 V inside the far level. A measure from the first
 # crossing of the near level to the last crossing of the far level read the falling one as 0.6 V / 28.56 ns = 21 V/us.
+# Read from the turn, each ramp leaves 0.04 V, for example 1.2 V - (1.1 V + 0.2 x (1.4 V - 1.1 V)), under a tenth of
+# the band.
 def test_slew_refuses_a_shallow_rebound(conditions, tmp_path):
     figures, refusals = slew_outcome(conditions, tmp_path, "rebound")
     assert figures == {}
-    assert same(refusals, {("turned", "rising"): (1.2, 1.1), ("turned", "falling"): (0.6, 0.7)}, 0.002)
+    assert same(refusals, {("close", "rising"): (1.1, 1.2), ("close", "falling"): (0.7, 0.6)}, 0.002)
 
 
-# a rebound 0.01 V either side of the middle of the band, on each edge in turn
-@pytest.mark.parametrize("rise_rebound, fall_rebound, read, turned", [
-    (0.89, 0.89, "rise_v_per_us", {("turned", "falling"): (0.6, 0.89)}),
-    (0.91, 0.91, "fall_v_per_us", {("turned", "rising"): (1.2, 0.91)}),
-])
-def test_slew_rebound_at_the_middle_of_the_band(rise_rebound, fall_rebound, read, turned, conditions, tmp_path):
+# A rebound 0.01 V either side of the middle of the band, on each edge in turn. The spikes pass the far level within
+# 2 ns, far sooner than the ramps could, so a turn past the middle is read as feed-through.
+@pytest.mark.parametrize("rise_rebound, fall_rebound", [(0.89, 0.89), (0.91, 0.91)])
+def test_slew_rebound_at_the_middle_of_the_band(rise_rebound, fall_rebound, conditions, tmp_path):
     figures, refusals = slew_outcome(conditions, tmp_path, "rebound", rise_rebound=rise_rebound,
                                      fall_rebound=fall_rebound)
+    assert refusals == {}
+    assert figures == pytest.approx(RAMPS, rel=1e-3)
+
+
+# A turn past the middle counts as feed-through when the far level was passed within half the time that the last
+# ramp takes over the band: 0.6 V / 5 V/us / 2 = 60 ns rising and 0.6 V / 4 V/us / 2 = 75 ns falling. The spikes
+# pass the far level at 8/9 of their time to the top, so 65 ns gives 57.8 ns and 70 ns gives 62.2 ns rising, and
+# 82 ns gives 72.9 ns and 87 ns gives 77.3 ns falling.
+@pytest.mark.parametrize("rise_spike, fall_spike, read, turned", [
+    ("65n", "87n", "rise_v_per_us", {("turned", "falling"): (0.6, 0.8)}),
+    ("70n", "82n", "fall_v_per_us", {("turned", "rising"): (1.2, 1.0)}),
+])
+def test_slew_feed_through_time_at_its_limit(rise_spike, fall_spike, read, turned, conditions, tmp_path):
+    figures, refusals = slew_outcome(conditions, tmp_path, "rebound", rise_rebound=1.0, fall_rebound=0.8,
+                                     rise_spike=rise_spike, fall_spike=fall_spike)
     assert figures == pytest.approx({read: RAMPS[read]}, rel=1e-3)
     assert same(refusals, turned, 0.002)
 
@@ -198,7 +213,7 @@ def test_slew_rebound_at_the_middle_of_the_band(rise_rebound, fall_rebound, read
 def test_slew_refuses_ringing_after_the_slew(conditions, tmp_path):
     figures, refusals = slew_outcome(conditions, tmp_path, "ringing")
     assert figures == {}
-    assert same(refusals, {("turned", "rising"): (1.2, 1.1), ("turned", "falling"): (0.6, 0.7)}, 0.01)
+    assert same(refusals, {("turned", "rising"): (1.2, 1.0), ("turned", "falling"): (0.6, 0.8)}, 0.01)
 
 
 # A stall at 1.075 V rising or 0.725 V falling leaves exactly a tenth of the band to read, for example

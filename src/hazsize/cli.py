@@ -54,7 +54,11 @@ def cmd_layout_check(args):
 def cmd_configuration(args):
     paths, conditions = _design(args)
     if args.write:
-        print(design.write_configuration(paths, conditions))
+        path, patched = design.write_configuration(paths, conditions)
+        print(path)
+        if not patched:
+            print(f"hazsize: {paths.record} is missing, so the patches of the faults {', '.join(design.RECORD_FAULTS)} "
+                  f"are not written; run this command again once the design is sized", file=sys.stderr)
     else:
         print(design.configuration(paths))
 

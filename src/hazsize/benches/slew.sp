@@ -36,7 +36,8 @@ let edge_v_per_us = step/@edge/1e6
 * within a few ns, where it turns back or stalls before it slews. The ramp starts at the last turn before the far
 * level's last crossing (under a tenth of the speed there) and is read from where the near level would sit had the
 * step started at the turn, and it must cover a tenth of the band. A turn past the middle of the band after the
-* output has passed the far level is refused, since ringing after the slew looks the same.
+* output has passed the far level is read only when that pass came within half the time that the last ramp takes
+* over the band, as feed-through does, and is refused otherwise, since ringing after the slew looks the same.
 if swing lt step/2
   echo "Error: slew bench: the output steps by $&swing V, under half of the input's $&step V"
 else
@@ -53,17 +54,18 @@ else
   if rise_near lt level_lo
     let rise_near = level_lo
   end
-  if rise_turn_v gt level_mid & rise_first lt rise_turn
-    echo "Error: slew bench: the rising output passes $&level_hi V and turns back to $&rise_turn_v V before its last ramp"
+  if level_hi - rise_near lt least_read
+    echo "Error: slew bench: the rising output's last ramp starts at $&rise_turn_v V, too close to $&level_hi V"
   else
-    if level_hi - rise_near lt least_read
-      echo "Error: slew bench: the rising output's last ramp starts at $&rise_turn_v V, too close to $&level_hi V"
+    meas tran rise_from when v(out)=$&rise_near rise=1 from=$&rise_turn to=$&rise_far > /dev/null
+    let rise_v_per_us = (level_hi - rise_near)/(rise_far - rise_from)/1e6
+    * a slope that is negative or not below the input edge's own is not a slew rate
+    if rise_v_per_us le 0 | rise_v_per_us ge edge_v_per_us
+      echo "Error: slew bench: rising slope of $&rise_v_per_us V/us, outside 0 to $&edge_v_per_us V/us"
     else
-      meas tran rise_from when v(out)=$&rise_near rise=1 from=$&rise_turn to=$&rise_far > /dev/null
-      let rise_v_per_us = (level_hi - rise_near)/(rise_far - rise_from)/1e6
-      * a slope that is negative or not below the input edge's own is not a slew rate
-      if rise_v_per_us le 0 | rise_v_per_us ge edge_v_per_us
-        echo "Error: slew bench: rising slope of $&rise_v_per_us V/us, outside 0 to $&edge_v_per_us V/us"
+      let rise_feed_through = (level_hi - level_lo)/rise_v_per_us/2e6
+      if rise_turn_v gt level_mid & rise_first lt rise_turn & rise_first - rise_at ge rise_feed_through
+        echo "Error: slew bench: the rising output passes $&level_hi V and turns back to $&rise_turn_v V before its last ramp"
       else
         print rise_v_per_us
       end
@@ -85,16 +87,17 @@ else
     if fall_near gt level_hi
       let fall_near = level_hi
     end
-    if fall_turn_v lt level_mid & fall_first lt fall_turn
-      echo "Error: slew bench: the falling output passes $&level_lo V and turns back to $&fall_turn_v V before its last ramp"
+    if fall_near - level_lo lt least_read
+      echo "Error: slew bench: the falling output's last ramp starts at $&fall_turn_v V, too close to $&level_lo V"
     else
-      if fall_near - level_lo lt least_read
-        echo "Error: slew bench: the falling output's last ramp starts at $&fall_turn_v V, too close to $&level_lo V"
+      meas tran fall_from when v(out)=$&fall_near fall=1 from=$&fall_turn to=$&fall_far > /dev/null
+      let fall_v_per_us = (fall_near - level_lo)/(fall_far - fall_from)/1e6
+      if fall_v_per_us le 0 | fall_v_per_us ge edge_v_per_us
+        echo "Error: slew bench: falling slope of $&fall_v_per_us V/us, outside 0 to $&edge_v_per_us V/us"
       else
-        meas tran fall_from when v(out)=$&fall_near fall=1 from=$&fall_turn to=$&fall_far > /dev/null
-        let fall_v_per_us = (fall_near - level_lo)/(fall_far - fall_from)/1e6
-        if fall_v_per_us le 0 | fall_v_per_us ge edge_v_per_us
-          echo "Error: slew bench: falling slope of $&fall_v_per_us V/us, outside 0 to $&edge_v_per_us V/us"
+        let fall_feed_through = (level_hi - level_lo)/fall_v_per_us/2e6
+        if fall_turn_v lt level_mid & fall_first lt fall_turn & fall_first - fall_at ge fall_feed_through
+          echo "Error: slew bench: the falling output passes $&level_lo V and turns back to $&fall_turn_v V before its last ramp"
         else
           print fall_v_per_us
         end
