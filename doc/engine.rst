@@ -68,11 +68,11 @@ The poles and the zero are magnitudes in rad/s, except that the zero is signed: 
      - I5/(Cc + CI), since M6 sinks what the load needs and only M7's current is fixed
      - Part 7.C
    * - loop crossing
-     - omega_c where (omega_u/omega) x abs(1 - j omega/z) abs(1 + j omega/(2 pm)) / (abs(1 + j omega/p2) abs(1 + j omega Rc CI) abs(1 + j omega/pm)) = 1, with pm = gm3/Cm
+     - omega_c where (omega_u/omega) x abs(1 - j omega/z) abs(1 + j omega/(2 pm)) / (abs(1 + j omega/p2) abs(1 + j omega/p3) abs(1 + j omega/pm)) = 1, with p3 = (CI + Cc)/(Rc CI Cc) and pm = gm3/Cm
      - Part 7.C, above p1
    * - phase margin
-     - 90 deg - atan(omega_c/p2) - atan(omega_c/z) - atan(omega_c Rc CI) - atan(omega_c Cm/gm3) + atan(omega_c Cm/(2 gm3))
-     - Part 7.C, with the pole at 1/(Rc CI) and the mirror's pole-zero pair (design review R8)
+     - 90 deg - atan(omega_c/p2) - atan(omega_c/z) - atan(omega_c/p3) - atan(omega_c Cm/gm3) + atan(omega_c Cm/(2 gm3))
+     - Part 7.C, with Rc's pole and the mirror's pole-zero pair (design review R8 and U10)
    * - CMRR
      - 2 gm1 gm3 / (gds5 (gds2 + gds4))
      - Lecture 11, Two-stage op-amp (which numbers the tail 7)
@@ -84,6 +84,8 @@ The poles and the zero are magnitudes in rad/s, except that the zero is signed: 
      - Lecture 11, Example of Two-stage op-amp
 
 The unity-gain frequency that the loop bench measures is the crossing omega_c, not omega_u. A zero near omega_u moves it by a fifth or more, in either half-plane, so the engine finds omega_c by bisection on the magnitude above and takes the phase margin there. The crossing is checked against a second solution on the complex gain in tests/test_engine.py.
+
+Part 7.C puts Rc's pole at 1/(Rc CI), which holds where Cc is far above CI. Above p2 the output is held near ground by CII and gmII, so node I sees CI to ground beside Rc in series with Cc, and the pole lies at (CI + Cc)/(Rc CI Cc). On buffer_1p's record of its default study, where Cc is 2.5 times CI and the mirror's pole (33 MHz) lies below the crossing, the first form read a phase margin of 75.6 deg at tt against ngspice's 86.9 deg, past the prediction check's 8 deg, and the second reads 82.4 deg (tests/test_predict.py, on that record kept in tests/cases). The hand sizings of the project's seven specs choose the same sizes with either form (``hazsize size --hand`` on each, before and after the change), so the optimizer's first trials are the same.
 
 With the cancelling resistor the zero lands at -gmII/(CI + CII), which is the approximate p2 of Part 7.C and not the exact one, so a little of p2's phase is left (7.7% apart at the test's hand point).
 

@@ -187,8 +187,11 @@ def test_nulling_resistors():
 
 
 def test_resistor_and_mirror_poles():
-    assert engine.resistor_pole(RC, CI) == pytest.approx(2.27273e9, rel=1e-5)
-    assert engine.resistor_pole(0, CI) == math.inf
+    # Rc with CI and Cc in series: (0.2 + 2.5) pF / (2.2 kOhm x 0.2 pF x 2.5 pF)
+    assert engine.resistor_pole(RC, CI, CC) == pytest.approx(2.45455e9, rel=1e-5)
+    # 1/(Rc CI) of Part 7.C is its limit for Cc far above CI
+    assert engine.resistor_pole(RC, CI, 1e3 * CC) == pytest.approx(1 / (RC * CI), rel=1e-3)
+    assert engine.resistor_pole(0, CI, CC) == math.inf
     assert engine.mirror_pole(GM3, CM) == pytest.approx(1e9, rel=1e-9)
 
 
@@ -284,11 +287,11 @@ def test_evaluate_hand_point():
     assert figures.p2 == pytest.approx(2.44300e8, rel=1e-5)
     assert figures.z == pytest.approx(-2.60870e8, rel=1e-5)
     assert figures.omega_u == pytest.approx(1e8, rel=1e-6)
-    assert figures.omega_c == pytest.approx(9.86814e7, rel=1e-5)
-    assert figures.p3 == pytest.approx(2.27273e9, rel=1e-5)
+    assert figures.omega_c == pytest.approx(9.86943e7, rel=1e-5)
+    assert figures.p3 == pytest.approx(2.45455e9, rel=1e-5)
     assert figures.mirror_pole == pytest.approx(1e9, rel=1e-6)
     # taken at the crossing, where it is 0.08 deg more than at omega_u
-    assert math.degrees(figures.phase_margin) == pytest.approx(83.428, abs=0.01)
+    assert math.degrees(figures.phase_margin) == pytest.approx(83.611, abs=0.01)
     assert (figures.slew_internal, figures.slew_output) == (pytest.approx(14.8148e6, rel=1e-5), pytest.approx(18.75e6))
     assert figures.slew_rate == pytest.approx(14.8148e6, rel=1e-5)
     assert (figures.slew_rise, figures.slew_fall) == (pytest.approx(14.8148e6, rel=1e-5), pytest.approx(14.8148e6, rel=1e-5))

@@ -249,16 +249,14 @@ def test_command_names_an_unknown_corner(capsys):
 
 
 # buffer_1p's record of its default study puts the mirror's pole (33 MHz) below the crossing (50 MHz) and Cc at 2.5
-# times CI, where ngspice reads 86.9 deg at tt against the engine's 75.6 deg
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: on buffer_1p's seed-7 record the engine's phase margin at tt is 11.3 deg under "
-                          "ngspice's, past the 8 deg bound")
+# times CI. With the resistor's pole at 1/(Rc CI) the engine read 75.6 deg at tt against ngspice's 86.9 deg, past the
+# 8 deg bound. Rc's pole with CI and Cc in series reads 82.4 deg.
 def test_record_with_the_mirror_pole_below_the_crossing(tmp_path):
     from hazsize import tables
     conditions = spec.read(ROOT / "tests" / "cases" / "buffer_1p.toml")
     corner = predict.find_corner(conditions, "tt")
     tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
-    _, rows = predict.check(record.read(ROOT / "tests" / "cases" / "record_buffer_1p_seed7.toml"), conditions, corner,
-                            tmp_path / "tables", tmp_path / "check")
-    missed = [row.name for row in rows if not row.met]
-    assert missed == [], missed
+    prediction, rows = predict.check(record.read(ROOT / "tests" / "cases" / "record_buffer_1p_seed7.toml"), conditions,
+                                     corner, tmp_path / "tables", tmp_path / "check")
+    assert prediction.phase_margin_deg == pytest.approx(82.41, abs=0.05)
+    assert [row.name for row in rows if not row.met] == []

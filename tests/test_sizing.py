@@ -227,7 +227,7 @@ def buffer(typical_tables, tmp_path_factory):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: no choice of the hand sizing of "
                    "tests/cases/buffer_1p.toml meets the phase margin's target at ss_hot_low_rc_low; the closest "
-                   "predicts 64.40 deg against 65 deg (limit 60 deg plus the optimizer's 5 deg)")
+                   "predicts 64.69 deg against 65 deg (limit 60 deg plus the optimizer's 5 deg)")
 def test_buffer_1p_meets_the_phase_margin_at_the_worst_corner(buffer):
     assert buffer.misses == []
 
@@ -245,9 +245,9 @@ def test_command_fails_on_a_miss_at_the_worst_corner_alone(buffer, tmp_path, cap
     case = CASES / "buffer_1p.toml"
     assert cli.main(["size", str(case), "--hand", "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
     header = out.read_text().splitlines()
-    assert "# Predicted at tt: phase margin 79.98 deg, unity-gain frequency 52.71 MHz." in header
-    assert ("# Predicted at ss_hot_low_rc_low (ss, 125 C, 3 V, Cc and Rc low): phase margin 64.40 deg, unity-gain "
-            "frequency 46.84 MHz.") in header
+    assert "# Predicted at tt: phase margin 80.31 deg, unity-gain frequency 52.73 MHz." in header
+    assert ("# Predicted at ss_hot_low_rc_low (ss, 125 C, 3 V, Cc and Rc low): phase margin 64.69 deg, unity-gain "
+            "frequency 46.85 MHz.") in header
     misses = [line for line in header if line.startswith("# Predicted miss: ")]
     assert misses == [f"# Predicted miss: {buffer.misses[0]}"]
     error = capsys.readouterr().err
@@ -255,8 +255,9 @@ def test_command_fails_on_a_miss_at_the_worst_corner_alone(buffer, tmp_path, cap
 
 
 def test_worst_corner_phase_margin_against_ngspice(buffer, tmp_path):
-    # The engine read 64.40 deg and 46.84 MHz against ngspice's 62.26 deg and 43.65 MHz on this record. With Cc and
-    # Rc high instead of low the engine read 78.59 deg, and with them typical 71.62 deg, both outside the bound.
+    # The engine read 64.69 deg and 46.85 MHz against ngspice's 62.26 deg and 43.65 MHz on this record. With Cc and
+    # Rc high instead of low the engine read 78.59 deg, and with them typical 71.62 deg, both outside the bound (both
+    # with Rc's pole at 1/(Rc CI), before the series form).
     conditions = spec.read(CASES / "buffer_1p.toml")
     corner = corners.Corner("ss_hot_low_rc_low", "ss", 125, 3.0, res="low", cap="low")
     assert buffer.worst.corner == corner
@@ -268,7 +269,7 @@ def test_worst_corner_phase_margin_against_ngspice(buffer, tmp_path):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: at 150 uA no choice of the hand sizing "
                    "meets every target; the closest draws 130 uA and predicts 74.44 dB of gain at tt against 76 dB and "
-                   "64.07 deg of phase margin at ss_hot_low_rc_low against 65 deg, while the optimizer's committed "
+                   "64.31 deg of phase margin at ss_hot_low_rc_low against 65 deg, while the optimizer's committed "
                    "record draws 102.5 uA")
 def test_supply_limit_below_the_first_choice(typical_tables, tmp_path):
     # the first choice draws 210 uA, so at 150 uA the other choices are tried and one within the target is kept

@@ -253,11 +253,12 @@ def cancelling_resistor(gm_ii, cc, c_i, c_ii):
 
 # poles beyond p2, and the phase margin
 
-def resistor_pole(rc, c_i):
-    """The pole at 1/(Rc CI), infinite without a nulling resistor."""
+def resistor_pole(rc, c_i, cc):
+    """The pole of Rc with CI and Cc in series, (CI + Cc)/(Rc CI Cc), infinite without a nulling resistor."""
     if not_negative("Rc", rc) == 0:
         return math.inf
-    return 1 / (rc * positive("CI", c_i))
+    series = positive("CI", c_i) * positive("Cc", cc) / (c_i + cc)
+    return 1 / (rc * series)
 
 
 def mirror_pole(gm3, c_mirror):
@@ -447,7 +448,7 @@ def evaluate(amp):
     p2 = second_pole(amp.m6.gm, amp.cc, amp.c_i, amp.c_ii)
     z = zero(amp.m6.gm, amp.cc, amp.rc)
     omega_u = unity_gain_frequency(amp.m1.gm, amp.cc)
-    p3 = resistor_pole(amp.rc, amp.c_i)
+    p3 = resistor_pole(amp.rc, amp.c_i, amp.cc)
     pm = mirror_pole(amp.m3.gm, amp.c_mirror)
     internal, output = slew_terms(amp.m5.id, amp.m6.id, amp.cc, amp.c_i, amp.c_ii)
     omega_c = crossing(omega_u, p2, z, p3, pm)
