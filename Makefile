@@ -56,9 +56,9 @@ study-check: $(VENV)/installed tables
 record-check: $(VENV)/installed
 	PYTHONPATH=src $(PY) -m hazsize.cli record-check $(SPEC)
 
-# the engine's figures of the committed record against ngspice at tt
+# the engine's figures of the committed record against ngspice at tt; FIGURES holds only those to their bounds
 prediction: tables
-	$(HAZSIZE) predict $(SPEC)
+	$(HAZSIZE) predict $(SPEC)$(foreach figure,$(FIGURES), --figure $(figure))
 
 views:
 	$(HAZSIZE) netlist $(SPEC)

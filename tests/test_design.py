@@ -169,7 +169,7 @@ def test_written_configuration_plants_the_fixed_faults(tmp_path):
     assert ('patch = "tests/faults/x/cc_quarter.patch"\nbuild = "make DESIGN=x update-views"\n'
             'fails = "spec:phase_margin"') in text
     assert 'build = "make DESIGN=x layout"\ncommand = "make DESIGN=x layout-check"' in text
-    assert 'command = "make DESIGN=x prediction"\nsays = "prediction missed"' in text
+    assert 'command = "make DESIGN=x prediction FIGURES=ugf"\nsays = "prediction missed"' in text
     assert "make layout" not in text and "make update-views" not in text
     for name in ("open_nulling_resistor", "omega_u_uses_gm2", "pair_ring_open", "p_ring_floating"):
         assert (ROOT / "tests" / "faults" / f"{name}.patch").is_file()

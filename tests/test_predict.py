@@ -242,6 +242,30 @@ def test_command_passes_when_every_bound_holds(monkeypatch, capsys):
     assert capsys.readouterr().out.count("prediction at ") == 2
 
 
+# the phase margin off by 9 deg and the unity-gain frequency off by a factor of 2, each judged alone
+@pytest.mark.parametrize("figure, changes, status", [
+    ("ugf", {"phase_margin": EXACT["phase_margin"] + 9}, 0),
+    ("ugf", {"ugf": EXACT["ugf"] * 2}, 1),
+    ("phase_margin", {"ugf": EXACT["ugf"] * 2}, 0),
+    ("phase_margin", {"phase_margin": EXACT["phase_margin"] + 9}, 1),
+])
+def test_command_holds_only_the_figures_named(figure, changes, status, monkeypatch, capsys):
+    rows = predict.compare(dict(EXACT, **changes), MEASURED)
+    monkeypatch.setattr(predict, "check", lambda *arguments, **keywords: (None, rows))
+    from hazsize import cli
+    assert cli.main(["predict", str(SPEC), "--record", str(RECORD), "--figure", figure]) == status
+    out = capsys.readouterr().out
+    assert out.count("not judged") == len(predict.ROWS) - 1
+    assert (f"{figure} " in out) and ("prediction missed" in out) == bool(status)
+
+
+def test_command_refuses_an_unknown_figure(capsys):
+    from hazsize import cli
+    with pytest.raises(SystemExit):
+        cli.main(["predict", str(SPEC), "--record", str(RECORD), "--figure", "gain"])
+    assert "invalid choice: 'gain'" in capsys.readouterr().err
+
+
 def test_command_names_an_unknown_corner(capsys):
     from hazsize import cli
     assert cli.main(["predict", str(SPEC), "--record", str(RECORD), "--corner", "tt_hot"]) == 1
@@ -259,4 +283,17 @@ def test_record_with_the_mirror_pole_below_the_crossing(tmp_path):
     prediction, rows = predict.check(record.read(ROOT / "tests" / "cases" / "record_buffer_1p_seed7.toml"), conditions,
                                      corner, tmp_path / "tables", tmp_path / "check")
     assert prediction.phase_margin_deg == pytest.approx(82.41, abs=0.05)
+    assert [row.name for row in rows if not row.met] == []
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: on light_fast's record the engine's phase margin at tt is 8.37 deg above "
+                          "ngspice's, past the 8 deg bound")
+def test_light_fast_record_meets_every_bound_at_tt(tmp_path):
+    from hazsize import tables
+    conditions = spec.read(ROOT / "tests" / "cases" / "light_fast.toml")
+    corner = predict.find_corner(conditions, "tt")
+    tables.sweep(tmp_path / "tables", tmp_path / "sweep", processes=("tt",), temps=(27,))
+    _, rows = predict.check(record.read(ROOT / "designs" / "light_fast" / "sizing.toml"), conditions, corner,
+                            tmp_path / "tables", tmp_path / "check")
     assert [row.name for row in rows if not row.met] == []

@@ -169,12 +169,13 @@ def cmd_predict(args):
     paths, conditions = _design(args)
     sizing_record = _record(args, paths)
     runs = args.runs or paths.runs("predict")
+    judged = set(args.figure or [row[0] for row in predict.ROWS])
     missed = []
     for name in args.corner or ["tt"]:
         corner = predict.find_corner(conditions, name)
         _, rows = predict.check(sizing_record, conditions, corner, args.tables, Path(runs, name), args.samples)
-        print(predict.table(rows, name))
-        missed += [f"{row.name} at {name}" for row in rows if not row.met]
+        print(predict.table(rows, name, judged))
+        missed += [f"{row.name} at {name}" for row in rows if row.name in judged and not row.met]
     if missed:
         raise predict.PredictionError(f"{predict.MISSED}: {', '.join(missed)}")
 
@@ -239,6 +240,8 @@ def parser():
     prediction.add_argument("--record", type=Path)
     prediction.add_argument("--corner", action="append", help="a corner of the spec's limits; tt unless given, may repeat")
     prediction.add_argument("--samples", type=int, default=predict.SAMPLES, help="mismatch samples for the offset sigma")
+    prediction.add_argument("--figure", action="append", choices=[row[0] for row in predict.ROWS],
+                            help="a figure held to its bound; every figure unless given, may repeat")
     prediction.add_argument("--tables", type=Path, default=Path("build", "tables"))
     prediction.add_argument("--runs", type=Path)
     return top

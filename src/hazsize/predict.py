@@ -78,7 +78,8 @@ def compare(predicted, measured):
     return rows
 
 
-def table(rows, corner_name):
+def table(rows, corner_name, judged=None):
+    """The check's table. A figure outside judged is printed without a verdict."""
     lines = [f"prediction at {corner_name}", f"{'figure':16} {'predicted':>11} {'measured':>11} {'difference':>11} {'bound':>9}"]
     for row in rows:
         if row.bound[0] == "absolute":
@@ -87,7 +88,10 @@ def table(rows, corner_name):
         else:
             difference = f"{row.difference:+.1%}"
             bound = f"{row.bound[1]:.0%}"
-        verdict = "" if row.met else f"  {MISSED}"
+        if judged is not None and row.name not in judged:
+            verdict = "  not judged"
+        else:
+            verdict = "" if row.met else f"  {MISSED}"
         lines.append(f"{row.name:16} {row.predicted:>11.4g} {row.measured:>11.4g} {difference:>11} {bound:>9}{verdict}")
     return "\n".join(lines)
 
