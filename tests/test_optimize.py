@@ -48,6 +48,23 @@ def test_just_past_each_margin(row, past):
     assert broken == [row]
 
 
+# a spec's own margin of the phase margin, 10 deg for the default spec, against the 5 deg of MARGINS
+@pytest.mark.parametrize("pm, broken", [(69.99, True), (70.0, False)])
+def test_phase_margin_held_to_the_specs_own_margin(pm, broken):
+    margins = optimize.row_margins(spec.read(SPEC))
+    assert margins == dict(optimize.MARGINS, phase_margin=("absolute", 10.0))
+    figures = {"tt": dict(EDGE, pm_deg=80.0), "ss_hot_low": dict(EDGE, pm_deg=pm)}
+    found = optimize.constraints(figures, LIMITS, 6.0, margins)
+    assert [row for row, value in zip(optimize.ROWS, found) if value > 1e-12] == (["phase_margin"] if broken else [])
+    text = optimize.blocking("phase_margin", 69.99, "ss_hot_low", 60.0, found[2], margins)
+    assert "against 70 deg (the limit 60 deg plus 10 deg)" in text
+
+
+def test_a_spec_without_its_own_margins_takes_margins():
+    conditions = dataclasses.replace(spec.read(SPEC), optimizer={})
+    assert optimize.row_margins(conditions) == optimize.MARGINS
+
+
 def test_just_past_the_offset_bound():
     assert violations(dict(EDGE), offset=6.01)[-1] > 0
     assert violations(dict(EDGE), offset=5.99)[-1] <= 0
@@ -260,9 +277,14 @@ def calls(monkeypatch, quick_tables):
     return Calls(monkeypatch, quick_tables)
 
 
+def graded_spec(path):
+    """The spec with the optimizer's default margins, for which the stand-in figures are graded."""
+    return dataclasses.replace(spec.read(path), optimizer={})
+
+
 def run(tables_folder, folder, storage, trials, spec_path=SPEC, every_corner=TWO_CORNERS, **options):
     out = io.StringIO()
-    text, _ = optimize.size(spec.read(spec_path), spec_path, every_corner, tables_folder, folder, storage, trials,
+    text, _ = optimize.size(graded_spec(spec_path), spec_path, every_corner, tables_folder, folder, storage, trials,
                             out=out, **options)
     return text, out.getvalue()
 
@@ -288,7 +310,7 @@ def test_failed_trial_is_infeasible_and_the_study_goes_on(quick_study, tmp_path)
     out = io.StringIO()
     params = dict(optimize.start(hand, BOUNDS), k5=3)
     sampler_trials = 12
-    search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+    search = optimize.study(graded_spec(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
                             tmp_path / "study.sqlite3", trials=sampler_trials, out=out, first=[params])
     failed = [trial for trial in search.trials if "failure" in trial.user_attrs]
     assert failed and failed[0].number == 0
@@ -307,20 +329,20 @@ def test_failed_trial_is_infeasible_and_the_study_goes_on(quick_study, tmp_path)
 
 def test_random_sampler_for_comparison(quick_study, tmp_path):
     hand = record.read(HAND)
-    search = optimize.study(spec.read(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
+    search = optimize.study(graded_spec(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
                             tmp_path / "runs", tmp_path / "study.sqlite3", trials=6, out=io.StringIO(),
                             sampler_name="random")
     assert isinstance(search.sampler, optuna.samplers.RandomSampler) and len(search.trials) == 6
     assert search.study_name == "miller_opamp_random_seed7"
     with pytest.raises(optimize.OptimizeError, match="sampler 'grid' is neither tpe nor random"):
-        optimize.study(spec.read(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
+        optimize.study(graded_spec(SPEC), SPEC, hand, [corners.Corner("tt", "tt", 27, 3.3)], quick_study,
                        tmp_path / "runs", tmp_path / "study.sqlite3", trials=1, out=io.StringIO(),
                        sampler_name="grid")
 
 
 def test_corners_without_tt(quick_study, tmp_path):
     with pytest.raises(optimize.OptimizeError, match="must include tt"):
-        optimize.study(spec.read(SPEC), SPEC, record.read(HAND), [corners.Corner("ss", "ss", 125, 3.0)], quick_study,
+        optimize.study(graded_spec(SPEC), SPEC, record.read(HAND), [corners.Corner("ss", "ss", 125, 3.0)], quick_study,
                        tmp_path / "runs", tmp_path / "study.sqlite3", trials=1, out=io.StringIO())
     assert not (tmp_path / "study.sqlite3").exists()
 
@@ -572,14 +594,14 @@ def test_the_next_seed_does_not_draw_the_trials_of_this_one_shifted(quick_study,
     hand = record.read(HAND)
     params = {}
     for seed in (7, 8):
-        search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+        search = optimize.study(graded_spec(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
                                 tmp_path / "study.sqlite3", trials=6, seed=seed, out=io.StringIO(),
                                 first=[optimize.start(hand, BOUNDS)], sampler_name="random")
         params[seed] = [trial.params for trial in search.trials]
 
     # with seed plus count as the sampler's seed, seed 8 at trial k drew what seed 7 drew at trial k + 1
     assert all(params[8][number] != params[7][number + 1] for number in range(1, 5))
-    again = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
+    again = optimize.study(graded_spec(SPEC), SPEC, hand, TWO_CORNERS, quick_study, tmp_path / "runs",
                            tmp_path / "again.sqlite3", trials=6, seed=8, out=io.StringIO(),
                            first=[optimize.start(hand, BOUNDS)], sampler_name="random")
     assert [trial.params for trial in again.trials] == params[8]
@@ -1289,19 +1311,19 @@ def test_offset_bound_of_the_committed_record_against_a_hand_calculation(quick_t
     nmos, pmos, bench = tt_devices(quick_tables)
     committed = record.read(COMMITTED)
 
-    # M1 and M2 are 16 units of 8.88/1.5 um each, and M3 and M4 are 6 units of 14.735/3 um each
-    assert (committed.m1, committed.m2) == (record.Group(8.88, 1.5, 16),) * 2
-    assert committed.mirror == record.Group(14.735, 3.0, 6)
-    pair_area, mirror_area = 16 * 8.88 * 1.5, 6 * 14.735 * 3.0
-    assert (pair_area, mirror_area) == pytest.approx((213.12, 265.23))
+    # M1 and M2 are 20 units of 14.035/2 um each, and M3 and M4 are 2 units of 12.425/3 um each
+    assert (committed.m1, committed.m2) == (record.Group(14.035, 2.0, 20),) * 2
+    assert committed.mirror == record.Group(12.425, 3.0, 2)
+    pair_area, mirror_area = 20 * 14.035 * 2.0, 2 * 12.425 * 3.0
+    assert (pair_area, mirror_area) == pytest.approx((561.4, 74.55))
     sigma = hand_sigma_mv(pair_area, mirror_area, committed, nmos, pmos, bench)
 
-    # vos at tt is 0.1355 mV, and the larger vos of another corner takes no part
+    # vos at tt is -0.6354 mV, and the larger vos of another corner takes no part
     figures = {corner: dict(values) for corner, values in committed.figures.items()}
     figures["tt"]["vos_mv"] *= sense
-    assert figures["tt"]["vos_mv"] == sense * 0.1355023 and figures["ss_hot_low"]["vos_mv"] == 0.3572841
+    assert figures["tt"]["vos_mv"] == sense * -0.635388 and figures["ss_hot_low"]["vos_mv"] == -1.02692
     bound = OFFSET_BOUND(committed, figures, nmos, pmos, bench, engine.kit_mismatch())
-    assert bound == pytest.approx(0.1355023 + 4 * sigma, rel=1e-9)
+    assert bound == pytest.approx(0.635388 + 4 * sigma, rel=1e-9)
     assert sizing.OFFSET_SIGMAS == 4
 
 
@@ -1320,7 +1342,7 @@ def test_each_trial_stores_its_own_offset_bound(quick_tables, tmp_path, monkeypa
 
     # the hand sizing, then a pair of 12 units of 12.5/1.5 um and a mirror of 4 units of 10/4 um a side
     other = dict(optimize.start(hand, BOUNDS), pair_l=1.5, pair_units=12, mirror_units=4)
-    search = optimize.study(spec.read(SPEC), SPEC, hand, TWO_CORNERS, quick_tables, tmp_path / "runs",
+    search = optimize.study(graded_spec(SPEC), SPEC, hand, TWO_CORNERS, quick_tables, tmp_path / "runs",
                             tmp_path / "study.sqlite3", trials=2, out=io.StringIO(),
                             first=[optimize.start(hand, BOUNDS), other])
     areas = [(8 * 12.5 * 2.0, 2 * 10.0 * 4.0), (12 * 12.5 * 1.5, 4 * 10.0 * 4.0)]

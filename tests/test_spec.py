@@ -213,3 +213,26 @@ def test_design_name_just_outside(name):
 def test_empty_design_name():
     with pytest.raises(spec.SpecError, match="edited: missing key design"):
         edited('design = "miller_opamp"', 'design = ""')
+
+
+# the optimizer's own margin of the phase margin
+
+def test_optimizer_margin_of_the_default_spec():
+    assert spec.read(SPEC).optimizer == {"phase_margin_deg": 10.0}
+    assert edited("[optimizer]\nphase_margin_deg = 10\n", "").optimizer == {}
+
+
+@pytest.mark.parametrize("value, taken", [("0.01", 0.01), ("29.99", 29.99)])
+def test_optimizer_margin_just_inside(value, taken):
+    assert edited("phase_margin_deg = 10", f"phase_margin_deg = {value}").optimizer == {"phase_margin_deg": taken}
+
+
+@pytest.mark.parametrize("new, message", [
+    ("phase_margin_deg = 0", "must lie above 0 and below 30"),
+    ("phase_margin_deg = 30", "must lie above 0 and below 30"),
+    ('phase_margin_deg = "10 deg"', "must be a number"),
+    ("gain_margin_db = 2", r"\[optimizer\] unknown key gain_margin_db"),
+])
+def test_optimizer_margin_refused(new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        edited("phase_margin_deg = 10", new)

@@ -37,6 +37,16 @@ MARGINS = {
     "slew_fall": ("relative", 0.10),
     "supply_current": ("relative", 0.0),
 }
+
+
+def row_margins(spec):
+    """MARGINS with the phase margin's own margin where the spec's [optimizer] table gives one."""
+    found = dict(MARGINS)
+    if "phase_margin_deg" in spec.optimizer:
+        found["phase_margin"] = ("absolute", spec.optimizer["phase_margin_deg"])
+    return found
+
+
 ROW_FIGURES = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "pm_deg", "slew_rise": "rise_v_per_us",
                "slew_fall": "fall_v_per_us", "supply_current": "idd_ua"}
 # the rows that a trial is held to, in the order of its constraints, and their units
@@ -203,11 +213,11 @@ def worst_corners(figures):
     return found
 
 
-def constraints(figures, limits, offset_mv):
+def constraints(figures, limits, offset_mv, margins=MARGINS):
     """Violations of each row with its margin, as fractions of the limit; a value above zero breaks it."""
     found = worst(figures)
     violations = []
-    for row, (kind, margin) in MARGINS.items():
+    for row, (kind, margin) in margins.items():
         limit = limits[row]
         if row == "supply_current":
             violations.append((found[row] - limit * (1 - margin)) / limit)
@@ -243,13 +253,13 @@ def line(number, found, offset, violations, best):
             f"best {best_text}")
 
 
-def blocking(row, value, corner, limit, violation):
+def blocking(row, value, corner, limit, violation, margins=MARGINS):
     """A row that a trial misses: its worst figure and corner against its limit with the margin."""
     unit = UNITS[row]
     if row == "offset":
         return (f"offset: bound {value:.4g} mV, abs(vos) at tt plus {sizing.OFFSET_SIGMAS:g} sigma, against the limit "
                 f"{limit:g} mV, {violation:+.1%} of the limit")
-    kind, margin = MARGINS[row]
+    kind, margin = margins[row]
     if row == "supply_current":
         target, sense = limit * (1 - margin), "less"
     elif kind == "relative":
@@ -466,7 +476,7 @@ def made_from(spec, spec_path, hand, every_corner, seed, sampler_name, bounds, s
         "warm_starts": digest(starts),
         "optuna": optuna.__version__,
         "benches": digest(bench_templates()),
-        "margins": digest(MARGINS),
+        "margins": digest(row_margins(spec)),
         "row_figures": digest(ROW_FIGURES),
         "offset_sigmas": sizing.OFFSET_SIGMAS,
         "mismatch_samples": MISMATCH_SAMPLES,
@@ -631,7 +641,7 @@ def _run(search, spec, hand, every_corner, tables_folder, folder, limits, bounds
             count += 1
             continue
 
-        violations = constraints(figures, limits, offset)
+        violations = constraints(figures, limits, offset, row_margins(spec))
         found = worst_corners(figures)
         values = {row: pair[0] for row, pair in found.items()}
         for key, value in (("figures", figures), ("worst", values),
@@ -687,7 +697,7 @@ def header(spec_path, seed, trials, sampler_name, every_corner, resumes, options
     return lines + ([resumed(points)] if points else [])
 
 
-def _blocked(trial, limits):
+def _blocked(trial, limits, margins=MARGINS):
     """The text of each row that a trial misses."""
     attrs = trial.user_attrs
     texts = []
@@ -697,11 +707,12 @@ def _blocked(trial, limits):
         if row == "offset":
             texts.append(blocking(row, attrs["offset_bound"], "tt", limits[row], violation))
         else:
-            texts.append(blocking(row, attrs["worst"][row], attrs["worst_corners"][row], limits[row], violation))
+            texts.append(blocking(row, attrs["worst"][row], attrs["worst_corners"][row], limits[row], violation,
+                                  margins))
     return texts
 
 
-def infeasible(trials, count, hand, bounds, limits, lines):
+def infeasible(trials, count, hand, bounds, limits, lines, margins=MARGINS):
     """The Infeasible error of a study without a feasible trial, with the least-violating trial's record."""
     ran = [trial for trial in trials if "worst" in trial.user_attrs]
     if not ran:
@@ -709,7 +720,7 @@ def infeasible(trials, count, hand, bounds, limits, lines):
         return OptimizeError(f"no trial of {count} ran to its end; the last failed with: {failure}")
     chosen = least_violating(ran)
     attrs = chosen.user_attrs
-    texts = _blocked(chosen, limits)
+    texts = _blocked(chosen, limits, margins)
     sized = dataclasses.replace(rebuild(chosen, hand, bounds), figures=rounded(attrs["figures"]))
     lines = [f"NOT feasible: no trial of {count} meets every row with its margin, and this is the least-violating "
              f"one, trial {chosen.number}."] + lines + [f"blocked by {text}" for text in texts]
@@ -718,7 +729,7 @@ def infeasible(trials, count, hand, bounds, limits, lines):
     return Infeasible(message, record.text(sized, lines), texts)
 
 
-def summary(trials, count, limits):
+def summary(trials, count, limits, margins=MARGINS):
     """The study's closing line: its first feasible trial and its best, or the rows that blocked the
     least-violating trial."""
     chosen = best_trial(trials)
@@ -728,7 +739,7 @@ def summary(trials, count, limits):
             return f"study: no trial of {count} ran to its end"
         chosen = least_violating(ran)
         return (f"study: no feasible trial in {count}; the least-violating one, trial {chosen.number}, is blocked by "
-                f"{'; '.join(_blocked(chosen, limits))}")
+                f"{'; '.join(_blocked(chosen, limits, margins))}")
     first = min((trial for trial in trials if feasible(trial)), key=lambda trial: trial.number)
     return (f"study: first feasible at trial {first.number} of {count}, best trial {chosen.number} at "
             f"{chosen.value:.1f} uA")
@@ -767,10 +778,10 @@ def size(spec, spec_path, every_corner, tables_folder, folder, storage, trials=N
         finished = search.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))[:trials]
         lines = header(spec_path, seed, trials, sampler_name, every_corner, search.user_attrs.get("resumes", []),
                        options, clamped)
-        print(summary(finished, trials, limits), file=out, flush=True)
+        print(summary(finished, trials, limits, row_margins(spec)), file=out, flush=True)
         chosen = best_trial(finished)
         if chosen is None:
-            raise infeasible(finished, trials, hand, bounds, limits, lines)
+            raise infeasible(finished, trials, hand, bounds, limits, lines, row_margins(spec))
         best = rebuild(chosen, hand, bounds)
         offset = _offset(search, chosen, best, spec, every_corner, Path(folder, "samples", search.study_name),
                          workers)

@@ -3,7 +3,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from hazsize.files import read_text
@@ -23,7 +23,9 @@ BENCH = {
     "slope_from": None,
     "slope_to": None,
 }
-TOP = {"design", "topology", "limits", "supply", "temperature", "bench"}
+TOP = {"design", "topology", "limits", "supply", "temperature", "bench", "optimizer"}
+# the optimizer's own margins, each optional: the phase margin above its limit at every corner (deg)
+OPTIMIZER = {"phase_margin_deg": None}
 TOPOLOGIES = {"two_stage_miller"}
 # a design names its cell, its files and its folders
 DESIGN_NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -47,6 +49,7 @@ class Spec:
     rows: list
     source: str
     limits: Path | None = None
+    optimizer: dict = field(default_factory=dict)
 
 
 def quantity(text, unit, where):
@@ -131,6 +134,18 @@ def parse(text, source="spec", base=Path(".")):
     if not 0 < bench["slope_from"] < bench["slope_to"] < 1:
         raise SpecError(f"{source}: [bench] slope_from and slope_to must lie in (0, 1), in that order")
 
+    optimizer = {}
+    if "optimizer" in data:
+        table = data["optimizer"]
+        if not isinstance(table, dict):
+            raise SpecError(f"{source}: [optimizer] must be a table")
+        for key, value in table.items():
+            if key not in OPTIMIZER:
+                raise SpecError(f"{source}: [optimizer] unknown key {key}")
+            optimizer[key] = quantity(value, OPTIMIZER[key], f"{source}: [optimizer] {key}")
+            if not 0 < optimizer[key] < 30:
+                raise SpecError(f"{source}: [optimizer] {key} must lie above 0 and below 30")
+
     limits = Path(base, data["limits"])
     corners, rows = _limits(limits, source)
     ranges = {"vdd": ("supply", supply["vdd_min"], supply["vdd_max"], "V"),
@@ -158,6 +173,7 @@ def parse(text, source="spec", base=Path(".")):
         rows=rows,
         source=source,
         limits=limits,
+        optimizer=optimizer,
     )
 
 
