@@ -177,7 +177,7 @@ def test_written_configuration_plants_the_fixed_faults(tmp_path):
 
 @pytest.mark.parametrize("name, section, key, before, after", [
     ("cc_quarter", "[Cc]", "unit_side_um", "17.53", "8.765"),
-    ("half_width_input", "[M2]", "unit_w_um", "8.88", "4.44"),
+    ("half_width_input", "[M2]", "unit_w_um", "14.035", "7.015"),
 ])
 def test_record_fault_patch_halves_one_value(tmp_path, name, section, key, before, after):
     paths, conditions = written(tmp_path)

@@ -270,7 +270,7 @@ def test_worst_corner_phase_margin_against_ngspice(buffer, tmp_path):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: at 150 uA no choice of the hand sizing "
                    "meets every target; the closest draws 130 uA and predicts 74.44 dB of gain at tt against 76 dB and "
                    "64.31 deg of phase margin at ss_hot_low_rc_low against 65 deg, while the optimizer's committed "
-                   "record draws 102.5 uA")
+                   "record draws 128.4 uA")
 def test_supply_limit_below_the_first_choice(typical_tables, tmp_path):
     # the first choice draws 210 uA, so at 150 uA the other choices are tried and one within the target is kept
     conditions = spec.read(SPEC)
