@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Rows U1 to U9 come from a reading of what landed for those rows and from a second mutation draw on the own checks and benches (seed 20261226, 40 mutants), and row U10 from signing off the test designs. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The optimizer holds abs(vos at tt) plus 4.0 engine sigma to 6 mV, the hand sizing uses the balance condition, and 30 samples run on the best trial.
      - the bound's test with a case just past it, the record's Monte Carlo figures, spec:offset after extraction
-     - yes. The optimizer holds the bound as a constraint, with cases just inside and past it in tests/test_optimize.py (test_just_past_the_offset_bound), and the committed record stores its 30 samples' mean (0.14 mV) and sigma (1.30 mV), which ``make record-check`` re-simulates. spec:offset after RC extraction reads -4.43 mV to 4.52 mV as mean plus and minus three sigma (``.ci/run`` at commit 100c41d, doc/signoff.rst). The hand sizing uses the balance condition (tests/test_sizing.py).
+     - yes. The optimizer holds the bound as a constraint, with cases just inside and past it in tests/test_optimize.py (test_just_past_the_offset_bound), and the committed record stores its 30 samples' mean (-0.68 mV at commit b0ec157) and sigma (1.30 mV), which ``make record-check`` re-simulates. spec:offset after RC extraction reads -4.43 mV to 4.52 mV as mean plus and minus three sigma (``.ci/run`` at commit 100c41d, doc/signoff.rst). The hand sizing uses the balance condition (tests/test_sizing.py).
    * - R2
      - Dummies of the input pair tied to vdd sit inside a well at the tail and forward-bias into it.
      - high
@@ -144,10 +144,76 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - The hand sizing holds its prediction at tt to the limit plus 15 deg of phase margin and tries the other choices when it misses. The engine gives each slew edge its own rate. The optimizer's study lives in an SQLite file that ``--trials`` extends, and a study with no feasible trial writes its least-violating record under build/ and names each blocking row with its figure (doc/optimizer.rst).
      - the hand sizing of a 2 pF spec; the engine's slew edges against a hand calculation; a study stopped and resumed against one that ran through; a study with no feasible trial
-     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.0 CL, M6 at 12 /V and L = 0.5 um, p2 = 1.5 omega_u) predicts 76.35 deg (tests/test_sizing.py, and ``hazsize size --hand`` at commit fa894fb). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1 (``hazsize predict tests/cases/light_fast.toml --record`` on that hand record, before and after commit bc1b265). tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies. Partly since the repair below (U3). Judged at tt alone, the hand sizing of buffer_1p reported every row met at 75.26 deg while its record measured 57.5 deg at ss_hot_low_rc_low. It now judges the phase margin and the unity-gain frequency at that corner as well and prints both (doc/hand_sizing.rst, The worst corner). tests/test_sizing.py holds a miss at that corner alone to exit status 1 and compares the engine's worst-corner phase margin with ngspice on buffer_1p's closest record (64.40 against 62.26 deg). No choice of buffer_1p meets the 65 deg target there, which is a listed miss in tests/test_sizing.py and signoff/pending.
+     - yes. On tests/cases/light_fast.toml the first choice predicts 63.2 deg against the 75 deg target, and the kept choice (Cc = 1.0 CL, M6 at 12 /V and L = 0.5 um, p2 = 1.5 omega_u) predicts 76.35 deg (tests/test_sizing.py, and ``hazsize size --hand`` at commit fa894fb). Its record's prediction at tt is within every bound, with the falling slew at 42.0 against 46.2 V/us where the single rate read 22.1 (``hazsize predict tests/cases/light_fast.toml --record`` on that hand record, before and after commit bc1b265). tests/test_engine.py has the slew edges, and tests/test_optimize.py the resumed and the infeasible studies. Partly since the repair below (U3). Judged at tt alone, the hand sizing of buffer_1p reported every row met at 75.26 deg while its record measured 57.5 deg at ss_hot_low_rc_low. It now judges the phase margin and the unity-gain frequency at that corner as well and prints both (doc/hand_sizing.rst, The worst corner). tests/test_sizing.py holds a miss at that corner alone to exit status 1 and compares the engine's worst-corner phase margin with ngspice on buffer_1p's closest record (64.69 against 62.26 deg). No choice of buffer_1p meets the 65 deg target there, which is a listed miss in tests/test_sizing.py and signoff/pending.
    * - T8
      - ``make views CELL=x`` wrote miller_opamp's netlist under x's name, because no make rule passed the cell or the spec on. Every command took miller_opamp by default, the hand record went to build/DESIGN/hand while the netlist and layout read designs/CELL, the LEF had to be copied by hand, and the optimizer refused to start without signoff/DESIGN.toml with an error that did not say why it needs it.
      - medium
      - A design is one name. ``make DESIGN=NAME`` passes specs/NAME.toml (or tests/cases/NAME.toml) to every command, and every command finds the record, the views, the build folder and the sign-off configuration from the spec's design key, which must be the spec file's name. No code path holds a default design. A missing configuration is refused with what it is needed for and how to write one.
      - the derived paths; the make rules' commands for a test design; the refusals; no default in the package
      - yes. tests/test_design.py checks each path, ``make -n`` for a design in tests/cases, a spec file named after another design, the missing configuration's message, and that no file under src/hazsize names miller_opamp.
+   * - U1
+     - A study recorded its spec, limits, corners, seed and search space but not the code and the kit that made its figures. After MARGINS or slew.sp changed, ``make optimize`` said that a 120-trial study held every trial and wrote a record chosen under the old constraints, and ``TRIALS=300`` mixed both.
+     - high
+     - The study stores digests of the bench templates, MARGINS, ROW_FIGURES, OFFSET_SIGMAS, MISMATCH_SAMPLES, the netlist writer, the code that runs and reads the benches and the offset bound, the gm/ID tables at tt, the kit's model files (every file that the corners' headers include, followed through their own includes), the ngspice version and hazsize's version, and refuses a changed input by name (doc/optimizer.rst, Resuming a study).
+     - a changed input of each kind; the model files of the kit on this machine; ngspice without a version
+     - yes. tests/test_optimize.py changes each of the 22 inputs in turn on a finished study and expects its name in the refusal, and checks that every input has such a change.
+   * - U2
+     - The slew bench read a feed-through spike whose rebound stopped at 0.7 V before a 4 V/us ramp as 0.6 V in 28.6 ns, 21 V/us, without an error.
+     - high
+     - Each edge is read on its last ramp, from the last point before the far level's last crossing where the output moves at under a tenth of its speed there. Ringing (a turn back past the middle of the band after a pass of the far level that took half the last ramp's band time or more), an output step under half the input's, a read over less than a tenth of the band and a slope outside zero to the input edge's own are refused with an error (doc/signoff.rst, Slew measurement). A first version refused every turn past the middle after a pass, which failed light_fast's extracted feed-through at sf_cold_low and 52 of 480 trials of four test designs' studies.
+     - a stand-in for the shallow rebound and one for each refused shape, each against its drawn ramp
+     - yes. tests/test_benches.py reads the spike stand-in at exactly its 5.0 and 4.0 V/us ramps and refuses the shallow rebound, ringing, a stall, a short step and a turn past the settled level, with cases just inside and past each threshold, the feed-through time included. The bench's 5 ns step reads buffer_1p's falling edge at ss_hot_low 6% under a 0.5 ns step, a listed miss.
+   * - U3
+     - The hand sizing of buffer_1p reported every row met at tt (75.26 deg) and exited 0, while its record measured 57.5 deg at ss_hot_low_rc_low (amp_7p 58.6 deg).
+     - high
+     - The hand sizing judges the phase margin and the unity-gain frequency at ss_hot_low_rc_low as well, from the ss tables at the highest temperature with Cc and Rc at their low corner, prints both, and counts a miss there like one at tt (doc/hand_sizing.rst, The worst corner).
+     - a miss at the worst corner alone; the engine's phase margin there against ngspice
+     - partly. See T7. buffer_1p's closest choice predicts 64.69 deg against the 65 deg target, a listed miss.
+   * - U4
+     - The trial-count misses of amp_7p and light_fast read the committed record's header, so they could not notice a change either way. The Pelgrom test's comment claimed that unequal areas of M1 and M2 catch a swap, which the symmetric sum cannot show.
+     - medium
+     - ``make study-check`` runs the default study of every test design in a scratch folder and prints each one's first feasible trial and best current, or the rows that blocked it. The pending rows cite its named run in doc/own_spec.rst, and the header tests are gone. The Pelgrom test checks swaps that move the sigma (pair against mirror area, PMOS against NMOS coefficient, gm1 against gm3).
+     - ``make study-check`` outside CI; the Pelgrom test against each swap
+     - yes. ``make study-check WORKERS=8`` at commit 2c92ed2 found a feasible trial within the default 120 for each of the five test designs, amp_7p at trial 0 and light_fast at trial 27 (doc/own_spec.rst, The default study), so the two trial-count misses were met and left signoff/pending. tests/test_engine.py requires each swap that can show to move the sigma by at least 4%.
+   * - U5
+     - The five test designs had records, views and layouts but no configuration, so ``make DESIGN=amp_20p`` stopped with status 1 and CI never rechecked their records, and two records' headers named a command that did not make them.
+     - high
+     - ``hazsize configuration SPEC --write`` writes signoff/NAME.toml from the spec with the fixed list of faults, and the record's own fault patches into tests/faults/NAME. Every test design has one, and CI runs its record check and sign-off. The record's header names the command with the options that shape it (``--config``, ``--trials``, ``--seed``, ``--sampler``).
+     - the writer against the committed configurations and patches; sign-off of every test design in CI
+     - yes. At commit b0ec157 ``make DESIGN=NAME`` ended in SIGNOFF PASS for each of the five test designs, with all eight faults caught, and so did ``.ci/run`` on a clean clone (doc/ci_times.rst). Their headers name the command that made them, and a fresh run of amp_7p's wrote its record byte for byte (doc/own_spec.rst).
+   * - U6
+     - A spec with input-pair units of 13.93 um in two rows failed sign-off on LU.3 alone, the P-diffusion of the rows' facing edges lying more than 15 um from an N-tap, while the layout check passed it.
+     - high
+     - A contacted tap strip tied to the ring runs between neighbouring rows of every group, so every diffusion lies within reach of a tap for every width and count of the search space. Rc shorter than 0.51 um is refused by the layout, since its body would break poly.1a, and the search space starts at 0.525 um.
+     - the reach of every unit to a tap contact over the search space; Magic DRC on its corners; a signed-off record with wide pair units in two rows
+     - partly. tests/test_layout.py checks that every unit of eight corners of the search space and of every unit width from 7 to 15 um lies within 15 um of a tap contact, with cases on the limit and 5 nm past it, and Magic's DRC finds the top of the space clean and the same layout without its strips failing LU.3 alone. light_fast's record has pair units of 14.435 um in two rows and the default design's 14.035 um, and both are signed off in CI. No record reaches the top of the space (15 um), because the optimizer minimises the current and a spec made to push the pair there found units of 13.5 um at most or no feasible trial (doc/own_spec.rst), which signoff/pending lists.
+   * - U7
+     - .ci/run counted a design as passed on make's status, and SIGNOFF OPEN exits 0.
+     - high
+     - .ci/run reads the last line of each design's sign-off and prints the designs as passed, open or failed. Only SIGNOFF PASS counts as passed.
+     - stand-in make runs that end in each verdict
+     - yes. tests/test_ci.py runs .ci/run with stand-in tools for PASS, OPEN, FAIL, no verdict and a failed record check.
+   * - U8
+     - Seeds overlapped between studies, ``_resume`` lost a warm start when stopped between its writes, the first trial clamped the hand record without saying so, the hand sizing's advice blamed the supply current where more trials were needed, and the docs named the wrong commit and figure.
+     - medium
+     - Each trial's sampler is seeded from SeedSequence(seed, count). A resume derives the waiting trials from the finished ones, so the next resume repairs a stopped one. ``hazsize size`` prints each clamped value and the record's header names it. The advice says what the hand sizing's miss shows.
+     - seeds of neighbouring studies; a resume stopped after its first write; the clamp line; the advice text
+     - yes, in tests/test_optimize.py and tests/test_sizing.py.
+   * - U9
+     - A mutation draw (seed 20261226, 40 mutants of the own checks and benches) left 8 survivors, and 3 more mutants were killed only by the 147 s resume test.
+     - medium
+     - A case for each: two gates at one point, the storage error's order, a trial at exactly zero margin, ``recheck.check`` with a stand-in bench, a length just past the table match, a slow fall inside its window, the balance branch's densities, the search space against doc/optimizer.rst, and fast tests of the offset bound and the best trial's Monte Carlo against a hand calculation.
+     - each survivor's mutant on a copy of the package
+     - yes. Each mutant was applied to a copy of src and failed its new test (tests/test_layout_check.py, tests/test_optimize.py, tests/test_recheck.py, tests/test_gmid.py, tests/test_benches.py, tests/test_sizing.py).
+   * - U10
+     - The engine put Rc's pole at 1/(Rc CI), which holds only where Cc is far above CI. On buffer_1p's record of its default study (Cc = 2.5 CI, the mirror's pole below the crossing) it read the phase margin at tt as 75.6 deg against ngspice's 86.9 deg, so ``make prediction`` failed without a fault and sign-off's check of the planted fault omega_u_uses_gm2 could not run on that design.
+     - high
+     - Rc's pole is (CI + Cc)/(Rc CI Cc), with CI and Cc in series (doc/engine.rst). The hand sizings of the seven specs choose the same sizes with either form.
+     - the pole against a hand calculation and its limit for a large Cc; the prediction check on that record
+     - partly. tests/test_engine.py and tests/test_predict.py, where the record, kept in tests/cases, now reads 82.4 deg and meets every bound. With the series form light_fast's record reads 89.05 deg against ngspice's 80.68 deg at tt, and the default design's present record 92.64 against 82.98 deg, both past the bound and listed misses, so every configuration holds the clean run of the engine's planted fault to the unity-gain frequency, which the fault corrupts (doc/hand_sizing.rst, Prediction check).
+   * - U11
+     - Sized again with the last-ramp slew bench and the new seeding, the default design's record (101.5 uA) met every row on the schematic with the optimizer's 5 deg, but RC extraction cost it 7.6 deg of phase margin at sf_cold_low (66.30 deg to 58.75 deg), and sign-off failed the phase margin. The record it replaced had lost 1.5 deg.
+     - high
+     - A spec may hold its trials to a larger phase margin above the limit (``[optimizer] phase_margin_deg``), and the default spec asks for 10 deg (doc/optimizer.rst).
+     - the spec's margin just inside and past its range; a trial just past the larger margin; sign-off of the default design after extraction
+     - yes. tests/test_spec.py holds the spec's margin just inside and past its range, and tests/test_optimize.py a trial just past the larger margin. The default design's record sized with 10 deg measured 71.34 deg at sf_cold_low on the schematic and 65.24 deg after extraction, and its sign-off ended in SIGNOFF PASS (``make`` at commit b0ec157, doc/signoff.rst).

@@ -82,13 +82,13 @@ A trial writes its record and netlist and runs the op, loop and slew benches at 
    * - unity_gain_frequency, slew_rise, slew_fall
      - 10% above the limit
    * - phase_margin
-     - the limit plus 5 deg
+     - the limit plus 5 deg, or plus the spec's own ``phase_margin_deg`` under ``[optimizer]`` (10 deg for the default spec)
    * - supply_current
      - the limit
    * - offset
      - abs(vos at tt) plus 4 sigma of the engine's Pelgrom estimate within the limit (design review R1)
 
-The margins leave room for the layout's parasitics. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the exact command that made it, with ``--config``, ``--trials``, ``--seed`` and ``--sampler`` where they were given, so that the same command in the same checkout writes the same record. The options that leave the record as it is (``--out``, ``--study``, ``--runs`` and ``--workers``) are not named. The header goes on with the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock, and with the values that the search space held.
+The margins leave room for the layout's parasitics. The record that the default spec's study gave at commit c8b24dc with 5 deg lost 7.6 deg of phase margin to RC extraction at sf_cold_low (66.30 deg on the schematic, 58.75 deg extracted) and failed sign-off, so specs/miller_opamp.toml holds its trials 10 deg above the limit. The test designs keep 5 deg, which their sign-offs passed with. A trial whose runs fail, from no convergence or a missing measurement, scores 10 on every constraint and 10 mA of current, and the study goes on (design review R9). Each trial prints one line with the worst figure of each row, the offset bound, whether it is feasible, and the best current so far. On the best feasible trial the op bench runs 30 fixed-seed mismatch samples at tt, and the record stores their mean and sigma with the schematic figures of every corner. Its first lines name the exact command that made it, with ``--config``, ``--trials``, ``--seed`` and ``--sampler`` where they were given, so that the same command in the same checkout writes the same record. The options that leave the record as it is (``--out``, ``--study``, ``--runs`` and ``--workers``) are not named. The header goes on with the spec, the seed, the trial count, the corners and the versions of optuna, numpy and Python, all pinned in requirements.lock, and with the values that the search space held.
 
 Sizing with the same seed and 8 trials gives byte-identical records with one worker and with three (tests/test_optimize.py, design review R10). The test sizes tests/cases/heavy_load.toml, whose hand sizing is feasible already, so that 8 trials reach a record.
 
@@ -163,12 +163,12 @@ The worst margin is the largest violation over the rows, as a percent of the lim
 
 A study that ends with no feasible trial writes the least-violating trial's record to build/NAME/infeasible/sizing.toml and exits with status 1. The least-violating trial has the least largest violation, then the least sum of violations, then the lower number. The record's header says that it is not feasible and names each blocking row with its worst figure, its corner and its limit with margin, for example "blocked by ugf: 10.5 MHz at ss_hot_low against 11 MHz (the limit 10 MHz plus 10%), +5.0% of the limit". With ``--out``, the infeasible record goes to infeasible/ beside it instead.
 
-Every study ends with one line that sums it up, "study: first feasible at trial F of N, best trial B at I uA", or "study: no feasible trial in N" followed by the rows that blocked the least-violating trial. ``make study-check`` runs the default study of every test design, each in a cleared folder of its own under build/study-check, and prints that line for each design. It stops with status 1 only when a run crashes, that is when it ends without the line or fails after a feasible trial. It runs outside CI, since one study of 120 trials took 567 s on two cores (Benchmark, below) and the check runs five. ``TRIALS`` and ``WORKERS`` pass ``--trials`` and ``--workers`` to each study.
+Every study ends with one line that sums it up, "study: first feasible at trial F of N, best trial B at I uA", or "study: no feasible trial in N" followed by the rows that blocked the least-violating trial. ``make study-check`` runs the default study of every test design, each in a cleared folder of its own under build/study-check, and prints that line for each design. It stops with status 1 only when a run crashes, that is when it ends without the line or fails after a feasible trial. It runs outside CI, since one study of 120 trials took 567 s on two cores (Benchmark, below) and the check runs one for each test design. ``TRIALS`` and ``WORKERS`` pass ``--trials`` and ``--workers`` to each study.
 
 The committed record
 --------------------
 
-designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600`` at commit 4e00892. The code has been reorganised since then (the bench runs moved to schematic.py, the kit's facts to kit.py and the topology to topology.py), and the slew bench changed at commit a45e413, which reads the same figures at 5 pF (doc/signoff.rst). The same command rerun at commit 4e00892 under ``taskset -c 0-3`` wrote a byte-identical record. The record's header names that command without ``--trials 600``, because the header named no options until later. The present code has not been run for 600 trials, and it seeds each trial from the seed and the count through SeedSequence (Resuming a study), so it would draw other trials. The record draws 102.5 uA at the worst corner (fs_hot_high) on the schematic, half the first cut's 207 uA (doc/hand_sizing.rst), with k5 = 3 and k7 = 6:
+designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600 --workers 8`` at commit 0b634a7, which its header names without ``--workers`` (the worker count does not change the record), with the spec's phase margin held 10 deg above the limit. Its first feasible trial was trial 30, and its best was trial 398 at 128.4 uA at the worst corner (fs_hot_high) on the schematic, with k5 = 4 and k7 = 7 and a worst phase margin of 71.34 deg at sf_cold_low. The same command with 5 deg at commit c8b24dc gave 101.5 uA, which RC extraction took below the phase margin's limit (design review U11), and the record before it (102.5 uA, commit 4e00892) had been sized with the earlier slew bench and seeding, so its stored falling slew no longer matched the bench.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +177,27 @@ designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.tom
      - Units
      - Unit W/L (um)
    * - M1, M2 (each)
-     - 16
-     - 8.88/1.5
+     - 20
+     - 14.035/2
    * - M3, M4 (each)
-     - 6
-     - 14.735/3
-   * - bias unit (M8 one, M5 three, M7 six)
-     - 10
-     - 7.035/2
+     - 2
+     - 12.425/3
+   * - bias unit (M8 one, M5 four, M7 seven)
+     - 12
+     - 9.765/1
    * - M6
-     - 5
-     - 7.995/0.6
+     - 9
+     - 9.96/1
    * - Cc
-     - 4 MiM units of 17.53 um, 2.501 pF at tt (the hand sizing's measurement of the same units, ``make size`` at commit 1abf6c5)
+     - 7 MiM units of 17.53 um, 4.376 pF at tt (``passives.of_record`` in a one-off run at commit 0b634a7)
      -
    * - Rc
-     - res_xhigh_po 1.41 x 4.32 um, 6.43 kOhm at tt (``passives.of_record`` in a one-off run at commit 100c41d)
+     - res_xhigh_po 1.41 x 3.55 um, 5.29 kOhm at tt (the same run)
      -
 
-After RC extraction it passes sign-off with 102.5 uA at the worst corner (doc/signoff.rst).
+After RC extraction it passes sign-off with 128.3 uA at the worst corner and 65.24 deg of phase margin at sf_cold_low (doc/signoff.rst).
 
-The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. The rerun's trial folders hold every corner's figures, and 17 of its trials drew from 85 to 100.5 uA (15 with k5 + k7 = 8 and two with 7). Held to the optimizer's margins, 16 of them missed the unity-gain frequency, whose worst corner was ss_hot_low in 15 and ss_hot_low_rc_low in one. 14 missed the rise slew, mostly at ss_hot_low, and 12 the phase margin, each at ss_hot_low_rc_low. Trial 295 (k5 = 3, k7 = 5, 96.3 uA) met every frequency and slew row with its margin and missed only the gain's margin (71.3 dB at fs_hot_high against 72 dB) and the offset bound (6.38 mV against 6 mV). The best record itself has room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means holding the unity-gain frequency at ss_hot_low and the phase margin at ss_hot_low_rc_low with less current in M6 and the tail, which the search did not find, or a larger pair for trial 295's offset. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
+The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. The study at commit c8b24dc also ended at k5 + k7 = 9, and with the larger margin the present record needs k5 + k7 = 11. The rest of this paragraph is from a rerun of the study at commit 4e00892, whose trial folders hold every corner's figures, and 17 of its trials drew from 85 to 100.5 uA (15 with k5 + k7 = 8 and two with 7). Held to the optimizer's margins, 16 of them missed the unity-gain frequency, whose worst corner was ss_hot_low in 15 and ss_hot_low_rc_low in one. 14 missed the rise slew, mostly at ss_hot_low, and 12 the phase margin, each at ss_hot_low_rc_low. Trial 295 (k5 = 3, k7 = 5, 96.3 uA) met every frequency and slew row with its margin and missed only the gain's margin (71.3 dB at fs_hot_high against 72 dB) and the offset bound (6.38 mV against 6 mV). That study's best record had room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means holding the unity-gain frequency at ss_hot_low and the phase margin at ss_hot_low_rc_low with less current in M6 and the tail, which the search did not find, or a larger pair for trial 295's offset. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
 
 These were the attempts, all with seed 7 on 8 cores:
 
@@ -216,6 +216,12 @@ These were the attempts, all with seed 7 on 8 cores:
    * - multivariate TPE with the three warm starts, commit 4e00892
      - 600
      - 102.5 uA, at trial 359
+   * - the same, with each trial seeded through SeedSequence, the hand sizing judged at the worst corner and the last-ramp slew bench, commit c8b24dc
+     - 600
+     - 101.5 uA, at trial 588
+   * - the same with the phase margin held 10 deg above the limit, commit 0b634a7
+     - 600
+     - 128.4 uA, at trial 398
 
 signoff/pending keeps the target as an own row with the best figure.
 
@@ -252,4 +258,4 @@ TPE against Optuna's RandomSampler, both with seed 7, 120 trials and the same th
      - none in 150
      - none
 
-The 102.5 uA of the committed record needed the longer run of 600 trials. 120 trials find a feasible design but stay at 141.6 uA, so a resize on two cores should be given more trials if the time allows.
+The 102.5 uA of the record of commit 4e00892 and the 101.5 uA of commit c8b24dc needed the longer run of 600 trials. 120 trials find a feasible design but stay at 141.6 uA, so a resize on two cores should be given more trials if the time allows.

@@ -1,7 +1,7 @@
 Sign-off figures
 ================
 
-The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``.ci/run`` on a clean clone of commit 100c41d, which holds the optimized record (doc/optimizer.rst) with the pair and the mirror in common centroid. That run ended in SIGNOFF PASS and took 194 s on 8 cores. ``.ci/run`` on a clean clone of commit 865f02b, with the slew bench that reads past feed-through (below) and the floating-ring fault added, gave the same figures to the digits shown and SIGNOFF PASS, with all eight faults caught.
+The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``make`` (``signoff run signoff/miller_opamp.toml``) on the tree of commit b0ec157, which holds the record of doc/optimizer.rst, sized with the phase margin held 10 deg above its limit. That run ended in SIGNOFF PASS, with all eight faults caught.
 
 Figures at each corner
 ----------------------
@@ -17,49 +17,50 @@ Figures at each corner
      - fs_hot_high
      - ss_hot_low_rc_low
    * - DC gain (dB)
-     - 79.16
-     - 75.88
-     - 80.16
-     - 80.55
-     - 76.75
-     - 75.88
+     - 87.62
+     - 81.96
+     - 89.65
+     - 89.07
+     - 85.23
+     - 81.96
    * - UGF (MHz)
-     - 18.23
-     - 12.85
-     - 23.40
-     - 25.55
-     - 12.56
-     - 11.64
+     - 23.90
+     - 16.08
+     - 30.86
+     - 33.72
+     - 14.91
+     - 11.36
    * - Phase margin (deg)
-     - 79.84
-     - 83.10
-     - 77.11
-     - 78.52
-     - 76.54
-     - 68.14
+     - 77.69
+     - 86.47
+     - 73.55
+     - 65.24
+     - 86.35
+     - 82.14
    * - Rise slew (V/us)
-     - 7.02
-     - 7.10
-     - 7.20
-     - 7.02
-     - 7.03
-     - 7.37
+     - 7.85
+     - 7.32
+     - 8.11
+     - 7.89
+     - 7.82
+     - 7.80
    * - Fall slew (V/us)
-     - 10.30
+     - 7.80
+     - 6.86
      - 8.95
-     - 11.87
-     - 10.58
-     - 9.85
-     - 10.52
-   * - Supply (uA)
-     - 100.9
-     - 101.0
-     - 101.8
-     - 99.1
-     - 102.5
-     - 101.0
+     - 7.58
+     - 7.99
+     - 8.51
+   * - Supply current (uA)
+     - 123.4
+     - 122.3
+     - 125.0
+     - 118.4
+     - 128.3
+     - 122.3
 
-The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -4.43 mV to 4.52 mV, which is a mean of 0.04 mV and a sigma of 1.49 mV. The layout is 8,762 um2.
+
+The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -3.49 mV to 2.22 mV, which is a mean of -0.64 mV and a sigma of 0.95 mV. The layout is 15,698 um2.
 
 Margins
 -------
@@ -76,41 +77,41 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
      - Margin
    * - dc_gain
      - at least 70 dB
-     - 75.88 dB
+     - 81.96 dB
      - ss_hot_low
-     - 5.9 dB
+     - 12.0 dB
    * - unity_gain_frequency
      - at least 10 MHz
-     - 11.64 MHz
+     - 11.36 MHz
      - ss_hot_low_rc_low
-     - 1.6 MHz (16%)
+     - 1.4 MHz (14%)
    * - phase_margin
      - at least 60 deg
-     - 68.14 deg
-     - ss_hot_low_rc_low
-     - 8.1 deg
+     - 65.24 deg
+     - sf_cold_low
+     - 5.2 deg
    * - slew_rise
      - at least 5 V/us
-     - 7.02 V/us
-     - tt
-     - 2.0 V/us (40%)
+     - 7.32 V/us
+     - ss_hot_low
+     - 2.3 V/us (46%)
    * - slew_fall
      - at least 5 V/us
-     - 8.95 V/us
+     - 6.86 V/us
      - ss_hot_low
-     - 3.9 V/us (79%)
+     - 1.9 V/us (37%)
    * - supply_current
      - at most 250 uA
-     - 102.5 uA
+     - 128.3 uA
      - fs_hot_high
-     - 147.5 uA (59%)
+     - 121.7 uA (49%)
    * - offset
      - within 6 mV
-     - 4.52 mV
+     - 3.49 mV
      - tt, 30 samples
-     - 1.48 mV
+     - 2.51 mV
 
-The unity-gain frequency and the phase margin at ss_hot_low_rc_low have the least room, which is where the optimizer's search for less current stopped (doc/optimizer.rst). Against the record's own schematic figures, extraction costs 0.64 MHz of unity-gain frequency and 1.5 deg of phase margin at that corner.
+The phase margin at sf_cold_low has the least room. Against the record's own schematic figures, extraction costs 6.1 deg of phase margin there (71.34 to 65.24 deg) and 0.63 MHz of unity-gain frequency at ss_hot_low_rc_low (11.99 to 11.36 MHz), and moves the slew and the current by 6% or less. The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because the record sized with 5 deg lost 7.6 deg to extraction at the same corner and failed (design review U11).
 
 Slew measurement
 ----------------
@@ -119,7 +120,7 @@ The slew bench steps the unity-gain buffer between 0.4 V and 1.4 V with 1 ns edg
 
 Each edge is read on its last ramp. A fast output can be carried into the band, or across it, through Cc within a few nanoseconds of the input edge, and it then turns back or stalls before it slews (design review T1). The bench finds the last crossing of the far level, and before it the last point where the output moved its way at under a tenth of its speed at that crossing. That point is the turn, where the last ramp starts. The ramp is read from where the near level would sit had the step started at the turn, which at the default spec lies 20% of the way from the turn to the settled level, or from the near level itself when that lies further on. A ramp that starts at the settled level is therefore read between the usual 20% and 80% levels.
 
-For example, at tt and 5 pF the committed record's falling output drops from 1.40 V to 1.05 V within 4 ns of the input edge, rebounds to about 1.10 V and then slews. The turn lies at 1.09 V, so the bench reads the edge from 1.09 V - 0.2 x (1.09 V - 0.40 V) = 0.95 V down to 0.6 V, at 10.59 V/us on the schematic.
+For example, at tt and 5 pF the falling output of the record committed at commit 23d4b60 drops from 1.40 V to 1.05 V within 4 ns of the input edge, rebounds to about 1.10 V and then slews. The turn lies at 1.09 V, so the bench reads the edge from 1.09 V - 0.2 x (1.09 V - 0.40 V) = 0.95 V down to 0.6 V, at 10.59 V/us on the schematic.
 
 The bench prints an error and no figure for the shapes below, so the row fails.
 
@@ -135,12 +136,12 @@ The bench prints an error and no figure for the shapes below, so the row fails.
    * - The falling output is too slow for its window
      - The output is above the far level when the run ends
      - standin_slow.sp with less fall current
-   * - A spike across the band whose rebound stops short, or ringing after the slew
-     - The turn lies past the middle of the band and the output had passed the far level before it
-     - standin_rebound.sp, standin_ringing.sp
-   * - A stall close to the far level
+   * - Ringing after the slew
+     - The turn lies past the middle of the band, and the output had passed the far level before it, no sooner than half the time that the last ramp takes over the band
+     - standin_ringing.sp
+   * - A stall close to the far level, or a spike across the band whose rebound stops short of it
      - The read covers less than a tenth of the band
-     - standin_stall.sp
+     - standin_stall.sp, standin_rebound.sp
    * - A slope that is no slew rate
      - The slope is zero or negative, or not below the input edge's own (1000 V/us)
      - standin_ramp.sp with 0.99 ns ramps
@@ -148,11 +149,11 @@ The bench prints an error and no figure for the shapes below, so the row fails.
      - No turn lies between that sample and the far level, so the measure fails
      - standin_moving.sp
 
-A turn back into the band after the far level is taken as feed-through only when it lies in the near half of the band, because ringing after the slew has the same shape. The shallow rebound is the spike of standin_spike.sp with rebounds that stop 0.1 V inside the far level (0.7 V on the falling edge), followed by ramps of 5 V/us and 4 V/us. The previous measure, from the first crossing of the near level to the last crossing of the far level, read its falling edge as 0.6 V / 28.56 ns = 21 V/us. A turn with no earlier crossing of the far level is read wherever it lies in the band, as long as a tenth of the band is left. amp_7p's falling output at sf_cold_low dips to 0.69 V through Cc, turns at 0.87 V, just past the middle of the band, and is read at 11.32 V/us (its record's schematic, in a run outside the tests).
+A turn back into the far half of the band after the output has passed the far level is read as feed-through when that pass came within half the time that the last ramp takes over the whole band, and refused otherwise, because ringing after the slew has the same shape but passes the far level only by slewing there. Feed-through passes the far level within a few nanoseconds of the input edge. The first version of this bench refused every turn past the middle after a pass, and so refused light_fast's extracted falling edge at sf_cold_low, whose feed-through dips to 0.5996 V, just past the far level, and turns at 0.79 V, in sign-off at commit 23d4b60. In the default studies of that commit the same refusal failed 52 of the 480 trials of amp_7p, buffer_1p, heavy_load and light_fast (10, 26, 7 and 9, counted in the trials' run logs of ``make study-check``). The shallow rebound is the spike of standin_spike.sp with rebounds that stop 0.1 V inside the far level (0.7 V on the falling edge), followed by ramps of 5 V/us and 4 V/us. The previous measure, from the first crossing of the near level to the last crossing of the far level, read its falling edge as 0.6 V / 28.56 ns = 21 V/us. Read from the turn, it leaves 0.04 V of each ramp, under a tenth of the band, so it is refused. A turn with no earlier crossing of the far level is read wherever it lies in the band, as long as a tenth of the band is left. amp_7p's falling output at sf_cold_low dips to 0.69 V through Cc, turns at 0.87 V, just past the middle of the band, and is read at 11.32 V/us (the schematic of its record at commit 23d4b60, in a one-off run of the slew deck).
 
 The bench's tests run it on these stand-ins and on others, each with its figures worked out by hand. A clamp current into the load must read as I/C within 2%, including 0.3 V/us on both edges, whose falling edge passes 0.6 V 2.67 us after the input edge and so needs most of its window. The spike of standin_spike.sp, which rebounds to just inside the near level, must read its ramps of 5 and 4 V/us within 0.5%. Each limit in the table is tried just inside and just past it, except the zero slope, which a read from the near level to the far level cannot give.
 
-Against the previous measure the rising figures are unchanged, and a falling figure moves either way. Where the feed-through dip covers little of the band and the rebound takes time, as for the committed record, the previous measure read the edge low. Where the dip covers most of the band, as amp_7p's does down to 0.69 V, it read the edge high (14.06 V/us stored in its record at tt, and 11.61 V/us with this bench in a run outside the tests). The record check of the committed record with this bench (``hazsize record-check specs/miller_opamp.toml``, before the records were sized again) read the falling figures below on the schematic, and every other stored figure unchanged.
+Against the previous measure the rising figures are unchanged, and a falling figure moves either way. Where the feed-through dip covers little of the band and the rebound takes time, as for the default design's record at commit 23d4b60, the previous measure read the edge low. Where the dip covers most of the band, as amp_7p's does down to 0.69 V, it read the edge high (14.06 V/us stored in its record at tt, and 11.61 V/us with this bench, both for its record at commit 23d4b60 in a one-off run). The record check of the default design's record with this bench (``hazsize record-check specs/miller_opamp.toml`` at commit 23d4b60, before the records were sized again) read the falling figures below on the schematic, and every other stored figure unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -183,9 +183,10 @@ def test_op_point_agrees_with_signoff_sim(table, tmp_path):
         assert mine[figure] == pytest.approx(theirs[figure], rel=0.005), figure
 
     # The supply current is set by the reference, so it moves by less than the bound between corners.
-    # The systematic offset changes sign between these two, so it tells the headers apart.
+    # The systematic offset moves by over a quarter between these two (-0.64 against -1.03 mV on the committed
+    # record), so it tells the headers apart.
     typical = ours(table, "op", "tt", tmp_path)
-    assert abs(typical["vos_mv"] / theirs["vos_mv"] - 1) > 0.5
+    assert abs(typical["vos_mv"] / theirs["vos_mv"] - 1) > 0.25
 
 
 def test_loop_agrees_with_signoff_sim_where_cap_is_high(table, tmp_path):

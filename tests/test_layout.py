@@ -76,8 +76,8 @@ def test_every_port_is_a_labelled_metal_shape():
     assert set(pins.values()) <= {"m1", "m2", "m3", "m4"}
 
 
-@pytest.mark.parametrize("change", [None, ("units = 4", "units = 1"),
-                                    ("[M2]\nunit_w_um = 8.88", "[M2]\nunit_w_um = 4.44")])
+@pytest.mark.parametrize("change", [None, ("[Cc]\nunit_side_um = 17.53", "[Cc]\nunit_side_um = 8.765"),
+                                    ("[M2]\nunit_w_um = 14.035", "[M2]\nunit_w_um = 7.015")])
 def test_wires_of_different_nets_keep_apart(change):
     text = RECORD.read_text()
     if change:

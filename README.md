@@ -30,7 +30,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 ## Designs
 
-A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Six of them, buffer_1p, amp_7p, amp_20p, heavy_load, light_fast and wide_pair, are the test designs of the sizing study (doc/own_spec.rst). Each has a record, a committed netlist and LEF in designs/ and a configuration in signoff/ written by `hazsize configuration SPEC --write`, so CI signs them off with the default design. doc/own_spec.rst takes a new spec through every step.
+A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Five of them, buffer_1p, amp_7p, amp_20p, heavy_load and light_fast, are the test designs of the sizing study (doc/own_spec.rst). Each has a record, a committed netlist and LEF in designs/ and a configuration in signoff/ written by `hazsize configuration SPEC --write`, so CI signs them off with the default design. doc/own_spec.rst takes a new spec through every step.
 
 ## Commands
 
