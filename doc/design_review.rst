@@ -192,7 +192,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - high
      - .ci/run reads the last line of each design's sign-off and prints the designs as passed, open or failed. Only SIGNOFF PASS counts as passed.
      - stand-in make runs that end in each verdict
-     - yes. tests/test_ci.py runs .ci/run with stand-in tools for PASS, OPEN, FAIL, no verdict and a failed record check.
+     - yes. tests/test_ci.py runs .ci/run with stand-in tools for PASS, OPEN, FAIL, no verdict, a garbled verdict and a failed record check. Its stand-ins first printed a bare "SIGNOFF PASS", while sign-off prints the design's name and counts after the verdict, so the first clean-clone run (commit 932d092) counted all six signed-off designs as failed. The stand-in's pass line is now the last line of a real sign-off, kept in tests/fixtures.
    * - U8
      - Seeds overlapped between studies, ``_resume`` lost a warm start when stopped between its writes, the first trial clamped the hand record without saying so, the hand sizing's advice blamed the supply current where more trials were needed, and the docs named the wrong commit and figure.
      - medium
