@@ -144,8 +144,8 @@ RECORD_FAULTS = {
                          "The netlist and layout follow the record, so LVS still passes and the offset row must "
                          "fail."),
 }
-# The engine's fault is caught by the unity-gain frequency that it corrupts. The phase margin's prediction on a
-# light load lies near its bound, so a clean run is held to that figure alone.
+# The engine's fault is caught by the unity-gain frequency that it corrupts. The engine's phase margin lies past its
+# bound on some committed records (listed misses), so a clean run is held to that figure alone.
 SHARED_FAULTS = (
     ("open_nulling_resistor", "layout", None, "lvs", None),
     ("omega_u_uses_gm2", None, "prediction FIGURES=ugf", None, "prediction missed"),

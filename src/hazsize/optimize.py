@@ -697,6 +697,11 @@ def header(spec_path, seed, trials, sampler_name, every_corner, resumes, options
     return lines + ([resumed(points)] if points else [])
 
 
+def ran_to_end(trials):
+    """The trials whose figures were all measured."""
+    return [trial for trial in trials if "worst" in trial.user_attrs]
+
+
 def _blocked(trial, limits, margins=MARGINS):
     """The text of each row that a trial misses."""
     attrs = trial.user_attrs
@@ -714,7 +719,7 @@ def _blocked(trial, limits, margins=MARGINS):
 
 def infeasible(trials, count, hand, bounds, limits, lines, margins=MARGINS):
     """The Infeasible error of a study without a feasible trial, with the least-violating trial's record."""
-    ran = [trial for trial in trials if "worst" in trial.user_attrs]
+    ran = ran_to_end(trials)
     if not ran:
         failure = trials[-1].user_attrs.get("failure", "no failure stored") if trials else "no trial stored"
         return OptimizeError(f"no trial of {count} ran to its end; the last failed with: {failure}")
@@ -734,7 +739,7 @@ def summary(trials, count, limits, margins=MARGINS):
     least-violating trial."""
     chosen = best_trial(trials)
     if chosen is None:
-        ran = [trial for trial in trials if "worst" in trial.user_attrs]
+        ran = ran_to_end(trials)
         if not ran:
             return f"study: no trial of {count} ran to its end"
         chosen = least_violating(ran)
