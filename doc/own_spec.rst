@@ -10,6 +10,8 @@ The spec and its limits
 
 Copy specs/miller_opamp.toml to specs/NAME.toml and set ``design``, the limits file and the bench conditions (load, reference current, common mode and the slew step). The limits file holds the corners and a ``[[spec]]`` row for each figure. The sizing needs one row on each of loop.dc_gain_db, loop.ugf_mhz, loop.pm_deg, slew.rise_v_per_us and slew.fall_v_per_us with a ``min``, op.idd_ua with a ``max``, and op.vos_mv with a ``max``. tests/cases/amp_20p.limits.toml is an example. Every corner's supply and temperature must lie in the spec's ranges, and the spec reader says which one does not. An optional ``[optimizer]`` table may raise the phase margin that the optimizer holds above the limit at every corner (``phase_margin_deg``, 5 deg unless given), as the default spec does to leave room for its layout's parasitics (doc/optimizer.rst).
 
+A limits file may give the load and the reference current at every corner, as the parameters ``cload`` (F) and ``iref`` (A) in each corner's ``params``, as the locked limits of miller_opamp_2p and miller_opamp_10p do. The benches then read ``{cload}`` and ``{iref}`` from the corner in place of the spec's values, and ``hazsize configuration SPEC --write`` gives the project's corner the same parameters. The spec's ``load`` and ``reference_current`` must still be given, since the hand sizing and the optimizer size from them, and the spec reader refuses a spec whose values differ from the limits' (by more than one part in 10^9). A limits file that gives a parameter at some corners and not at others is refused too.
+
 The tables
 ----------
 

@@ -11,6 +11,7 @@ from hazsize import benches, corners, netlist, ngspice, record, spec
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "miller_opamp.toml"
+SIZE_SPECS = {name: ROOT / "specs" / f"{name}.toml" for name in ("miller_opamp_2p", "miller_opamp_10p")}
 HEADER = (".param vdd=3.3", ".temp 27")
 FIGURES = {
     "op": ("idd_ua", "vos_mv"),
@@ -319,9 +320,14 @@ def test_slope_just_below_the_input_edge_is_read(rise_time, fall_time, condition
     pytest.param("buffer_1p", "ss_hot_low", marks=pytest.mark.xfail(
         strict=True, reason="the 5 ns step reads buffer_1p's falling edge at ss_hot_low 6% under a 0.5 ns step "
                             "(48.8 against 51.9 V/us), since its band passes in about 10 ns")),
+    pytest.param("miller_opamp_2p", "sf_cold_low", marks=pytest.mark.xfail(
+        strict=True, reason="the 5 ns step reads the 2 pF size's falling edge at sf_cold_low 1.1% under a 0.5 ns "
+                            "step on the schematic (19.50 against 19.72 V/us), and 31% under on the extracted "
+                            "netlist (12.33 against 17.99 V/us), where the output dips past the far level through "
+                            "Cc and rebounds before it slews")),
 ])
 def test_slew_print_step_against_a_fine_one(name, corner_name, tmp_path):
-    source = SPEC if name == "miller_opamp" else CASES / f"{name}.toml"
+    source = SPEC if name == "miller_opamp" else SIZE_SPECS.get(name, CASES / f"{name}.toml")
     conditions = spec.read(source)
     sizing = record.read(ROOT / "designs" / name / "sizing.toml")
     header = corners.header(corners.find(corners.of_spec(conditions), corner_name))
@@ -487,3 +493,37 @@ def test_written_decks_carry_conditions(which, tmp_path):
 def test_changed_spec_differs_from_default():
     default, changed = spec.read(SPEC).bench, changed_spec().bench
     assert all(default[key] != changed[key] for key in default)
+
+
+# the sizes' benches read the load and the reference current from the corner's parameters
+
+@pytest.mark.parametrize("name", SIZE_SPECS)
+def test_size_benches_take_the_corner_params(name):
+    values = benches.conditions(spec.read(SIZE_SPECS[name]), name)
+    assert values["load"] == "{cload}" and values["iref"] == "{iref}"
+    for bench in FIGURES:
+        text = benches.fill(benches.template(bench), values, f"{bench}.sp")
+        assert f"Cload out vss {{cload}}" in text and "Iref ibias vss {iref}" in text
+
+
+def test_default_benches_keep_the_spec_values(conditions):
+    values = benches.conditions(conditions, "miller_opamp")
+    assert values["load"] == "5e-12" and values["iref"] == "1e-05"
+
+
+@pytest.mark.parametrize("cload, iref", [(10e-12, 5e-6), (2e-12, 10e-6)])
+def test_size_bench_figures_follow_the_corner_params(cload, iref, tmp_path):
+    """The nominal stand-in on the 10 pF size's decks, with the corner's parameters set once as the limits give them
+    and once as the 2 pF size's: the supply current and the slew follow the parameters, in the closed form."""
+    conditions = spec.read(SIZE_SPECS["miller_opamp_10p"])
+    header = (*HEADER, f".param cload={cload:g}", f".param iref={iref:g}")
+    parameters = expectation("nominal")["parameters"]
+    expected = closed_form(parameters, {**conditions.bench, "load": cload, "reference_current": iref})
+    for bench in ("op", "slew"):
+        text = benches.fill(benches.template(bench), benches.conditions(conditions, "miller_opamp"), f"{bench}.sp")
+        deck = ngspice.deck(text, header, (CASES / "standin_nominal.sp").read_text())
+        figures = ngspice.run(deck, tmp_path / bench, FIGURES[bench], bench)
+        for name in FIGURES[bench]:
+            figure = f"{bench}.{name}"
+            if figure != "op.vos_mv":
+                assert figures[name] == pytest.approx(expected[figure], rel=0.02), figure

@@ -236,3 +236,67 @@ def test_spec_corner_with_an_unknown_key():
     broken = conditions.__class__(**{**conditions.__dict__, "corners": [dict(conditions.corners[0], volt=1)]})
     with pytest.raises(corners.CornerError, match="corner 1 has unknown key volt"):
         corners.of_spec(broken)
+
+
+# a corner's own parameters, such as the load and the reference current of the sizes' limits
+
+SIZE_SPEC = Path(__file__).resolve().parent.parent / "specs" / "miller_opamp_2p.toml"
+ONE = '[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n'
+
+
+def test_params_become_header_lines():
+    corner = corners.parse(ONE + "params = {iref = 10e-6, cload = 2e-12}\n", "case")[0]
+    assert corner.params == (("cload", 2e-12), ("iref", 10e-6))
+    lines = corners.header(corner)
+    assert lines[-3:] == [".param vdd=3.3", ".param cload=2e-12", ".param iref=1e-05"]
+    assert corners.param(corner, "cload") == 2e-12 and corners.param(corner, "load") is None
+
+
+def test_corner_without_params_adds_no_lines(table):
+    assert corners.header(corners.find(table, "tt"))[-1] == ".param vdd=3.3"
+
+
+@pytest.mark.parametrize("params, message", [
+    ('{vdd = 3.0}', "parameter vdd is set by the corner's own key"),
+    ('{VDD = 3.0}', "parameter VDD is set by the corner's own key"),
+    ('{cload = "2 pF"}', "parameter cload must be a number, not '2 pF'"),
+    ('{cload = nan}', "parameter cload must be a number"),
+    ('{cload = true}', "parameter cload must be a number"),
+    ('{cload = 2e-12, CLOAD = 2e-12}', "a parameter is named twice"),
+    ('{"1x" = 1}', "parameter name '1x' must be a letter"),
+    ('2e-12', "params must be a table of names and numbers"),
+])
+def test_garbled_params(params, message):
+    with pytest.raises(corners.CornerError, match=message):
+        corners.parse(ONE + f"params = {params}\n", "case")
+
+
+def configuration_corner(folder, params):
+    path = folder / "case.toml"
+    text = '[[corner]]\nname = "ss_hot_low_rc_low"\nprocess = "ss"\nvdd = 3\ntemp = 125\nres = "low"\ncap = "low"\n'
+    path.write_text(text + (f"params = {params}\n" if params else ""))
+    return path
+
+
+def test_configuration_corner_with_the_limits_params(tmp_path):
+    found = corners.every(spec.read(SIZE_SPEC), configuration_corner(tmp_path, "{cload = 2e-12, iref = 1e-05}"))
+    assert [corner.name for corner in found][-1] == "ss_hot_low_rc_low"
+    assert all(corner.params == (("cload", 2e-12), ("iref", 1e-05)) for corner in found)
+
+
+@pytest.mark.parametrize("params, message", [
+    (None, "corner ss_hot_low_rc_low has cload none, and the limits of .* give every corner cload = 2e-12"),
+    ("{cload = 2e-12}", "corner ss_hot_low_rc_low has iref none, .* iref = 1e-05"),
+    ("{cload = 2.01e-12, iref = 1e-05}", "corner ss_hot_low_rc_low has cload 2.01e-12, .* cload = 2e-12"),
+    ("{cload = 1.99e-12, iref = 1e-05}", "corner ss_hot_low_rc_low has cload 1.99e-12, .* cload = 2e-12"),
+    ("{cload = 2e-12, iref = 1.001e-05}", "corner ss_hot_low_rc_low has iref 1.001e-05, .* iref = 1e-05"),
+])
+def test_configuration_corner_off_the_limits_params(tmp_path, params, message):
+    with pytest.raises(corners.CornerError, match=message):
+        corners.every(spec.read(SIZE_SPEC), configuration_corner(tmp_path, params))
+
+
+def test_configuration_corner_without_params_where_the_limits_give_none(tmp_path):
+    found = corners.every(spec.read(LIMITS.parent.parent / "specs" / "miller_opamp.toml"),
+                          configuration_corner(tmp_path, None))
+    assert found[-1].params == ()

@@ -10,8 +10,8 @@ import klayout.db as db
 import pytest
 
 from hazsize import kit, layout, netlist, optimize, record, topology
-from hazsize.layout import magic, primitives
-from hazsize.layout.geometry import LayoutError
+from hazsize.layout import floorplan, magic, primitives
+from hazsize.layout.geometry import LayoutError, Rect
 from hazsize.ngspice import limited
 from standins import hung, left_running
 
@@ -491,7 +491,15 @@ quit -noprompt
 
 
 def magic_drc(folder, cell):
-    """Magic's full DRC of folder/CELL.gds as {rule text: count}."""
+    """Magic's full DRC of folder/CELL.gds as {rule text: count}, where the boxes add up to Magic's total."""
+    found, total = magic_drc_report(folder, cell)
+    assert sum(found.values()) == total
+    return found
+
+
+def magic_drc_report(folder, cell):
+    """Magic's full DRC of folder/CELL.gds as {rule text: boxes listed} and Magic's total count, which can be the
+    smaller where boxes of one error are listed apart."""
     (folder / "drc.tcl").write_text(DRC_SCRIPT.format(cell=cell))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(os.environ["PDK_ROOT"]) / magic.MAGIC_RC), "drc.tcl"]
     run = limited(command, magic.TIME_LIMIT, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -507,8 +515,7 @@ def magic_drc(folder, cell):
         if line.startswith("hazsize drc: "):
             count, _, why = line.removeprefix("hazsize drc: ").partition(" of ")
             found[why] = int(count)
-    assert sum(found.values()) == int(totals[0])
-    return found
+    return found, int(totals[0])
 
 
 def test_widest_record_passes_magic_drc(tmp_path):
@@ -556,3 +563,51 @@ def test_mirror_without_its_tap_strip_fails_lu2_alone(tmp_path, monkeypatch):
     layout.build(widest, tmp_path, two_rows(widest))
     found = magic_drc(tmp_path, "miller_opamp")
     assert list(found) == ["N-diff distance to P-tap must be < 15.0um (LU.2)"] and found[list(found)[0]] > 0
+
+
+# met2 wires of one net that reach a channel line from its two sides, closer than met2's spacing
+
+NEAR_WIRES = ROOT / "tests" / "cases" / "sizing_near_wires.toml"
+
+
+def wire(y0, y1, x0=0, x1=5000, net="stage1"):
+    return Rect("m2", x0, y0, x1, y1, net)
+
+
+@pytest.mark.parametrize("gap, joined", [(35, True), (SPACING["m2"] - 5, True), (SPACING["m2"], False), (0, False),
+                                         (-100, False)])
+def test_wires_under_the_spacing_are_bridged(gap, joined):
+    left = wire(0, 1000, -4000, 1800)
+    right = wire(1000 + gap, 2000 + gap, 1000, 9000)
+    for order in ((left, right), (right, left)):
+        found = floorplan.bridged(list(order), 1000)
+        if joined:
+            assert found == [(Rect("m2", 1000, 0, 1000 + floorplan.LINE, 2000 + gap, "stage1"),
+                              [Rect("m2", 1000, 0, 1000 + floorplan.LINE, 2000 + gap, "stage1")])]
+        else:
+            assert found == [(left, []), (right, [])]
+
+
+def test_bridge_takes_in_a_third_wire_and_leaves_other_layers():
+    trunk = Rect("m4", 0, 5000, 9000, 6000, "stage1")
+    found = floorplan.bridged([wire(2100, 3000), trunk, wire(0, 1000), wire(1050, 2000)], 1000)
+    bridge = Rect("m2", 1000, 0, 1000 + floorplan.LINE, 3000, "stage1")
+    assert found == [(bridge, [bridge]), (trunk, [])]
+
+
+def test_near_wires_meet_at_the_stage1_line():
+    near = [rect for rect in layout.plan(record.read(NEAR_WIRES)).rects
+            if rect.layer == "m2" and rect.net == "stage1" and rect.x1 - rect.x0 == floorplan.LINE]
+    assert len(near) == 1 and near[0].y1 - near[0].y0 > 2000
+
+
+def test_near_wires_pass_magic_drc(tmp_path):
+    layout.build(record.read(NEAR_WIRES), tmp_path)
+    assert magic_drc(tmp_path, "miller_opamp_10p") == {}
+
+
+def test_near_wires_without_the_bridge_fail_met2_spacing_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(floorplan, "bridged", lambda rects, x0: [(rect, []) for rect in rects])
+    layout.build(record.read(NEAR_WIRES), tmp_path)
+    found, total = magic_drc_report(tmp_path, "miller_opamp_10p")
+    assert list(found) == ["Metal2 spacing < 0.14um (met2.2)"] and total > 0

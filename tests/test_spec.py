@@ -236,3 +236,81 @@ def test_optimizer_margin_just_inside(value, taken):
 def test_optimizer_margin_refused(new, message):
     with pytest.raises(spec.SpecError, match=message):
         edited("phase_margin_deg = 10", new)
+
+
+# the load and the reference current as corner parameters of the limits
+
+SIZES = {"miller_opamp_2p": (2e-12, 10e-6), "miller_opamp_10p": (10e-12, 5e-6)}
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_sizes_follow_their_limits(name):
+    conditions = spec.read(SPEC.parent / f"{name}.toml")
+    load, iref = SIZES[name]
+    assert conditions.design == name
+    assert conditions.bench["load"] == pytest.approx(load, rel=1e-12)
+    assert conditions.bench["reference_current"] == pytest.approx(iref, rel=1e-12)
+    assert conditions.bench_params == {"cload", "iref"}
+    for corner in conditions.corners:
+        assert corner["params"] == {"cload": load, "iref": iref}
+
+
+def test_default_spec_has_no_bench_params():
+    assert spec.read(SPEC).bench_params == frozenset()
+
+
+def size_text(name, old=None, new=None):
+    text = (SPEC.parent / f"{name}.toml").read_text()
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return spec.parse(text, f"{name}.toml", SPEC.parent)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("miller_opamp_2p", 'load = "2 pF"', 'load = "2.01 pF"', r"\[bench\] load is 2\.01e-12 F, and the limits .* give "
+     r"cload = 2e-12 F at corner tt"),
+    ("miller_opamp_2p", 'load = "2 pF"', 'load = "1.99 pF"', "cload = 2e-12 F at corner tt"),
+    ("miller_opamp_2p", 'reference_current = "10 uA"', 'reference_current = "10.01 uA"',
+     r"\[bench\] reference_current is 1\.001e-05 A, and the limits .* give iref = 1e-05 A at corner tt"),
+    ("miller_opamp_10p", 'load = "10 pF"', 'load = "10.01 pF"', "cload = 1e-11 F at corner tt"),
+    ("miller_opamp_10p", 'reference_current = "5 uA"', 'reference_current = "4.99 uA"', "iref = 5e-06 A at corner tt"),
+    ("miller_opamp_10p", 'reference_current = "5 uA"', 'reference_current = "10 uA"', "iref = 5e-06 A at corner tt"),
+])
+def test_size_refused_off_its_limits(name, old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        size_text(name, old, new)
+
+
+@pytest.mark.parametrize("value", ["2.000000001 pF", "1.999999999 pF"])
+def test_size_load_within_rounding(value):
+    assert size_text("miller_opamp_2p", 'load = "2 pF"', f'load = "{value}"').bench_params == {"cload", "iref"}
+
+
+SIZE_LIMITS = (SPEC.parent / "../signoff/miller_opamp_2p.limits.toml").read_text()
+
+
+def with_size_limits(folder, text):
+    (folder / "case.limits.toml").write_text(text)
+    source = (SPEC.parent / "miller_opamp_2p.toml").read_text()
+    return spec.parse(source.replace("../signoff/miller_opamp_2p.limits.toml", "case.limits.toml"), "case.toml",
+                      folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("params = {cload = 2e-12, iref = 10e-6}", "params = {iref = 10e-6}",
+     "corner tt gives no cload, and other corners give one"),
+    ("params = {cload = 2e-12, iref = 10e-6}", 'params = {cload = "2 pF", iref = 10e-6}',
+     "corner tt has cload '2 pF', not a number"),
+    ("params = {cload = 2e-12, iref = 10e-6}", "params = 2e-12", r"corner tt has params 2e-12, not a table"),
+    ("params = {cload = 2e-12, iref = 10e-6}", "params = {cload = 2.1e-12, iref = 10e-6}",
+     "give cload = 2.1e-12 F at corner tt"),
+])
+def test_garbled_size_limits(tmp_path, old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        with_size_limits(tmp_path, SIZE_LIMITS.replace(old, new, 1))
+
+
+def test_size_limits_without_any_params(tmp_path):
+    text = SIZE_LIMITS.replace("params = {cload = 2e-12, iref = 10e-6}\n", "")
+    assert with_size_limits(tmp_path, text).bench_params == frozenset()

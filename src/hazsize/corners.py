@@ -13,7 +13,13 @@ from hazsize.kit import KIT
 LIBRARY = Path("libs.tech", "combined", "sky130.lib.spice")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("low", "high")
-KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+KEYS = {"name", "process", "vdd", "temp", "res", "cap", "params"}
+# corner parameters that the benches read in place of the spec's bench conditions, where the limits give them,
+# and the relative difference from the spec's value that is taken as the same number
+BENCH_PARAMS = {"cload": "load", "iref": "reference_current"}
+PARAM_TOLERANCE = 1e-9
+# names that a corner's own parameters may not take, since the header sets them itself
+HEADER_PARAMS = {"vdd"}
 
 # the typical resistor and capacitor files of a process section, and the names of a corner's own
 PASSIVE_FILES = (
@@ -37,9 +43,29 @@ class Corner:
     vdd: float | None = None
     res: str | None = None
     cap: str | None = None
+    # more .params of the corner, such as the load and the reference current: (name, value) pairs in name order
+    params: tuple = ()
 
     def __post_init__(self):
         where = f"corner {self.name}"
+        pairs = self.params.items() if isinstance(self.params, dict) else self.params
+        if not isinstance(pairs, (tuple, list, type({}.items()))):
+            raise CornerError(f"{where}: params must be a table of names and numbers, not {self.params!r}")
+        checked = []
+        for pair in pairs:
+            if not isinstance(pair, tuple) or len(pair) != 2:
+                raise CornerError(f"{where}: params must be a table of names and numbers, not {self.params!r}")
+            key, value = pair
+            if not isinstance(key, str) or not re.fullmatch(r"[A-Za-z_]\w*", key):
+                raise CornerError(f"{where}: parameter name {key!r} must be a letter or _ and then letters, digits "
+                                  f"and _")
+            if key.lower() in HEADER_PARAMS:
+                raise CornerError(f"{where}: parameter {key} is set by the corner's own key, not by params")
+            checked.append((key, _number(f"{where}: parameter {key}", value)))
+        names = [key.lower() for key, _ in checked]
+        if len(set(names)) != len(names):
+            raise CornerError(f"{where}: a parameter is named twice in params")
+        object.__setattr__(self, "params", tuple(sorted(checked)))
         if not isinstance(self.name, str) or not re.fullmatch(r"\w+", self.name):
             raise CornerError(f"corner name {self.name!r} must be letters, digits and _")
         if self.process not in PROCESSES:
@@ -104,12 +130,26 @@ def of_spec(spec):
 
 
 def every(spec, config):
-    """The corners of a spec's limits followed by those that a sign-off configuration adds; a name may not repeat."""
-    found = of_spec(spec) + read(config)
+    """The corners of a spec's limits followed by those that a sign-off configuration adds; a name may not repeat.
+    Where the limits give the benches' load or reference current as corner parameters, each added corner must
+    carry the same values, since the benches read them there."""
+    limits = of_spec(spec)
+    added = read(config)
+    found = limits + added
     names = [corner.name for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise CornerError(f"corner {twice[0]} is named twice between {spec.source} and {config}")
+    for name, key in BENCH_PARAMS.items():
+        if name not in spec.bench_params:
+            continue
+        value = spec.bench[key]
+        for corner in added:
+            given = param(corner, name)
+            if given is None or not math.isclose(given, value, rel_tol=PARAM_TOLERANCE, abs_tol=0):
+                shown = "none" if given is None else f"{given:g}"
+                raise CornerError(f"{config}: corner {corner.name} has {name} {shown}, and the limits of "
+                                  f"{spec.source} give every corner {name} = {value:g}, which the benches read")
     return found
 
 
@@ -190,4 +230,10 @@ def header(corner, pdk_root=None, seed=None):
     lines.append(f".temp {corner.temp:g}")
     if corner.vdd is not None:
         lines.append(f".param vdd={corner.vdd:g}")
+    lines += [f".param {key}={value:.10g}" for key, value in corner.params]
     return lines
+
+
+def param(corner, name):
+    """The value of one of the corner's own parameters, or None where it has none of that name."""
+    return dict(corner.params).get(name)

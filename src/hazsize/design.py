@@ -6,7 +6,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from hazsize import benches, kit, spec
+from hazsize import benches, corners, kit, spec
 
 
 class DesignError(ValueError):
@@ -127,7 +127,13 @@ def configuration_text(design, conditions):
     lines += ["# ss at the lowest supply and the highest temperature with res and cap low, which costs the most "
               "phase margin",
               "[[corner]]", 'name = "ss_hot_low_rc_low"', 'process = "ss"', f"vdd = {conditions.vdd_min:g}",
-              f"temp = {conditions.temp_max:g}", 'res = "low"', 'cap = "low"', ""]
+              f"temp = {conditions.temp_max:g}", 'res = "low"', 'cap = "low"']
+    # the benches read the load and the reference current from the corner where the limits give them there
+    given = [f"{name} = {conditions.bench[key]:.10g}" for name, key in corners.BENCH_PARAMS.items()
+             if name in conditions.bench_params]
+    if given:
+        lines.append(f"params = {{{', '.join(given)}}}")
+    lines.append("")
     lines += fault_tables(design)
     return "\n".join(lines).rstrip("\n") + "\n"
 

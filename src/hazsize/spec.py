@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from hazsize import corners as corner_tables
 from hazsize.files import read_text
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
@@ -50,6 +51,8 @@ class Spec:
     source: str
     limits: Path | None = None
     optimizer: dict = field(default_factory=dict)
+    # the corner parameters (cload, iref) that the limits give and the benches read in place of the bench values
+    bench_params: frozenset = frozenset()
 
 
 def quantity(text, unit, where):
@@ -160,6 +163,8 @@ def parse(text, source="spec", base=Path(".")):
                 raise SpecError(f"{limits}: corner {name} has {key} {value!r}, outside the {kind} range of {source} "
                                 f"({low:g} to {high:g} {unit})")
 
+    bench_params = _bench_params(corners, bench, limits, source)
+
     return Spec(
         design=data["design"],
         topology=data["topology"],
@@ -174,7 +179,34 @@ def parse(text, source="spec", base=Path(".")):
         source=source,
         limits=limits,
         optimizer=optimizer,
+        bench_params=bench_params,
     )
+
+
+def _bench_params(corners, bench, limits, source):
+    """The names of corner_tables.BENCH_PARAMS that the limits give at every corner. Each must equal the spec's own
+    bench value, since the spec's value sizes the amplifier and the parameter feeds the benches."""
+    found = set()
+    for name, key in corner_tables.BENCH_PARAMS.items():
+        given = {}
+        for corner in corners:
+            params = corner.get("params", {})
+            if not isinstance(params, dict):
+                raise SpecError(f"{limits}: corner {corner.get('name', '?')} has params {params!r}, not a table")
+            given[corner.get("name", "?")] = params.get(name)
+        if all(value is None for value in given.values()):
+            continue
+        for corner_name, value in given.items():
+            if value is None:
+                raise SpecError(f"{limits}: corner {corner_name} gives no {name}, and other corners give one")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpecError(f"{limits}: corner {corner_name} has {name} {value!r}, not a number")
+            if not math.isclose(value, bench[key], rel_tol=corner_tables.PARAM_TOLERANCE, abs_tol=0):
+                unit = BENCH[key]
+                raise SpecError(f"{source}: [bench] {key} is {bench[key]:g} {unit}, and the limits {limits} give "
+                                f"{name} = {value:g} {unit} at corner {corner_name}; the spec follows its limits")
+        found.add(name)
+    return frozenset(found)
 
 
 def read(path):

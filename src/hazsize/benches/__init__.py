@@ -22,12 +22,15 @@ def _number(value):
 
 
 def conditions(spec, cell):
+    """The values that fill a template. The load and the reference current are the corner parameters cload and iref
+    where the spec's limits give them, so that the decks follow the specification's corners, and the spec's own
+    values otherwise."""
     bench = spec.bench
     return {
         "cell": cell,
-        "iref": _number(bench["reference_current"]),
+        "iref": "{iref}" if "iref" in spec.bench_params else _number(bench["reference_current"]),
         "vcm": _number(bench["common_mode"]),
-        "load": _number(bench["load"]),
+        "load": "{cload}" if "cload" in spec.bench_params else _number(bench["load"]),
         "step_low": _number(bench["step_low"]),
         "step_high": _number(bench["step_high"]),
         "edge": _number(bench["edge"]),

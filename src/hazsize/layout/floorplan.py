@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from hazsize import record, topology
+from hazsize.kit import SPACING
 from hazsize.layout.geometry import LayoutError, Pin, Rect, cut, half, nm, reach_to, um_text
 from hazsize.layout.primitives import (DUMMY, ENCLOSE, Role, common_centroid, centroid_offset, interleave, mim_block,
                                        mos_block, resistor_block, unit_pitch)
@@ -39,13 +40,44 @@ def roles_of(sizing):
     return {block: dict(sorted(letters.items())) for block, letters in found.items()}
 
 
+def bridged(rects, x0):
+    """(rectangle, bridges) for each cut onto a line at x0. Met2 wires that lie closer than met2's spacing above or
+    below each other, without touching, are joined by a bridge under the line, which takes their one cut. Wires
+    from blocks on the two sides of the channel can end at nearly the same height, and a gap under the spacing
+    between two pieces of one net breaks met2.2 all the same. Every other rectangle keeps its own cut."""
+    wires = sorted((rect for rect in rects if rect.layer == "m2"), key=lambda rect: (rect.y0, rect.y1))
+    clusters = []
+    for wire in wires:
+        if clusters and wire.y0 - max(rect.y1 for rect in clusters[-1]) < SPACING["m2"]:
+            clusters[-1].append(wire)
+        else:
+            clusters.append([wire])
+    found = []
+    for cluster in clusters:
+        top = cluster[0].y1
+        gapped = False
+        for wire in cluster[1:]:
+            gapped = gapped or wire.y0 > top
+            top = max(top, wire.y1)
+        if not gapped:
+            found += [(wire, []) for wire in cluster]
+            continue
+        bridge = Rect("m2", x0, min(wire.y0 for wire in cluster), x0 + LINE, top, cluster[0].net)
+        found.append((bridge, [bridge]))
+    return found + [(rect, []) for rect in rects if rect.layer != "m2"]
+
+
 def line_between(rects, x0, net, above=0, below=0):
-    """A met3 line at x0 running over every given rectangle, with a cut onto each."""
+    """A met3 line at x0 running over every given rectangle, with a cut onto each. Met2 wires closer than the
+    spacing are joined under the line first, and take one cut."""
     y0 = min(rect.y0 for rect in rects) - below
     y1 = max(rect.y1 for rect in rects) + above
     line = Rect("m3", x0, y0, x0 + LINE, y1, net)
-    cuts = [cut("via2" if rect.layer == "m2" else "via3", rect if rect.layer == "m2" else line,
-                line if rect.layer == "m2" else rect, net) for rect in rects]
+    cuts = []
+    for rect, added in bridged(rects, x0):
+        cuts += added
+        cuts.append(cut("via2" if rect.layer == "m2" else "via3", rect if rect.layer == "m2" else line,
+                        line if rect.layer == "m2" else rect, net))
     return line, cuts
 
 @dataclass

@@ -22,7 +22,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 | src/hazsize | the package: the kit's facts (kit.py), a design's paths (design.py), the amplifier's topology (topology.py), spec and record readers, corner headers, equation engine, gm/ID table sweep and lookups, hand sizing, bench runs on a record's schematic, prediction check, optimizer, record check, netlist writer, bench writer, layout check, ngspice runner, command line |
 | src/hazsize/layout | the layout generator: geometry, primitives (unit rows with dummies, rings, MiM array, resistor), the op-amp's floorplan, and the Magic back end |
 | src/hazsize/benches | bench templates (op, loop, slew) |
-| specs | the specs of the designs, with the bench conditions; miller_opamp is the default |
+| specs | the specs of the designs, with the bench conditions: miller_opamp (the default, 5 pF), miller_opamp_2p (a fast buffer for 2 pF) and miller_opamp_10p (a low-power amplifier for 10 pF) |
 | designs | a folder a design, with the sizing record and, for a signed-off design, the committed netlist and LEF |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults in tests/faults |
@@ -30,7 +30,7 @@ The project needs these tools on PATH: ngspice, Magic 8.3 with the sky130A PDK u
 
 ## Designs
 
-A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. A spec in tests/cases is found when specs/ has none of that name. Five of them, buffer_1p, amp_7p, amp_20p, heavy_load and light_fast, are the test designs of the sizing study (doc/own_spec.rst). Each has a record, a committed netlist and LEF in designs/ and a configuration in signoff/ written by `hazsize configuration SPEC --write`, so CI signs them off with the default design. doc/own_spec.rst takes a new spec through every step.
+A design is one name shared by its spec (specs/NAME.toml, whose `design` key is NAME), its folder (designs/NAME, with the sizing record, the netlist and the LEF), its sign-off configuration (signoff/NAME.toml) and its build folder (build/NAME). Every make rule takes `DESIGN=NAME` (miller_opamp when it is not given), and every hazsize command takes the spec and finds the rest from it. The two sizes miller_opamp_2p and miller_opamp_10p have locked limits of their own, whose every corner gives the load and the reference current as the parameters cload and iref. Their benches read those parameters, the spec reader refuses a spec whose load or reference current differs from them, and their configurations, written by `hazsize configuration SPEC --write`, give the project's corner ss_hot_low_rc_low the same parameters. Each size's record was written by `hazsize size SPEC` alone, with the default seed and trial count (doc/optimizer.rst). A spec in tests/cases is found when specs/ has none of that name. Five of them, buffer_1p, amp_7p, amp_20p, heavy_load and light_fast, are the test designs of the sizing study (doc/own_spec.rst). Each has a record, a committed netlist and LEF in designs/ and a configuration in signoff/ written by `hazsize configuration SPEC --write`, so CI signs them off with the default design. doc/own_spec.rst takes a new spec through every step.
 
 ## Commands
 
