@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Rows U1 to U9 come from a reading of what landed for those rows and from a second mutation draw on the own checks and benches (seed 20261226, 40 mutants), and row U10 from signing off the test designs. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Rows U1 to U9 come from a reading of what landed for those rows and from a second mutation draw on the own checks and benches (seed 20261226, 40 mutants), row U10 from signing off the test designs, and rows U12 to U14 from sizing and signing off the two locked sizes miller_opamp_2p and miller_opamp_10p. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,21 @@ Each finding of the plan's design review is kept here with the test or run that 
      - A spec may hold its trials to a larger phase margin above the limit (``[optimizer] phase_margin_deg``), and the default spec asks for 10 deg (doc/optimizer.rst).
      - the spec's margin just inside and past its range; a trial just past the larger margin; sign-off of the default design after extraction
      - yes. tests/test_spec.py holds the spec's margin just inside and past its range, and tests/test_optimize.py a trial just past the larger margin. The default design's record sized with 10 deg measured 71.34 deg at sf_cold_low on the schematic and 65.24 deg after extraction, and its sign-off ended in SIGNOFF PASS (``make`` at commit b0ec157, doc/signoff.rst).
+   * - U12
+     - The first records of the two sizes, sized with the optimizer's 5 deg, passed sign-off with under 2 deg of phase margin to spare: RC extraction took 9.7 deg from the 2 pF size (71.49 to 61.79 deg) and 7.2 deg from the 10 pF size (68.93 to 61.76 deg), both at sf_cold_low.
+     - medium
+     - Each size's spec holds its trials further above the limit (``[optimizer] phase_margin_deg``): 15 deg for miller_opamp_2p and 10 deg for miller_opamp_10p (doc/optimizer.rst, The two sizes' records).
+     - sign-off of each size after extraction
+     - yes. The records sized so keep 81.59 deg and 63.27 deg at sf_cold_low after extraction, and both sizes end in SIGNOFF PASS (doc/signoff.rst, The two sizes). The 2 pF size's unity-gain frequency then has the least room, 20.91 MHz against 20 MHz.
+   * - U13
+     - The 10 pF size's record drew two met2 wires of stage1, the mirror's and the one from Rc's lower end, to the channel's stage1 line 35 nm apart, and sign-off's DRC failed met2.2 (KLayout and Magic), while LVS passed.
+     - high
+     - Met2 wires that reach one channel line closer than met2's spacing without touching are joined by a bridge under the line, with one cut (the floorplan's ``bridged``).
+     - the bridge just under and at the spacing, wires that touch or overlap, a third wire; Magic DRC of that record with and without the bridge
+     - yes. tests/test_layout.py holds each case, and the record, kept in tests/cases as sizing_near_wires.toml, passes Magic's DRC with the bridge and fails met2.2 alone without it. No other committed record's layout changes.
+   * - U14
+     - The slew bench's 5 ns step read the 2 pF size's extracted falling edge at sf_cold_low as 12.33 V/us, where the same deck at 0.5 ns reads 17.99 V/us, since ngspice drew a stall in the rebound after the feed-through at the coarse step.
+     - medium
+     - none yet. A 1 ns step reads within 0.4% of 0.5 ns on that deck but took 34 s against 7.4 s, and every record's stored slew figures would move with the bench, so every design would be sized again.
+     - the slew deck at 5 ns against 0.5 ns on the 2 pF size's record
+     - no. tests/test_benches.py holds that case on the schematic (1.1% under) as a listed miss, and signoff/pending lists the extracted reading (hazsize:slew:print_step). The low reading errs on the safe side of the limit.

@@ -225,6 +225,47 @@ These were the attempts, all with seed 7 on 8 cores:
 
 signoff/pending keeps the target as an own row with the best figure.
 
+The two sizes' records
+----------------------
+
+The two other locked sizes, miller_opamp_2p (2 pF, 10 uA reference) and miller_opamp_10p (10 pF, 5 uA), were sized by ``hazsize size specs/NAME.toml`` alone, with the default 120 trials and seed 7, which each record's header names. Neither needed a change to the method: each study found a feasible trial within the default count. The first run of each wrote its record into designs/NAME on four workers, and the later ones into scratch folders (``--out``, ``--study`` and ``--runs``, which do not change the record) on four or six. The committed records are the files that the runs marked committed wrote. All five ran on the working tree that became commit 2213f62, whose optimizer, benches and corners they used. On a clone of commit 2213f62, ``hazsize size specs/NAME.toml --workers 3`` (with ``--out``, ``--study``, ``--runs`` and the tables of the working tree, both sizes at once on six cores, about 11 minutes) wrote both committed records again byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Phase margin held above the limit
+     - First feasible trial
+     - Best trial and current at the worst corner
+     - After RC extraction
+   * - miller_opamp_2p, spec without an [optimizer] table
+     - 5 deg
+     - 27
+     - 27, 191.6 uA
+     - SIGNOFF PASS, with 61.79 deg at sf_cold_low (71.49 deg on the schematic)
+   * - miller_opamp_2p, ``phase_margin_deg = 10``
+     - 10 deg
+     - 27
+     - 27, 191.6 uA, the same record byte for byte
+     - as above
+   * - miller_opamp_2p, ``phase_margin_deg = 15`` (committed)
+     - 15 deg
+     - 53
+     - 53, 198.8 uA
+     - see doc/signoff.rst
+   * - miller_opamp_10p, spec without an [optimizer] table
+     - 5 deg
+     - 0
+     - 61, 71.3 uA
+     - SIGNOFF PASS, with 61.76 deg at sf_cold_low (68.93 deg on the schematic)
+   * - miller_opamp_10p, ``phase_margin_deg = 10`` (committed)
+     - 10 deg
+     - 19
+     - 19, 83.9 uA
+     - see doc/signoff.rst
+
+The first records of both sizes passed sign-off, but RC extraction took 9.7 deg and 7.2 deg of phase margin at sf_cold_low, which left under 2 deg above the limit. The default design had already lost 7.6 deg there and failed (design review U11), so each size's spec now holds its trials further above the limit: 10 deg for miller_opamp_10p, as for the default design, and 15 deg for miller_opamp_2p, whose 2 pF load makes the layout's own capacitance count for more. The larger margin costs 7.2 uA on the 2 pF size and 12.6 uA on the 10 pF size, well inside their supply limits of 250 uA and 120 uA.
+
 Benchmark
 ---------
 

@@ -113,6 +113,221 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
 
 The phase margin at sf_cold_low has the least room. Against the record's own schematic figures, extraction costs 6.1 deg of phase margin there (71.34 to 65.24 deg) and 0.63 MHz of unity-gain frequency at ss_hot_low_rc_low (11.99 to 11.36 MHz), and moves the slew and the current by 6% or less. The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because the record sized with 5 deg lost 7.6 deg to extraction at the same corner and failed (design review U11).
 
+The two sizes
+-------------
+
+The locked specification has two more sizes of the same amplifier, each with limits of its own: miller_opamp_2p, a fast buffer for a 2 pF load with a 10 uA reference, and miller_opamp_10p, a low-power amplifier for a 10 pF load with a 5 uA reference. Every corner of their limits gives the load and the reference current as the parameters cload and iref, which the benches read, and the project's corner ss_hot_low_rc_low carries the same values in each configuration. Each is signed off on Magic's RC extraction like the default design, with the same eight faults planted on its own record and layout. The records are those of doc/optimizer.rst (The two sizes' records). The figures below come from ``make DESIGN=NAME`` (``signoff run signoff/NAME.toml``) on the working tree that became commit 2213f62, and each run ended in SIGNOFF PASS with all eight faults caught. .ci/run on a clean clone of commit 2213f62 (on two cores) signed both off again with the same figures to every printed digit (doc/ci_times.rst).
+
+miller_opamp_2p
+~~~~~~~~~~~~~~~
+
+The 2 pF size draws 198.7 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -4.60 mV to 3.75 mV, a mean of -0.42 mV and a sigma of 1.39 mV. The layout is 12,025 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+   * - DC gain (dB)
+     - 77.00
+     - 75.40
+     - 77.63
+     - 78.57
+     - 74.31
+     - 75.40
+   * - UGF (MHz)
+     - 35.67
+     - 24.04
+     - 46.68
+     - 57.08
+     - 23.23
+     - 20.91
+   * - Phase margin (deg)
+     - 92.73
+     - 97.21
+     - 88.60
+     - 81.59
+     - 91.69
+     - 81.98
+   * - Rise slew (V/us)
+     - 24.00
+     - 20.52
+     - 26.68
+     - 23.46
+     - 22.93
+     - 26.50
+   * - Fall slew (V/us)
+     - 17.66
+     - 15.55
+     - 18.77
+     - 12.33
+     - 18.34
+     - 21.03
+   * - Supply current (uA)
+     - 193.5
+     - 191.7
+     - 196.4
+     - 188.2
+     - 198.7
+     - 191.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - dc_gain
+     - at least 70 dB
+     - 74.31 dB
+     - fs_hot_high
+     - 4.3 dB
+   * - unity_gain_frequency
+     - at least 20 MHz
+     - 20.91 MHz
+     - ss_hot_low_rc_low
+     - 0.91 MHz (4.6%)
+   * - phase_margin
+     - at least 60 deg
+     - 81.59 deg
+     - sf_cold_low
+     - 21.6 deg
+   * - slew_rise
+     - at least 10 V/us
+     - 20.52 V/us
+     - ss_hot_low
+     - 10.5 V/us (105%)
+   * - slew_fall
+     - at least 10 V/us
+     - 12.33 V/us
+     - sf_cold_low
+     - 2.3 V/us (23%)
+   * - supply_current
+     - at most 250 uA
+     - 198.7 uA
+     - fs_hot_high
+     - 51.3 uA (21%)
+   * - offset
+     - within 6 mV
+     - 4.60 mV
+     - tt, 30 samples
+     - 1.40 mV
+
+The unity-gain frequency at ss_hot_low_rc_low has the least room. Extraction costs it 1.47 MHz there (22.38 MHz on the record's schematic), 6.6%, more than the default design loses, since the layout's own capacitance is a larger part of a 2 pF load. The phase margin has 21.6 deg of room: the spec holds this size's trials 15 deg above the limit on the schematic, because the record sized with the optimizer's 5 deg lost 9.7 deg to extraction at sf_cold_low (doc/optimizer.rst).
+
+The falling slew at sf_cold_low reads 12.33 V/us after extraction against 19.50 V/us on the schematic, and most of that gap is the bench's 5 ns step. The extracted output dips through Cc to 0.56 V, past the far level, within 3 ns of the input edge, rebounds to 0.85 V and then slews. At the 5 ns step ngspice draws a stall at about 0.74 V where a 0.5 ns step draws a steady fall, and the bench reads the last ramp from there. The same deck with its step set to 0.5 ns reads 17.99 V/us and at 1 ns 17.93 V/us (the sf_cold_low deck of ``signoff sim signoff/miller_opamp_2p.toml slew --corner sf_cold_low`` on the working tree of commit 2213f62, run again with only its step changed). The figure that sign-off judges is the low one, and the row is met with it. The 5 ns step stays a listed miss (hazsize:slew:print_step).
+
+miller_opamp_10p
+~~~~~~~~~~~~~~~~
+
+The 10 pF size draws 83.9 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -3.11 mV to 2.31 mV, a mean of -0.40 mV and a sigma of 0.90 mV. The layout is 11,243 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+   * - DC gain (dB)
+     - 82.58
+     - 78.74
+     - 83.54
+     - 83.97
+     - 80.06
+     - 78.74
+   * - UGF (MHz)
+     - 12.19
+     - 8.69
+     - 15.29
+     - 16.63
+     - 8.06
+     - 6.84
+   * - Phase margin (deg)
+     - 70.66
+     - 76.92
+     - 67.59
+     - 63.27
+     - 75.85
+     - 71.99
+   * - Rise slew (V/us)
+     - 4.76
+     - 4.53
+     - 4.90
+     - 4.73
+     - 4.74
+     - 4.83
+   * - Fall slew (V/us)
+     - 4.46
+     - 3.94
+     - 5.15
+     - 4.37
+     - 4.53
+     - 5.00
+   * - Supply current (uA)
+     - 82.3
+     - 82.8
+     - 83.4
+     - 80.5
+     - 83.9
+     - 82.8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - dc_gain
+     - at least 70 dB
+     - 78.74 dB
+     - ss_hot_low
+     - 8.7 dB
+   * - unity_gain_frequency
+     - at least 5 MHz
+     - 6.84 MHz
+     - ss_hot_low_rc_low
+     - 1.84 MHz (37%)
+   * - phase_margin
+     - at least 60 deg
+     - 63.27 deg
+     - sf_cold_low
+     - 3.3 deg
+   * - slew_rise
+     - at least 3 V/us
+     - 4.53 V/us
+     - ss_hot_low
+     - 1.53 V/us (51%)
+   * - slew_fall
+     - at least 3 V/us
+     - 3.94 V/us
+     - ss_hot_low
+     - 0.94 V/us (31%)
+   * - supply_current
+     - at most 120 uA
+     - 83.9 uA
+     - fs_hot_high
+     - 36.1 uA (30%)
+   * - offset
+     - within 6 mV
+     - 3.11 mV
+     - tt, 30 samples
+     - 2.89 mV
+
+The phase margin at sf_cold_low has the least room. Extraction costs 6.8 deg there (70.06 deg on the record's schematic), and the spec holds this size's trials 10 deg above the limit, because the record sized with 5 deg lost 7.2 deg at the same corner and kept only 1.8 deg (doc/optimizer.rst). The first layout of this record broke met2.2 where two stage1 wires met the channel line 35 nm apart; the floorplan now joins such wires (design review U13).
+
 Slew measurement
 ----------------
 
