@@ -230,8 +230,8 @@ Each finding of the plan's design review is kept here with the test or run that 
      - the bridge just under and at the spacing, wires that touch or overlap, a third wire; Magic DRC of that record with and without the bridge
      - yes. tests/test_layout.py holds each case, and the record, kept in tests/cases as sizing_near_wires.toml, passes Magic's DRC with the bridge and fails met2.2 alone without it. No other committed record's layout changes.
    * - U14
-     - The slew bench's 5 ns step read the 2 pF size's extracted falling edge at sf_cold_low as 12.33 V/us, where the same deck at 0.5 ns reads 17.99 V/us, since ngspice drew a stall in the rebound after the feed-through at the coarse step.
+     - The slew bench's 5 ns step read the 2 pF size's extracted falling edge at sf_cold_low as 12.33 V/us, where the same deck at 0.5 ns reads 17.99 V/us, since ngspice drew a stall in the rebound after the feed-through at the coarse step (the runs of doc/signoff.rst, miller_opamp_2p).
      - medium
-     - none yet. A 1 ns step reads within 0.4% of 0.5 ns on that deck but took 34 s against 7.4 s, and every record's stored slew figures would move with the bench, so every design would be sized again.
+     - none yet. A 1 ns step reads within 0.4% of 0.5 ns on that deck but took 34 s against 7.4 s (one-off runs of that deck at commit 2213f62, while other runs shared the machine), and every record's stored slew figures would move with the bench, so every design would be sized again.
      - the slew deck at 5 ns against 0.5 ns on the 2 pF size's record
      - no. tests/test_benches.py holds that case on the schematic (1.1% under) as a listed miss, and signoff/pending lists the extracted reading (hazsize:slew:print_step). The low reading errs on the safe side of the limit.

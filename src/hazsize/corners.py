@@ -48,14 +48,12 @@ class Corner:
 
     def __post_init__(self):
         where = f"corner {self.name}"
-        pairs = self.params.items() if isinstance(self.params, dict) else self.params
-        if not isinstance(pairs, (tuple, list, type({}.items()))):
+        pairs = tuple(self.params.items()) if isinstance(self.params, dict) else self.params
+        if not isinstance(pairs, (tuple, list)) or not all(isinstance(pair, tuple) and len(pair) == 2
+                                                            for pair in pairs):
             raise CornerError(f"{where}: params must be a table of names and numbers, not {self.params!r}")
         checked = []
-        for pair in pairs:
-            if not isinstance(pair, tuple) or len(pair) != 2:
-                raise CornerError(f"{where}: params must be a table of names and numbers, not {self.params!r}")
-            key, value = pair
+        for key, value in pairs:
             if not isinstance(key, str) or not re.fullmatch(r"[A-Za-z_]\w*", key):
                 raise CornerError(f"{where}: parameter name {key!r} must be a letter or _ and then letters, digits "
                                   f"and _")
@@ -146,7 +144,7 @@ def every(spec, config):
         value = spec.bench[key]
         for corner in added:
             given = param(corner, name)
-            if given is None or not math.isclose(given, value, rel_tol=PARAM_TOLERANCE, abs_tol=0):
+            if given is None or not same_value(given, value):
                 shown = "none" if given is None else f"{given:g}"
                 raise CornerError(f"{config}: corner {corner.name} has {name} {shown}, and the limits of "
                                   f"{spec.source} give every corner {name} = {value:g}, which the benches read")
@@ -232,6 +230,11 @@ def header(corner, pdk_root=None, seed=None):
         lines.append(f".param vdd={corner.vdd:g}")
     lines += [f".param {key}={value:.10g}" for key, value in corner.params]
     return lines
+
+
+def same_value(given, value):
+    """Whether a corner parameter is the spec's value, within PARAM_TOLERANCE of it."""
+    return math.isclose(given, value, rel_tol=PARAM_TOLERANCE, abs_tol=0)
 
 
 def param(corner, name):

@@ -201,7 +201,7 @@ def _bench_params(corners, bench, limits, source):
                 raise SpecError(f"{limits}: corner {corner_name} gives no {name}, and other corners give one")
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise SpecError(f"{limits}: corner {corner_name} has {name} {value!r}, not a number")
-            if not math.isclose(value, bench[key], rel_tol=corner_tables.PARAM_TOLERANCE, abs_tol=0):
+            if not corner_tables.same_value(value, bench[key]):
                 unit = BENCH[key]
                 raise SpecError(f"{source}: [bench] {key} is {bench[key]:g} {unit}, and the limits {limits} give "
                                 f"{name} = {value:g} {unit} at corner {corner_name}; the spec follows its limits")
