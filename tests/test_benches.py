@@ -470,15 +470,17 @@ def test_written_decks_carry_conditions(which, tmp_path):
     conditions = spec.read(SPEC) if which == "default" else changed_spec()
     bench = conditions.bench
     decks = {path.stem: path.read_text() for path in benches.write(conditions, "miller_opamp", tmp_path)}
-    assert set(decks) == set(FIGURES)
+    assert set(decks) == set(benches.NAMES)
 
     for name, text in decks.items():
         assert "@" not in text
         assert float(element(text, "Cload")[3]) == pytest.approx(bench["load"])
         assert float(element(text, "Iref")[3]) == pytest.approx(bench["reference_current"])
         assert element(text, "Xdut")[-1] == "miller_opamp"
-    for name in ("op", "loop"):
-        assert float(element(decks[name], "Vcm")[3]) == pytest.approx(bench["common_mode"])
+    for name in ("op", "loop", "cmrr", "psrr", "noise"):
+        source = element(decks[name], "Vcm")
+        level = source[4] if source[3] == "dc" else source[3]
+        assert float(level) == pytest.approx(bench["common_mode"]), name
         assert float(element(decks[name], ".nodeset")[1].removeprefix("v(out)=")) == pytest.approx(bench["common_mode"])
     assert float(element(decks["slew"], ".nodeset")[1].removeprefix("v(out)=")) == pytest.approx(bench["step_low"])
 
@@ -501,7 +503,7 @@ def test_changed_spec_differs_from_default():
 def test_size_benches_take_the_corner_params(name):
     values = benches.conditions(spec.read(SIZE_SPECS[name]), name)
     assert values["load"] == "{cload}" and values["iref"] == "{iref}"
-    for bench in FIGURES:
+    for bench in benches.NAMES:
         text = benches.fill(benches.template(bench), values, f"{bench}.sp")
         assert f"Cload out vss {{cload}}" in text and "Iref ibias vss {iref}" in text
 

@@ -4,7 +4,15 @@ import re
 from importlib import resources
 from pathlib import Path
 
-NAMES = ("op", "loop", "slew")
+NAMES = ("op", "loop", "slew", "cmrr", "psrr", "noise")
+
+# Frequencies (Hz) of the stretch rows. CMRR is read at DC as the loop bench reads its gain, and PSRR and the
+# input noise at the 1 kHz that their rows name.
+CMRR_FREQUENCY = 0.1
+PSRR_FREQUENCY = 1e3
+NOISE_FREQUENCY = 1e3
+# a rejection ratio above this (dB) is an output that did not move
+RATIO_CEILING_DB = 200
 
 # Slew bench timing (s). The step rises after STEP_DELAY, stays high for STEP_WIDTH after its edge and the run ends
 # STEP_SETTLE after the falling edge starts. slew.sp works out every sample time and window from these.
@@ -39,6 +47,10 @@ def conditions(spec, cell):
         "step_delay": _number(STEP_DELAY),
         "step_width": _number(STEP_WIDTH),
         "step_settle": _number(STEP_SETTLE),
+        "cmrr_hz": _number(CMRR_FREQUENCY),
+        "psrr_hz": _number(PSRR_FREQUENCY),
+        "noise_hz": _number(NOISE_FREQUENCY),
+        "ratio_ceiling_db": _number(RATIO_CEILING_DB),
     }
 
 
