@@ -75,6 +75,19 @@ signoff: views layout
 	$(HAZSIZE) configuration $(SPEC)
 	signoff run $(CONFIG)
 
+# Two studies on the extracted netlist, outside CI, each writing its report into doc/: op, loop and slew at every
+# crossing of process, supply, temperature and passives, and the input common-mode range at every sign-off corner.
+# Each runs 4 simulations at once unless WORKERS is given.
+.PHONY: crossings common-mode
+
+crossings: layout
+	signoff extract $(CONFIG)
+	$(HAZSIZE) crossings $(SPEC)$(if $(WORKERS), --workers $(WORKERS))
+
+common-mode: layout
+	signoff extract $(CONFIG)
+	$(HAZSIZE) common-mode $(SPEC)$(if $(WORKERS), --workers $(WORKERS))
+
 test: $(VENV)/installed
 	PYTHONPATH=src $(PY) -m pytest -q
 

@@ -321,9 +321,9 @@ def test_slope_just_below_the_input_edge_is_read(rise_time, fall_time, condition
         strict=True, reason="the 5 ns step reads buffer_1p's falling edge at ss_hot_low 6% under a 0.5 ns step "
                             "(48.8 against 51.9 V/us), since its band passes in about 10 ns")),
     pytest.param("miller_opamp_2p", "sf_cold_low", marks=pytest.mark.xfail(
-        strict=True, reason="the 5 ns step reads the 2 pF size's falling edge at sf_cold_low 1.1% under a 0.5 ns "
-                            "step on the schematic (19.50 against 19.72 V/us), and 31% under on the extracted "
-                            "netlist (12.33 against 17.99 V/us), where the output dips past the far level through "
+        strict=True, reason="the 5 ns step reads the 2 pF size's falling edge at sf_cold_low 0.9% under a 0.5 ns "
+                            "step on the schematic (27.95 against 28.21 V/us), and 3.4% under on the extracted "
+                            "netlist (24.34 against 25.20 V/us), where the output dips past the far level through "
                             "Cc and rebounds before it slews")),
 ])
 def test_slew_print_step_against_a_fine_one(name, corner_name, tmp_path):

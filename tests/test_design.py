@@ -170,6 +170,26 @@ def test_written_configuration_corner_carries_the_limits_params(name, load, iref
     assert f'cap = "low"\nparams = {{cload = {load}, iref = {iref}}}\n' in text
 
 
+@pytest.mark.parametrize("name, params", [("miller_opamp", ""), ("miller_opamp_10p", "params = {cload = 1e-11, iref = 5e-06}\n")])
+def test_written_configuration_keeps_the_spec_crossings(name, params, tmp_path):
+    """A crossing of the spec follows the project's corner, with the same parameters, and the optimizer's corners
+    read it back from the written file."""
+    from hazsize import corners
+
+    source = ROOT / "specs" / f"{name}.toml"
+    text = source.read_text() + ('\n[[crossing]]\nname = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\n'
+                                 'temp = -40\nres = "high"\ncap = "high"\n')
+    conditions = spec.parse(text, str(source), source.parent)
+    written_text = design.configuration_text(design.Design(name, Path("specs", f"{name}.toml"), ROOT), conditions)
+    assert ('name = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\ntemp = -40\nres = "high"\ncap = "high"\n'
+            + params) in written_text
+    assert written_text.index('name = "ss_hot_low_rc_low"') < written_text.index('name = "fs_cold_high_rc_high"')
+    config = tmp_path / "config.toml"
+    config.write_text(written_text)
+    names = [corner.name for corner in corners.every(conditions, config)]
+    assert names[-2:] == ["ss_hot_low_rc_low", "fs_cold_high_rc_high"]
+
+
 def test_written_configuration_plants_the_fixed_faults(tmp_path):
     paths, conditions = written(tmp_path)
     text = design.write_configuration(paths, conditions)[0].read_text()

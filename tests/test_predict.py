@@ -183,31 +183,22 @@ def check_committed(corner_name, root):
     return predict.check(record.read(RECORD), conditions, corner, root / "tables", root / "check")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: on the committed record the engine's phase margin at tt reads 92.64 deg "
-                          "against ngspice's 82.98 deg, 9.67 deg past the 8 deg bound")
 def test_committed_record_meets_every_bound_at_tt(committed_at_tt):
     _, rows = committed_at_tt
     assert [row.name for row in rows if not row.met] == []
 
 
-# At ff_cold_high the committed record's falling edge is set by the first stage alone, which the engine read as the
-# lesser of its two terms until it gave each edge its own (8.27 against 11.34 V/us at commit ba302b7).
+# At ff_cold_high the falling edge of the record of commit ba302b7 was set by the first stage alone, which the engine
+# read as the lesser of its two terms until it gave each edge its own (8.27 against 11.34 V/us).
 @pytest.mark.parametrize("corner_name", [
     "ss_hot_low",
-    pytest.param("ff_cold_high", marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="listed miss: on the committed record the engine's phase margin at ff_cold_high reads 91.06 deg "
-               "against ngspice's 79.21 deg, 11.85 deg past the 8 deg bound")),
+    "ff_cold_high",
 ])
 def test_committed_record_meets_every_bound_at_other_corners(corner_name, tmp_path):
     _, rows = check_committed(corner_name, tmp_path)
     assert [row.name for row in rows if not row.met] == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the engine's phase margin at tt, 92.64 deg, lies 9.67 deg above the 82.98 deg "
-                          "that the optimizer stored")
 def test_committed_record_against_its_stored_figures(committed_at_tt):
     # the engine against the figures that the optimizer's simulation stored in the record, apart from this run
     prediction, _ = committed_at_tt

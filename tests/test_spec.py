@@ -314,3 +314,43 @@ def test_garbled_size_limits(tmp_path, old, new, message):
 def test_size_limits_without_any_params(tmp_path):
     text = SIZE_LIMITS.replace("params = {cload = 2e-12, iref = 10e-6}\n", "")
     assert with_size_limits(tmp_path, text).bench_params == frozenset()
+
+
+# crossings of the study kept as corners of the configuration
+
+CROSSING = '\n[[crossing]]\nname = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\ntemp = -40\nres = "high"\ncap = "high"\n'
+
+
+def test_crossing_read_from_the_spec():
+    conditions = spec.parse(TEXT + CROSSING, "edited", SPEC.parent)
+    (crossing,) = conditions.crossings
+    assert (crossing.name, crossing.process, crossing.vdd, crossing.temp) == ("fs_cold_high_rc_high", "fs", 3.6, -40)
+    assert (crossing.res, crossing.cap, crossing.params) == ("high", "high", ())
+    assert spec.read(SPEC).crossings == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 3.6", "vdd = 3.61", "crossing fs_cold_high_rc_high has vdd 3.61, outside the supply range"),
+    ("temp = -40", "temp = -40.5", "crossing fs_cold_high_rc_high has temp -40.5, outside the temperature range"),
+    ('name = "fs_cold_high_rc_high"', 'name = "ss_hot_low"', "crossing ss_hot_low takes the name of another corner"),
+    ('name = "fs_cold_high_rc_high"', 'name = "ss_hot_low_rc_low"', "takes the name of another corner"),
+    ('cap = "high"\n', "", "crossing 1 has no cap"),
+    ('cap = "high"\n', 'cap = "high"\nparams = {cload = 5e-12}\n', "crossing 1 has unknown key params"),
+    ('process = "fs"', 'process = "nokit"', "process 'nokit' is not one of"),
+    ('vdd = 3.6', 'vdd = "3.6 V"', "vdd must be a number"),
+])
+def test_crossing_refused(old, new, message):
+    text = TEXT + CROSSING.replace(old, new)
+    with pytest.raises(spec.SpecError, match=message):
+        spec.parse(text, "edited", SPEC.parent)
+
+
+def test_crossing_on_the_ends_of_the_ranges():
+    text = TEXT + CROSSING.replace("vdd = 3.6", "vdd = 3.0").replace("temp = -40", "temp = 125")
+    (crossing,) = spec.parse(text, "edited", SPEC.parent).crossings
+    assert (crossing.vdd, crossing.temp) == (3.0, 125)
+
+
+def test_two_crossings_of_one_name():
+    with pytest.raises(spec.SpecError, match="crossing fs_cold_high_rc_high takes the name of another corner"):
+        spec.parse(TEXT + CROSSING + CROSSING, "edited", SPEC.parent)

@@ -2,10 +2,14 @@
 
 import argparse
 import dataclasses
+import shlex
+import shutil
 import sys
+import traceback
 from pathlib import Path
 
-from hazsize import benches, corners, design, engine, layout, netlist, ngspice, predict, record, sizing, spec, tables
+from hazsize import (benches, common_mode, corners, crossings, design, engine, layout, netlist, ngspice, predict,
+                     record, sizing, spec, study, tables)
 
 
 def _design(args):
@@ -180,6 +184,96 @@ def cmd_predict(args):
         raise predict.PredictionError(f"{predict.MISSED}: {', '.join(missed)}")
 
 
+def _study_inputs(args, step):
+    """The design, the spec, every sign-off corner, the extracted netlist's path and text, and a cleared run folder."""
+    if args.workers < 1:
+        raise study.StudyError(f"--workers {args.workers}: a study needs 1 run at once or more")
+    paths, conditions = _design(args)
+    config = args.config or design.configuration(paths)
+    every_corner = corners.every(conditions, config)
+    netlist_path = args.netlist or paths.root / "build" / "extracted" / f"{paths.name}.spice"
+    text = study.extracted(netlist_path, paths.name, paths.config)
+    batch = args.runs or paths.runs(step)
+    if batch.exists():
+        shutil.rmtree(batch)
+    return paths, conditions, every_corner, netlist_path, text, batch
+
+
+def _signoff_values(paths):
+    return paths.root / "build" / "signoff" / paths.name / "spec" / "values.csv"
+
+
+def _crashed(name, error):
+    """Exit status 2, for a study that stopped before its report."""
+    known = (study.StudyError, record.RecordError, spec.SpecError, design.DesignError, benches.BenchError,
+             corners.CornerError, ngspice.NgspiceError, engine.EngineError)
+    if not isinstance(error, known):
+        traceback.print_exception(error, file=sys.stderr)
+    print(f"hazsize: {name}: {error}; no report written", file=sys.stderr)
+    return 2
+
+
+def cmd_crossings(args):
+    try:
+        paths, conditions, every_corner, netlist_path, text, batch = _study_inputs(args, "crossings")
+        values_path = args.signoff_values or _signoff_values(paths)
+        values = study.read_values(values_path) if values_path.is_file() else None
+        tree = study.tree(paths.root, [args.spec, paths.config, paths.root / "designs" / paths.name], paths.record)
+        result = crossings.run(conditions, paths.name, text, batch, every_corner, values, values_path,
+                               workers=args.workers)
+        command = shlex.join(["hazsize", *args.argv])
+        written = crossings.write(result, args.out or paths.root / "doc" / "crossings", paths.name, command, tree,
+                                  netlist_path, values_path, values is not None, args.workers)
+    except Exception as error:
+        return _crashed("crossings", error)
+
+    for row in result.rows:
+        found = crossings.worst(result.verdicts, row.name)
+        shown = f"{found.value:.4g} {row.unit} at {found.crossing}" if found else "no figure"
+        print(f"{row.name:22} {row.limit_text():22} worst {shown}")
+    for verdict in result.missed:
+        print(f"missed: {verdict.row.name} at {verdict.crossing}: {verdict.reason}")
+    for comparison in result.disagreed:
+        print(f"differs from sign-off: {comparison.row.name} at {comparison.corner}: {comparison.ours} against "
+              f"{comparison.theirs.value}")
+    if values is None:
+        print(f"no sign-off values at {values_path}, so no crossing is set beside sign-off")
+    for path in written:
+        print(path)
+    return 1 if result.missed or result.disagreed else 0
+
+
+def cmd_common_mode(args):
+    try:
+        paths, conditions, every_corner, netlist_path, text, batch = _study_inputs(args, "common-mode")
+        typical = common_mode.typical(every_corner)
+        prediction = common_mode.engine_range(_record(args, paths), conditions, typical, args.tables)
+        tree = study.tree(paths.root, [args.spec, paths.config, paths.root / "designs" / paths.name], paths.record)
+        values_path = args.signoff_values or _signoff_values(paths)
+        values = study.read_values(values_path) if values_path.is_file() else None
+        result = common_mode.run(conditions, paths.name, text, every_corner, prediction, batch, values, values_path,
+                                 workers=args.workers)
+        command = shlex.join(["hazsize", *args.argv])
+        written = common_mode.write(result, args.out or paths.root / "doc" / "common_mode", paths.name, command,
+                                    tree, netlist_path, values_path, values is not None, args.workers)
+    except Exception as error:
+        return _crashed("common-mode", error)
+
+    for corner in every_corner:
+        print(f"{corner.name:20} op and loop {common_mode.span(result.ranges[corner.name])}, with slew "
+              f"{common_mode.span(result.final(corner.name))}")
+    for end in result.ends:
+        measured = "none" if end.measured is None else f"{end.measured:g} V"
+        print(f"engine's {end.side} end at {result.typical}: {end.predicted:.3f} V, measured {measured}")
+    if values is None:
+        print(f"no sign-off values at {values_path}, so no figure is set beside sign-off")
+    for miss in result.misses:
+        print(f"listed miss: {miss}")
+    for path in written:
+        print(path)
+    return 1 if result.misses else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="hazsize")
     commands = top.add_subparsers(dest="command", required=True)
@@ -244,11 +338,33 @@ def parser():
                             help="a figure held to its bound; every figure unless given, may repeat")
     prediction.add_argument("--tables", type=Path, default=Path("build", "tables"))
     prediction.add_argument("--runs", type=Path)
+
+    def study_options(subparser):
+        subparser.add_argument("--config", type=Path, help="sign-off configuration whose corners join the spec's")
+        subparser.add_argument("--netlist", type=Path, help="the extracted netlist; build/extracted/NAME.spice "
+                                                            "unless given")
+        subparser.add_argument("--out", type=Path, help="the report's folder")
+        subparser.add_argument("--runs", type=Path)
+        subparser.add_argument("--workers", type=int, default=4, help="ngspice runs at once (4 unless given)")
+        subparser.add_argument("--signoff-values", type=Path, help="spec/values.csv of a sign-off run; "
+                                                                   "build/signoff/NAME/spec/values.csv unless given")
+
+    crossing_study = command("crossings", cmd_crossings, "op, loop and slew at every crossing of process, supply, "
+                             "temperature and passives, on the extracted netlist")
+    study_options(crossing_study)
+
+    common_mode_study = command("common-mode", cmd_common_mode, "the input common-mode range at every sign-off "
+                                "corner, on the extracted netlist")
+    study_options(common_mode_study)
+    common_mode_study.add_argument("--record", type=Path)
+    common_mode_study.add_argument("--tables", type=Path, default=Path("build", "tables"))
     return top
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
+    args.argv = argv
     try:
         status = args.run(args)
     except (record.RecordError, spec.SpecError, design.DesignError, benches.BenchError, layout.LayoutError,

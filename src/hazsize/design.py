@@ -124,16 +124,19 @@ def configuration_text(design, conditions):
     for committed, built in ((f"designs/{name}/{name}.spice", f"build/{name}/views/{name}.spice"),
                              (f"designs/{name}/{name}.lef", f"build/{name}/{name}.lef")):
         lines += ["[[rebuilt]]", f'committed = "{committed}"', f'built = "{built}"', ""]
-    lines += ["# ss at the lowest supply and the highest temperature with res and cap low, which costs the most "
-              "phase margin",
-              "[[corner]]", 'name = "ss_hot_low_rc_low"', 'process = "ss"', f"vdd = {conditions.vdd_min:g}",
-              f"temp = {conditions.temp_max:g}", 'res = "low"', 'cap = "low"']
     # the benches read the load and the reference current from the corner where the limits give them there
     given = [f"{name} = {conditions.bench[key]:.10g}" for name, key in corners.BENCH_PARAMS.items()
              if name in conditions.bench_params]
-    if given:
-        lines.append(f"params = {{{', '.join(given)}}}")
-    lines.append("")
+    params = [f"params = {{{', '.join(given)}}}"] if given else []
+    lines += ["# ss at the lowest supply and the highest temperature with res and cap low, which costs the most "
+              "phase margin",
+              "[[corner]]", f'name = "{spec.PROJECT_CORNER}"', 'process = "ss"', f"vdd = {conditions.vdd_min:g}",
+              f"temp = {conditions.temp_max:g}", 'res = "low"', 'cap = "low"', *params, ""]
+    for crossing in conditions.crossings:
+        lines += ["# a crossing of the crossings study that missed a row, kept as a corner (doc/crossings.rst)",
+                  "[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',
+                  f"vdd = {crossing.vdd:g}", f"temp = {crossing.temp:g}", f'res = "{crossing.res}"',
+                  f'cap = "{crossing.cap}"', *params, ""]
     lines += fault_tables(design)
     return "\n".join(lines).rstrip("\n") + "\n"
 

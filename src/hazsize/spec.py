@@ -24,7 +24,11 @@ BENCH = {
     "slope_from": None,
     "slope_to": None,
 }
-TOP = {"design", "topology", "limits", "supply", "temperature", "bench", "optimizer"}
+TOP = {"design", "topology", "limits", "supply", "temperature", "bench", "optimizer", "crossing"}
+# a crossing of the crossings study that the design's configuration keeps as a corner of its own
+CROSSING = {"name", "process", "vdd", "temp", "res", "cap"}
+# the corner that the configuration always adds
+PROJECT_CORNER = "ss_hot_low_rc_low"
 # the optimizer's own margins, each optional: the phase margin above its limit at every corner (deg)
 OPTIMIZER = {"phase_margin_deg": None}
 TOPOLOGIES = {"two_stage_miller"}
@@ -53,6 +57,8 @@ class Spec:
     optimizer: dict = field(default_factory=dict)
     # the corner parameters (cload, iref) that the limits give and the benches read in place of the bench values
     bench_params: frozenset = frozenset()
+    # crossings kept as corners of the configuration, without the bench parameters, which the configuration adds
+    crossings: tuple = ()
 
 
 def quantity(text, unit, where):
@@ -164,6 +170,7 @@ def parse(text, source="spec", base=Path(".")):
                                 f"({low:g} to {high:g} {unit})")
 
     bench_params = _bench_params(corners, bench, limits, source)
+    crossings = _crossings(data.get("crossing", []), corners, ranges, source)
 
     return Spec(
         design=data["design"],
@@ -180,7 +187,36 @@ def parse(text, source="spec", base=Path(".")):
         limits=limits,
         optimizer=optimizer,
         bench_params=bench_params,
+        crossings=crossings,
     )
+
+
+def _crossings(tables, limit_corners, ranges, source):
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise SpecError(f"{source}: crossing must hold [[crossing]] tables only")
+    taken = {corner.get("name") for corner in limit_corners} | {PROJECT_CORNER}
+    found = []
+    for index, table in enumerate(tables, 1):
+        unknown = sorted(set(table) - CROSSING)
+        if unknown:
+            raise SpecError(f"{source}: crossing {index} has unknown key {unknown[0]}")
+        missing = sorted(key for key in CROSSING if key not in table)
+        if missing:
+            raise SpecError(f"{source}: crossing {index} has no {missing[0]}")
+        try:
+            corner = corner_tables.Corner(**table)
+        except corner_tables.CornerError as error:
+            raise SpecError(f"{source}: crossing {index}: {error}") from None
+        if corner.name in taken:
+            raise SpecError(f"{source}: crossing {corner.name} takes the name of another corner")
+        taken.add(corner.name)
+        for key, (kind, low, high, unit) in ranges.items():
+            value = getattr(corner, key)
+            if not low <= value <= high:
+                raise SpecError(f"{source}: crossing {corner.name} has {key} {value:g}, outside the {kind} range "
+                                f"({low:g} to {high:g} {unit})")
+        found.append(corner)
+    return tuple(found)
 
 
 def _bench_params(corners, bench, limits, source):
