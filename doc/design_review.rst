@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Rows U1 to U9 come from a reading of what landed for those rows and from a second mutation draw on the own checks and benches (seed 20261226, 40 mutants), row U10 from signing off the test designs, and rows U12 to U14 from sizing and signing off the two locked sizes miller_opamp_2p and miller_opamp_10p. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
+Each finding of the plan's design review is kept here with the test or run that must cover it, and whether that test exists in the repository yet. Rows R1 to R11 come from the first review of the plan. Rows S1 and S2 come from the second review, and were checked against the plan as it stands. Rows F1 and F2 are faults of the first cut, found when it was tried as a new user would. Rows T1 to T5 are faults of the optimized block and its own checks, found by trying it as a new user would, by a random mutation draw against the project's checks (seed 20261225, 40 mutants, 30 killed) and by reading the code. Rows T6 to T8 are faults found by sizing two other chips' specs as a new user would. Rows U1 to U9 come from a reading of what landed for those rows and from a second mutation draw on the own checks and benches (seed 20261226, 40 mutants), row U10 from signing off the test designs, rows U12 to U14 from sizing and signing off the two locked sizes miller_opamp_2p and miller_opamp_10p, and rows U15 and U16 from the crossings study and the common-mode sweep of the three signed-off sizes. Those specs are kept outside the project so that nothing is tuned to them, and the project's own specs of that kind are in tests/cases.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ Each finding of the plan's design review is kept here with the test or run that 
      - medium
      - The committed record is frozen. CI builds the views from it and re-simulates its stored figures within a stated tolerance, the optimizer runs only when resizing, and the record is not in [[rebuilt]].
      - a re-simulation check of the record's figures
-     - yes. ``make record-check`` in .ci/run re-simulates the committed record at its six corners and its 30 offset samples, and holds each stored figure to 0.5% or a small floor in its unit (tests/test_optimize.py has cases just past it, a stored corner missing and garbled records). [[rebuilt]] holds only the netlist and the LEF.
+     - yes. ``make record-check`` in .ci/run re-simulates the committed record at each corner it was sized at (six, and seven for the three signed-off sizes) and its 30 offset samples, and holds each stored figure to 0.5% or a small floor in its unit (tests/test_optimize.py has cases just past it, a stored corner missing and garbled records). [[rebuilt]] holds only the netlist and the LEF.
    * - F1
      - Sign-off ran on capacitance-only extraction, because signoff/miller_opamp.toml left parasitics at its default "c", while the specification asks for Magic's RC extraction.
      - high
@@ -235,3 +235,15 @@ Each finding of the plan's design review is kept here with the test or run that 
      - none yet. A 1 ns step reads within 0.4% of 0.5 ns on that deck but took 34 s against 7.4 s (one-off runs of that deck at commit 2213f62, while other runs shared the machine), and every record's stored slew figures would move with the bench, so every design would be sized again.
      - the slew deck at 5 ns against 0.5 ns on the 2 pF size's record
      - no. tests/test_benches.py holds that case on the schematic (1.1% under) as a listed miss, and signoff/pending lists the extracted reading (hazsize:slew:print_step). The low reading errs on the safe side of the limit.
+   * - U15
+     - The locked corners never pair -40 C with res and cap high. On the records of commit 6d60473 the crossings study read the phase margin below 60 deg at all ten such crossings for every size, at worst 42.41 deg for the default design, 50.60 deg for the 2 pF size and 51.38 deg for the 10 pF size, all at fs, 3.6 V and -40 C, while every sign-off corner held 63 deg or more. A high Rc with a high gm1 at the cold end makes the loop gain level off above 0 dB past the zero, so it crosses among the higher poles.
+     - high
+     - Each spec keeps that crossing as a ``[[crossing]]``, which its configuration adds as the corner fs_cold_high_rc_high, and the three records were sized again with it (doc/optimizer.rst, doc/crossings.rst).
+     - the crossings study of every signed-off size after the change; spec:phase_margin at fs_cold_high_rc_high in sign-off; the spec reader's and the configuration writer's tests of the crossing table
+     - yes. After extraction the new corner reads 76.62, 69.03 and 77.87 deg in sign-off (doc/signoff.rst), and the study on a clean clone of commit cd39300 met every row at all 40 crossings for the default design and the 10 pF size. For the 2 pF size it met every figure that it read, but at sf, 3.6 V, -40 C with res and cap high the slew bench's 5 ns step gives no falling figure (22.6 V/us at a 0.5 ns step against 10 V/us), which stays listed with the print step (hazsize:slew:print_step). tests/test_spec.py and tests/test_design.py hold the crossing table's cases.
+   * - U16
+     - The benches hold the input common mode at 1.2 V. Tried on the committed block after extraction, the rows held from 0.4 to 2.1 V at tt but only from 0.6 to 1.8 V at ss_hot_low, at ss, 3.0 V and -40 C with passives low the unity-gain frequency was 5.4 MHz at 1.8 V, and at sf_cold_low the buffer lost its operating point above 2.2 V (output 0.7 V above the input, supply current 10 uA).
+     - medium
+     - ``make common-mode`` sweeps the common mode of the op and loop benches in 0.1 V steps at every sign-off corner on the extracted netlist, judges every binding row at each step (the offset over 30 samples at tt), places the 1 V slew step at both ends of the range found, and sets the engine's range from Lecture 11's formulas beside the measured one at tt (doc/common_mode.rst).
+     - the common-mode report of every signed-off size; the range finder's and the engine range's own tests
+     - yes. On a clean clone of commit cd39300 (doc/common_mode.rst) every size holds every binding row around 1.2 V at every corner, from 0.3 to 2.4 V at best (the default design at ff_cold_high and fs_cold_high_rc_high) and over 0.6 to 1.8 V at ss_hot_low for the default design, 0.7 to 1.8 V for the two sizes. The low ends are set by the DC gain and the high ends by the unity-gain frequency. The engine's saturation edges lie outside the measured ends at tt, by 0.34 to 0.47 V at the low end and up to 0.14 V at the high end, beyond the bound of 0.1 V, which stays listed (hazsize:prediction:common_mode). tests/test_common_mode.py holds the range finder's and the slew narrowing's cases on fake runners and the engine's range against a hand calculation.

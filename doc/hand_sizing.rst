@@ -118,7 +118,7 @@ The record has the pair as 8 units of 14.225/2 um a side, the mirror as 2 units 
 Prediction check
 ----------------
 
-``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). The rising slew is compared with min(I5/(Cc + CI), I6/(Cc + CII)) and the falling slew with I5/(Cc + CI), because M6 sinks whatever a falling output needs while M7's current is fixed. Until commit bc1b265 the engine gave both edges the first of these, and on the hand sizing of tests/cases/light_fast.toml the falling edge read 109% above that prediction, so the prediction was 52% low. The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, the phase margin more than 8 deg, the DC gain more than 3 dB, the supply current more than 10%, or the offset sigma more than 35%. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5). Every sign-off configuration now runs it as ``make prediction FIGURES=ugf``, which holds only the unity-gain frequency to its bound, because a clean run must pass, and the engine's phase margin at tt reads 9.67 deg above ngspice's on the default design's record and 8.37 deg above on light_fast's, past its 8 deg (listed misses in tests/test_predict.py).
+``make prediction`` (``hazsize predict``) evaluates a record with the engine and runs the op, loop and slew benches on its schematic at tt through our runner, with 30 mismatch samples of the op bench for the offset sigma. The engine's unity-gain frequency is the loop's first crossing of 0 dB, with p2, the zero, the pole at 1/(Rc CI) and the mirror's pole-zero pair, and its phase margin is taken there (doc/engine.rst). The rising slew is compared with min(I5/(Cc + CI), I6/(Cc + CII)) and the falling slew with I5/(Cc + CI), because M6 sinks whatever a falling output needs while M7's current is fixed. Until commit bc1b265 the engine gave both edges the first of these, and on the hand sizing of tests/cases/light_fast.toml the falling edge read 109% above that prediction, so the prediction was 52% low. The check fails when the unity-gain frequency or either slew rate is more than 25% off ngspice, the phase margin more than 8 deg, the DC gain more than 3 dB, the supply current more than 10%, or the offset sigma more than 35%. A factor of 2 in any of them, or gmI and gmII exchanged, falls far outside those bounds (tests/test_predict.py). The planted fault tests/faults/omega_u_uses_gm2.patch computes omega_u from gmII, and sign-off's fault check runs ``make prediction`` on it, where the unity-gain frequency reads +310% and the phase margin -41 deg (``make prediction`` on a patched copy of commit 1abf6c5). Every sign-off configuration now runs it as ``make prediction FIGURES=ugf``, which holds only the unity-gain frequency to its bound, because a clean run must pass, and the engine's phase margin at tt reads 8.37 deg above ngspice's on light_fast's record, past its 8 deg (a listed miss in tests/test_predict.py). It read 9.67 deg above on the default design's record of commit 8801ffb. The present record, sized with the corner fs_cold_high_rc_high, meets every bound at tt (the phase margin 1.84 deg below ngspice's 87.81 deg, ``make prediction`` on the working tree that became commit cd39300), at ss_hot_low and at ff_cold_high (tests/test_predict.py).
 
 The three specs, each sized with ``--hand`` and checked at tt at commit ba302b7 (``hazsize size`` and ``hazsize predict --spec ... --record ...``). specs/miller_opamp.toml, 5 pF load:
 
@@ -258,7 +258,7 @@ tests/cases/light_fast.toml, 2 pF load, 25 MHz and 15 V/us:
      - -8.2%
      - 35%
 
-The committed record (designs/miller_opamp/sizing.toml, doc/optimizer.rst), checked at three corners at commit ba302b7 (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses one bound. The engine gives one slew rate for both edges, the lesser of I5/(Cc + CI) and I6/(Cc + CII), and at ff_cold_high it predicts 8.27 V/us against a falling slew of 11.34 V/us, 27.1% low against the 25% bound. The falling edge of this record is set by the first stage, while the prediction takes the output stage's term. Since the engine gives each edge its own rate, the same check reads 12.39 V/us against 11.34 V/us for the falling edge at ff_cold_high (+9.2%) and 10.99 against 9.925 V/us at tt (+10.7%), and the rising edges are unchanged (``hazsize predict specs/miller_opamp.toml --corner ff_cold_high --corner tt`` at commit bc1b265), so the miss has left signoff/pending. ``make prediction`` checks tt only.
+The record committed at commit ba302b7 (designs/miller_opamp/sizing.toml there, doc/optimizer.rst), checked at three corners at that commit (``hazsize predict --corner tt --corner ss_hot_low --corner ff_cold_high``), misses one bound. The engine gives one slew rate for both edges, the lesser of I5/(Cc + CI) and I6/(Cc + CII), and at ff_cold_high it predicts 8.27 V/us against a falling slew of 11.34 V/us, 27.1% low against the 25% bound. The falling edge of this record is set by the first stage, while the prediction takes the output stage's term. Since the engine gives each edge its own rate, the same check reads 12.39 V/us against 11.34 V/us for the falling edge at ff_cold_high (+9.2%) and 10.99 against 9.925 V/us at tt (+10.7%), and the rising edges are unchanged (``hazsize predict specs/miller_opamp.toml --corner ff_cold_high --corner tt`` at commit bc1b265), so the miss has left signoff/pending. ``make prediction`` checks tt only.
 
 .. list-table::
    :header-rows: 1

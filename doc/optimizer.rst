@@ -70,7 +70,7 @@ Apart from k5 and k7, whose bounds follow the spec's supply limit, the space is 
 Trials
 ------
 
-A trial writes its record and netlist and runs the op, loop and slew benches at the six corners, 18 ngspice runs of one thread each, spread over a process pool of as many workers as ``nproc`` reports, each run in its own folder. The objective is the supply current at the worst corner. The constraints, which Optuna's constraints function takes, are the binding rows with these margins at their worst corner:
+A trial writes its record and netlist and runs the op, loop and slew benches at every corner, 18 ngspice runs of one thread each at six corners (21 with a spec's crossing), spread over a process pool of as many workers as ``nproc`` reports, each run in its own folder. The objective is the supply current at the worst corner. The constraints, which Optuna's constraints function takes, are the binding rows with these margins at their worst corner:
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ Every study ends with one line that sums it up, "study: first feasible at trial 
 The committed record
 --------------------
 
-designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600 --workers 8`` at commit 0b634a7, which its header names without ``--workers`` (the worker count does not change the record), with the spec's phase margin held 10 deg above the limit. Its first feasible trial was trial 30, and its best was trial 398 at 128.4 uA at the worst corner (fs_hot_high) on the schematic, with k5 = 4 and k7 = 7 and a worst phase margin of 71.34 deg at sf_cold_low. The same command with 5 deg at commit c8b24dc gave 101.5 uA, which RC extraction took below the phase margin's limit (design review U11), and the record before it (102.5 uA, commit 4e00892) had been sized with the earlier slew bench and seeding, so its stored falling slew no longer matched the bench.
+designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.toml --trials 600 --workers 3`` on the working tree that became commit cd39300, which its header names without ``--workers`` (the worker count does not change the record), with the spec's phase margin held 10 deg above the limit. It was written into a scratch folder (``--out``, ``--study`` and ``--runs``) and copied into designs/miller_opamp. The spec keeps the crossing fs, 3.6 V, -40 C with res and cap high, which the crossings study found 17.6 deg below the phase margin's limit on the record before (doc/crossings.rst), and the configuration adds it as the corner fs_cold_high_rc_high, so the study held every row at seven corners. Its first feasible trial was trial 30, and its best was trial 525 at 134.2 uA at the worst corner (fs_hot_high) on the schematic, with k5 = 4 and k7 = 8 and a worst phase margin of 73.21 deg at ss_hot_low_rc_low.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +177,27 @@ designs/miller_opamp/sizing.toml came from ``hazsize size specs/miller_opamp.tom
      - Units
      - Unit W/L (um)
    * - M1, M2 (each)
-     - 20
-     - 14.035/2
+     - 16
+     - 10.795/1.5
    * - M3, M4 (each)
-     - 2
-     - 12.425/3
-   * - bias unit (M8 one, M5 four, M7 seven)
-     - 12
-     - 9.765/1
+     - 8
+     - 8.145/4
+   * - bias unit (M8 one, M5 four, M7 eight)
+     - 13
+     - 10.945/2
    * - M6
-     - 9
-     - 9.96/1
+     - 13
+     - 13.035/0.6
    * - Cc
-     - 7 MiM units of 17.53 um, 4.376 pF at tt (``passives.of_record`` in a one-off run at commit 0b634a7)
+     - 5 MiM units of 17.53 um, 3.126 pF at tt (``passives.of_record`` in a one-off run on the same tree)
      -
    * - Rc
-     - res_xhigh_po 1.41 x 3.55 um, 5.29 kOhm at tt (the same run)
+     - res_xhigh_po 1.41 x 2.705 um, 4.04 kOhm at tt (the same run)
      -
 
-After RC extraction it passes sign-off with 128.3 uA at the worst corner and 65.24 deg of phase margin at sf_cold_low (doc/signoff.rst).
+After RC extraction it passes sign-off with 134.1 uA at the worst corner and 71.30 deg of phase margin at ss_hot_low_rc_low (doc/signoff.rst). The record before it came from the same command at commit 0b634a7 without the new corner: 128.4 uA at trial 398, with 20 pair units of 14.035/2 um, 7 MiM units and Rc 3.55 um long (5.29 kOhm at tt). It lost its phase margin at -40 C with res and cap high, because its larger Rc put the zero low enough that the loop gain levelled off above 0 dB (doc/crossings.rst). The present record has a shorter Rc and less Cc, and holds the new corner with 5.8 uA more.
 
-The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. The study at commit c8b24dc also ended at k5 + k7 = 9, and with the larger margin the present record needs k5 + k7 = 11. The rest of this paragraph is from a rerun of the study at commit 4e00892, whose trial folders hold every corner's figures, and 17 of its trials drew from 85 to 100.5 uA (15 with k5 + k7 = 8 and two with 7). Held to the optimizer's margins, 16 of them missed the unity-gain frequency, whose worst corner was ss_hot_low in 15 and ss_hot_low_rc_low in one. 14 missed the rise slew, mostly at ss_hot_low, and 12 the phase margin, each at ss_hot_low_rc_low. Trial 295 (k5 = 3, k7 = 5, 96.3 uA) met every frequency and slew row with its margin and missed only the gain's margin (71.3 dB at fs_hot_high against 72 dB) and the offset bound (6.38 mV against 6 mV). That study's best record had room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means holding the unity-gain frequency at ss_hot_low and the phase margin at ss_hot_low_rc_low with less current in M6 and the tail, which the search did not find, or a larger pair for trial 295's offset. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
+The step's target was 100 uA at the worst corner, and it is not reached. The reference is 10 uA and the supply current is (1 + k5 + k7) times it, with 1 to 2.5% more from the mirrors' VDS. k5 + k7 = 9 therefore gives 100 to 102.5 uA, and the next step down is k5 + k7 = 8 at about 90 uA. The study at commit c8b24dc also ended at k5 + k7 = 9, and with the larger margin the record of commit 0b634a7 needed k5 + k7 = 11, and the present one, with the new corner, 12. The rest of this paragraph is from a rerun of the study at commit 4e00892, whose trial folders hold every corner's figures, and 17 of its trials drew from 85 to 100.5 uA (15 with k5 + k7 = 8 and two with 7). Held to the optimizer's margins, 16 of them missed the unity-gain frequency, whose worst corner was ss_hot_low in 15 and ss_hot_low_rc_low in one. 14 missed the rise slew, mostly at ss_hot_low, and 12 the phase margin, each at ss_hot_low_rc_low. Trial 295 (k5 = 3, k7 = 5, 96.3 uA) met every frequency and slew row with its margin and missed only the gain's margin (71.3 dB at fs_hot_high against 72 dB) and the offset bound (6.38 mV against 6 mV). That study's best record had room on every row (12.3 MHz against 11, 69.6 deg against 65, 7.0 V/us against 5.5 and an offset bound of 5.5 mV against 6), so it is the 10 uA step of the current that binds. Going lower means holding the unity-gain frequency at ss_hot_low and the phase margin at ss_hot_low_rc_low with less current in M6 and the tail, which the search did not find, or a larger pair for trial 295's offset. A smaller reference, which the spec fixes at 10 uA, would make the steps finer.
 
 These were the attempts, all with seed 7 on 8 cores:
 
@@ -222,6 +222,9 @@ These were the attempts, all with seed 7 on 8 cores:
    * - the same with the phase margin held 10 deg above the limit, commit 0b634a7
      - 600
      - 128.4 uA, at trial 398
+   * - the same with the corner fs_cold_high_rc_high, commit cd39300
+     - 600
+     - 134.2 uA, at trial 525
 
 signoff/pending keeps the target as an own row with the best figure.
 
@@ -248,23 +251,35 @@ The two other locked sizes, miller_opamp_2p (2 pF, 10 uA reference) and miller_o
      - 27
      - 27, 191.6 uA, the same record byte for byte
      - as above
-   * - miller_opamp_2p, ``phase_margin_deg = 15`` (committed)
+   * - miller_opamp_2p, ``phase_margin_deg = 15``
      - 15 deg
      - 53
      - 53, 198.8 uA
-     - see doc/signoff.rst
+     - SIGNOFF PASS, with 81.59 deg at sf_cold_low, but 50.60 deg at the crossing fs, 3.6 V, -40 C with res and cap high
    * - miller_opamp_10p, spec without an [optimizer] table
      - 5 deg
      - 0
      - 61, 71.3 uA
      - SIGNOFF PASS, with 61.76 deg at sf_cold_low (68.93 deg on the schematic)
-   * - miller_opamp_10p, ``phase_margin_deg = 10`` (committed)
+   * - miller_opamp_10p, ``phase_margin_deg = 10``
      - 10 deg
      - 19
      - 19, 83.9 uA
+     - SIGNOFF PASS, with 63.27 deg at sf_cold_low, but 51.38 deg at the crossing fs, 3.6 V, -40 C with res and cap high
+   * - miller_opamp_2p with the corner fs_cold_high_rc_high (committed)
+     - 15 deg
+     - 70
+     - 70, 223.9 uA
+     - see doc/signoff.rst
+   * - miller_opamp_10p with the corner fs_cold_high_rc_high (committed)
+     - 10 deg
+     - 37
+     - 37, 95.7 uA
      - see doc/signoff.rst
 
 The first records of both sizes passed sign-off, but RC extraction took 9.7 deg and 7.2 deg of phase margin at sf_cold_low, which left under 2 deg above the limit. The default design had already lost 7.6 deg there and failed (design review U11), so each size's spec now holds its trials further above the limit: 10 deg for miller_opamp_10p, as for the default design, and 15 deg for miller_opamp_2p, whose 2 pF load makes the layout's own capacitance count for more. The larger margin costs 7.2 uA on the 2 pF size and 12.6 uA on the 10 pF size, well inside their supply limits of 250 uA and 120 uA.
+
+The crossings study then found every record below the phase margin's limit at the ten crossings of -40 C with res and cap high, which no locked corner pairs (doc/crossings.rst). Each spec now keeps the worst of them, fs at 3.6 V and -40 C with res and cap high, as a ``[[crossing]]``, which its configuration adds as the corner fs_cold_high_rc_high with the load and reference current of its limits, and the optimizer holds every row there with its margins. Both sizes were sized again by ``hazsize size specs/NAME.toml`` with the default 120 trials and seed 7, on the working tree that became commit cd39300, into scratch folders (``--out``, ``--study`` and ``--runs``) on two workers each, and the committed records are the files those runs wrote. An earlier run of each, with the same corners given by ``--config`` before the specs held the crossing, found the same trials and wrote the same records apart from the header. The new corner costs 25.1 uA on the 2 pF size and 11.7 uA on the 10 pF size, and both sizes still sit 10% and 20% inside their supply limits at the worst corner.
 
 Benchmark
 ---------

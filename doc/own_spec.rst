@@ -43,11 +43,13 @@ The optimizer, the record check and sign-off read signoff/NAME.toml. ``hazsize c
    * - ``[library]``
      - the design's name, its GDS in build/NAME, its committed netlist and LEF, and ``parasitics = "rc"``
    * - ``[[bench]]``
-     - the op, loop and slew decks in build/NAME/benches
+     - the op, loop and slew decks of the binding rows and the cmrr, psrr and noise decks of the stretch rows, in build/NAME/benches
    * - ``[[rebuilt]]``
      - the committed netlist and LEF against the ones just built
    * - ``[[corner]]`` ss_hot_low_rc_low
      - ss at the spec's lowest supply and highest temperature with the resistor and the MiM capacitor at their low corner, the project's own corner, which costs the most phase margin
+   * - ``[[corner]]`` of each ``[[crossing]]``
+     - a crossing of the crossings study that the spec keeps, with the same parameters, such as fs_cold_high_rc_high in the three signed-off specs (doc/crossings.rst). The spec reader refuses a crossing outside the spec's supply and temperature ranges, one without res and cap, and one that takes another corner's name.
    * - ``[[fault]]``
      - the fixed list of eight faults that every design's sign-off plants
 

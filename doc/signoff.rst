@@ -1,7 +1,7 @@
 Sign-off figures
 ================
 
-The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``make`` (``signoff run signoff/miller_opamp.toml``) on the tree of commit b0ec157, which holds the record of doc/optimizer.rst, sized with the phase margin held 10 deg above its limit. That run ended in SIGNOFF PASS, with all eight faults caught.
+The amplifier is signed off on Magic's RC extraction of its layout (``parasitics = "rc"`` in signoff/miller_opamp.toml), so every row below was simulated with the wire resistance as well as the capacitance of the drawn block. The figures come from ``make`` (``signoff run signoff/miller_opamp.toml``) on the working tree that became commit cd39300, which holds the record of doc/optimizer.rst, sized with the phase margin held 10 deg above its limit at every corner, including fs_cold_high_rc_high, the crossing that the crossings study added (doc/crossings.rst). That run ended in SIGNOFF PASS, with all eight faults caught. The figures of the record before it, sized without that corner, are in the history of this file at commit 6d60473.
 
 Figures at each corner
 ----------------------
@@ -16,51 +16,57 @@ Figures at each corner
      - sf_cold_low
      - fs_hot_high
      - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
    * - DC gain (dB)
-     - 87.62
-     - 81.96
-     - 89.65
-     - 89.07
-     - 85.23
-     - 81.96
+     - 78.86
+     - 75.68
+     - 79.88
+     - 80.23
+     - 76.48
+     - 75.68
+     - 80.30
    * - UGF (MHz)
-     - 23.90
-     - 16.08
-     - 30.86
-     - 33.72
-     - 14.91
-     - 11.36
+     - 18.41
+     - 12.93
+     - 23.80
+     - 25.73
+     - 13.04
+     - 12.45
+     - 34.82
    * - Phase margin (deg)
-     - 77.69
-     - 86.47
-     - 73.55
-     - 65.24
-     - 86.35
-     - 82.14
+     - 84.82
+     - 87.56
+     - 81.87
+     - 85.50
+     - 79.75
+     - 71.30
+     - 76.62
    * - Rise slew (V/us)
-     - 7.85
-     - 7.32
-     - 8.11
-     - 7.89
-     - 7.82
-     - 7.80
-   * - Fall slew (V/us)
-     - 7.80
-     - 6.86
+     - 8.90
+     - 8.56
+     - 9.22
+     - 8.96
+     - 8.78
+     - 9.19
      - 8.95
-     - 7.58
-     - 7.99
-     - 8.51
+   * - Fall slew (V/us)
+     - 10.91
+     - 9.62
+     - 12.50
+     - 10.86
+     - 10.89
+     - 11.93
+     - 10.15
    * - Supply current (uA)
-     - 123.4
-     - 122.3
-     - 125.0
-     - 118.4
-     - 128.3
-     - 122.3
+     - 131.7
+     - 132.1
+     - 133.0
+     - 129.1
+     - 134.1
+     - 132.1
+     - 133.3
 
-
-The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -3.49 mV to 2.22 mV, which is a mean of -0.64 mV and a sigma of 0.95 mV. The layout is 15,698 um2.
+The offset row takes 30 fixed-seed mismatch samples at tt. Their mean plus and minus three sigma runs from -4.85 mV to 2.85 mV, which is a mean of -1.00 mV and a sigma of 1.28 mV. The layout is 14,024 um2.
 
 Margins
 -------
@@ -77,51 +83,51 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
      - Margin
    * - dc_gain
      - at least 70 dB
-     - 81.96 dB
+     - 75.68 dB
      - ss_hot_low
-     - 12.0 dB
+     - 5.7 dB
    * - unity_gain_frequency
      - at least 10 MHz
-     - 11.36 MHz
+     - 12.45 MHz
      - ss_hot_low_rc_low
-     - 1.4 MHz (14%)
+     - 2.45 MHz (24%)
    * - phase_margin
      - at least 60 deg
-     - 65.24 deg
-     - sf_cold_low
-     - 5.2 deg
+     - 71.30 deg
+     - ss_hot_low_rc_low
+     - 11 deg
    * - slew_rise
      - at least 5 V/us
-     - 7.32 V/us
+     - 8.56 V/us
      - ss_hot_low
-     - 2.3 V/us (46%)
+     - 3.56 V/us (71%)
    * - slew_fall
      - at least 5 V/us
-     - 6.86 V/us
+     - 9.62 V/us
      - ss_hot_low
-     - 1.9 V/us (37%)
+     - 4.62 V/us (92%)
    * - supply_current
      - at most 250 uA
-     - 128.3 uA
+     - 134.1 uA
      - fs_hot_high
-     - 121.7 uA (49%)
+     - 116 uA (46%)
    * - offset
      - within 6 mV
-     - 3.49 mV
+     - 4.85 mV
      - tt, 30 samples
-     - 2.51 mV
+     - 1.15 mV
 
-The phase margin at sf_cold_low has the least room. Against the record's own schematic figures, extraction costs 6.1 deg of phase margin there (71.34 to 65.24 deg) and 0.63 MHz of unity-gain frequency at ss_hot_low_rc_low (11.99 to 11.36 MHz), and moves the slew and the current by 6% or less. The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because the record sized with 5 deg lost 7.6 deg to extraction at the same corner and failed (design review U11).
+The phase margin and the unity-gain frequency at ss_hot_low_rc_low have the least room. Against the record's own schematic figures, extraction costs 1.9 deg of phase margin there (73.21 to 71.30 deg) and 0.78 MHz of unity-gain frequency (13.23 to 12.45 MHz). At the new corner fs_cold_high_rc_high it costs 5.2 deg (81.78 to 76.62 deg), and at sf_cold_low, where the record before lost 6.1 deg, 4.0 deg (89.49 to 85.50 deg). The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because a record sized with 5 deg lost 7.6 deg to extraction at sf_cold_low and failed (design review U11).
 
 The two sizes
 -------------
 
-The locked specification has two more sizes of the same amplifier, each with limits of its own: miller_opamp_2p, a fast buffer for a 2 pF load with a 10 uA reference, and miller_opamp_10p, a low-power amplifier for a 10 pF load with a 5 uA reference. Every corner of their limits gives the load and the reference current as the parameters cload and iref, which the benches read, and the project's corner ss_hot_low_rc_low carries the same values in each configuration. Each is signed off on Magic's RC extraction like the default design, with the same eight faults planted on its own record and layout. The records are those of doc/optimizer.rst (The two sizes' records). The figures below come from ``make DESIGN=NAME`` (``signoff run signoff/NAME.toml``) on the working tree that became commit 2213f62, and each run ended in SIGNOFF PASS with all eight faults caught. .ci/run on a clean clone of commit 2213f62 (on two cores) signed both off again with the same figures to every printed digit (doc/ci_times.rst).
+The locked specification has two more sizes of the same amplifier, each with limits of its own: miller_opamp_2p, a fast buffer for a 2 pF load with a 10 uA reference, and miller_opamp_10p, a low-power amplifier for a 10 pF load with a 5 uA reference. Every corner of their limits gives the load and the reference current as the parameters cload and iref, which the benches read, and the project's corners ss_hot_low_rc_low and fs_cold_high_rc_high carry the same values in each configuration. Each is signed off on Magic's RC extraction like the default design, with the same eight faults planted on its own record and layout. The records are those of doc/optimizer.rst (The two sizes' records), sized again after the crossings study found their phase margin below the limit at -40 C with res and cap high (doc/crossings.rst). The figures below come from ``make DESIGN=NAME`` (``signoff run signoff/NAME.toml``) on the working tree that became commit cd39300, and each run ended in SIGNOFF PASS with all eight faults caught. The figures of the records they replaced are in the history of this file at commit 6d60473.
 
 miller_opamp_2p
 ~~~~~~~~~~~~~~~
 
-The 2 pF size draws 198.7 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -4.60 mV to 3.75 mV, a mean of -0.42 mV and a sigma of 1.39 mV. The layout is 12,025 um2.
+The 2 pF size draws 223.9 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -4.55 mV to 2.15 mV, a mean of -1.20 mV and a sigma of 1.12 mV. The layout is 10,327 um2.
 
 .. list-table::
    :header-rows: 1
@@ -133,48 +139,55 @@ The 2 pF size draws 198.7 uA at its worst corner. The offset row's mean plus and
      - sf_cold_low
      - fs_hot_high
      - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
    * - DC gain (dB)
-     - 77.00
-     - 75.40
-     - 77.63
-     - 78.57
-     - 74.31
-     - 75.40
+     - 77.51
+     - 74.87
+     - 79.05
+     - 79.25
+     - 74.53
+     - 74.87
+     - 79.18
    * - UGF (MHz)
-     - 35.67
-     - 24.04
-     - 46.68
-     - 57.08
-     - 23.23
-     - 20.91
+     - 43.15
+     - 30.47
+     - 55.02
+     - 58.15
+     - 29.93
+     - 25.28
+     - 82.73
    * - Phase margin (deg)
-     - 92.73
-     - 97.21
-     - 88.60
-     - 81.59
-     - 91.69
-     - 81.98
+     - 84.56
+     - 87.56
+     - 81.34
+     - 82.56
+     - 82.44
+     - 72.69
+     - 69.03
    * - Rise slew (V/us)
-     - 24.00
-     - 20.52
-     - 26.68
-     - 23.46
-     - 22.93
-     - 26.50
+     - 24.77
+     - 22.71
+     - 25.93
+     - 25.32
+     - 23.77
+     - 24.36
+     - 24.97
    * - Fall slew (V/us)
-     - 17.66
-     - 15.55
-     - 18.77
-     - 12.33
-     - 18.34
+     - 24.24
      - 21.03
+     - 28.91
+     - 24.34
+     - 35.10
+     - 28.35
+     - 23.75
    * - Supply current (uA)
-     - 193.5
-     - 191.7
-     - 196.4
-     - 188.2
-     - 198.7
-     - 191.7
+     - 214.9
+     - 212.6
+     - 218.0
+     - 205.2
+     - 223.9
+     - 212.6
+     - 218.7
 
 .. list-table::
    :header-rows: 1
@@ -186,48 +199,41 @@ The 2 pF size draws 198.7 uA at its worst corner. The offset row's mean plus and
      - Margin
    * - dc_gain
      - at least 70 dB
-     - 74.31 dB
+     - 74.53 dB
      - fs_hot_high
-     - 4.3 dB
+     - 4.5 dB
    * - unity_gain_frequency
      - at least 20 MHz
-     - 20.91 MHz
+     - 25.28 MHz
      - ss_hot_low_rc_low
-     - 0.91 MHz (4.6%)
+     - 5.28 MHz (26%)
    * - phase_margin
      - at least 60 deg
-     - 81.59 deg
-     - sf_cold_low
-     - 21.6 deg
+     - 69.03 deg
+     - fs_cold_high_rc_high
+     - 9 deg
    * - slew_rise
      - at least 10 V/us
-     - 20.52 V/us
+     - 22.71 V/us
      - ss_hot_low
-     - 10.5 V/us (105%)
+     - 12.7 V/us (127%)
    * - slew_fall
      - at least 10 V/us
-     - 12.33 V/us
-     - sf_cold_low
-     - 2.3 V/us (23%)
+     - 21.03 V/us
+     - ss_hot_low
+     - 11 V/us (110%)
    * - supply_current
      - at most 250 uA
-     - 198.7 uA
+     - 223.9 uA
      - fs_hot_high
-     - 51.3 uA (21%)
-   * - offset
-     - within 6 mV
-     - 4.60 mV
-     - tt, 30 samples
-     - 1.40 mV
+     - 26.1 uA (10%)
 
-The unity-gain frequency at ss_hot_low_rc_low has the least room. Extraction costs it 1.47 MHz there (22.38 MHz on the record's schematic), 6.6%, more than the default design loses, since the layout's own capacitance is a larger part of a 2 pF load. The phase margin has 21.6 deg of room: the spec holds this size's trials 15 deg above the limit on the schematic, because the record sized with the optimizer's 5 deg lost 9.7 deg to extraction at sf_cold_low (doc/optimizer.rst).
-
-The falling slew at sf_cold_low reads 12.33 V/us after extraction against 19.50 V/us on the schematic, and most of that gap is the bench's 5 ns step. The extracted output dips through Cc to 0.56 V, past the far level, within 3 ns of the input edge, rebounds to 0.85 V and then slews. At the 5 ns step ngspice draws a stall at about 0.74 V where a 0.5 ns step draws a steady fall, and the bench reads the last ramp from there. The same deck with its step set to 0.5 ns reads 17.99 V/us and at 1 ns 17.93 V/us (the sf_cold_low deck of ``signoff sim signoff/miller_opamp_2p.toml slew --corner sf_cold_low`` on the working tree of commit 2213f62, run again with only its step changed). The figure that sign-off judges is the low one, and the row is met with it. The 5 ns step stays a listed miss (hazsize:slew:print_step).
+The phase margin at the new corner fs_cold_high_rc_high has the least room, 69.03 deg after extraction against 78.90 deg on the record's schematic. The spec holds this size's trials 15 deg above the limit on the schematic, because its first record lost 9.7 deg to extraction at sf_cold_low (doc/optimizer.rst). The unity-gain frequency at ss_hot_low_rc_low, which had the least room on the record before, now reads 25.28 MHz against 20 MHz. Holding the new corner cost 25.1 uA of supply current over that record (198.8 to 223.9 uA on the schematic).
 
 miller_opamp_10p
 ~~~~~~~~~~~~~~~~
 
-The 10 pF size draws 83.9 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -3.11 mV to 2.31 mV, a mean of -0.40 mV and a sigma of 0.90 mV. The layout is 11,243 um2.
+The 10 pF size draws 95.7 uA at its worst corner. The offset row's mean plus and minus three sigma of 30 fixed-seed samples at tt runs from -3.66 mV to 4.05 mV, a mean of 0.20 mV and a sigma of 1.29 mV. The layout is 9,916 um2.
 
 .. list-table::
    :header-rows: 1
@@ -239,48 +245,55 @@ The 10 pF size draws 83.9 uA at its worst corner. The offset row's mean plus and
      - sf_cold_low
      - fs_hot_high
      - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
    * - DC gain (dB)
-     - 82.58
-     - 78.74
-     - 83.54
-     - 83.97
-     - 80.06
-     - 78.74
+     - 77.28
+     - 75.70
+     - 77.74
+     - 78.84
+     - 74.34
+     - 75.70
+     - 78.12
    * - UGF (MHz)
-     - 12.19
-     - 8.69
-     - 15.29
-     - 16.63
-     - 8.06
-     - 6.84
+     - 9.48
+     - 6.61
+     - 12.35
+     - 13.04
+     - 6.65
+     - 6.12
+     - 17.43
    * - Phase margin (deg)
-     - 70.66
-     - 76.92
-     - 67.59
-     - 63.27
-     - 75.85
-     - 71.99
+     - 84.99
+     - 87.05
+     - 82.56
+     - 84.94
+     - 81.19
+     - 71.62
+     - 77.87
    * - Rise slew (V/us)
-     - 4.76
-     - 4.53
-     - 4.90
-     - 4.73
-     - 4.74
-     - 4.83
+     - 4.89
+     - 4.55
+     - 5.17
+     - 4.84
+     - 4.89
+     - 4.78
+     - 5.08
    * - Fall slew (V/us)
-     - 4.46
-     - 3.94
-     - 5.15
-     - 4.37
-     - 4.53
-     - 5.00
+     - 5.42
+     - 4.73
+     - 6.26
+     - 5.38
+     - 5.91
+     - 6.18
+     - 5.08
    * - Supply current (uA)
-     - 82.3
-     - 82.8
-     - 83.4
-     - 80.5
-     - 83.9
-     - 82.8
+     - 92.9
+     - 92.0
+     - 94.7
+     - 90.3
+     - 95.7
+     - 92.0
+     - 95.1
 
 .. list-table::
    :header-rows: 1
@@ -292,41 +305,214 @@ The 10 pF size draws 83.9 uA at its worst corner. The offset row's mean plus and
      - Margin
    * - dc_gain
      - at least 70 dB
-     - 78.74 dB
-     - ss_hot_low
-     - 8.7 dB
+     - 74.34 dB
+     - fs_hot_high
+     - 4.3 dB
    * - unity_gain_frequency
      - at least 5 MHz
-     - 6.84 MHz
+     - 6.12 MHz
      - ss_hot_low_rc_low
-     - 1.84 MHz (37%)
+     - 1.12 MHz (22%)
    * - phase_margin
      - at least 60 deg
-     - 63.27 deg
-     - sf_cold_low
-     - 3.3 deg
+     - 71.62 deg
+     - ss_hot_low_rc_low
+     - 12 deg
    * - slew_rise
      - at least 3 V/us
-     - 4.53 V/us
+     - 4.55 V/us
      - ss_hot_low
-     - 1.53 V/us (51%)
+     - 1.55 V/us (52%)
    * - slew_fall
      - at least 3 V/us
-     - 3.94 V/us
+     - 4.73 V/us
      - ss_hot_low
-     - 0.94 V/us (31%)
+     - 1.73 V/us (58%)
    * - supply_current
      - at most 120 uA
-     - 83.9 uA
+     - 95.7 uA
      - fs_hot_high
-     - 36.1 uA (30%)
-   * - offset
-     - within 6 mV
-     - 3.11 mV
-     - tt, 30 samples
-     - 2.89 mV
+     - 24.3 uA (20%)
 
-The phase margin at sf_cold_low has the least room. Extraction costs 6.8 deg there (70.06 deg on the record's schematic), and the spec holds this size's trials 10 deg above the limit, because the record sized with 5 deg lost 7.2 deg at the same corner and kept only 1.8 deg (doc/optimizer.rst). The first layout of this record broke met2.2 where two stage1 wires met the channel line 35 nm apart; the floorplan now joins such wires (design review U13).
+The unity-gain frequency at ss_hot_low_rc_low has the least room, 6.12 MHz against 5 MHz (6.45 MHz on the record's schematic). The phase margin, which had 3.3 deg of room at sf_cold_low on the record before, now keeps 11.6 deg at its worst corner. Holding the new corner cost 11.7 uA of supply current (83.9 to 95.7 uA on the schematic).
+
+Stretch rows
+------------
+
+The specification's stretch rows are printed by sign-off and gate nothing. Three benches measure them on the unity-gain buffer at the bench's common mode. The cmrr bench drives the common-mode source in series with both inputs, with a second source of the same signal between out and inn, so the loop holds the DC point while both inputs move together and v(out) is 1/CMRR. It reads at 0.1 Hz, where the loop bench reads the DC gain. The psrr bench puts the signal on vdd and then on vss at 1 kHz, with the input held to ground rather than to vss, and reads the output's ratio to it. The noise bench runs ngspice's noise analysis at 1 kHz from the output to the common-mode source, which refers the output noise to the input. The bench has no switch, so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise. A ratio above 200 dB, which is an output that did not move, and a noise figure of zero or below are bench errors.
+
+Each bench was compared once with a second simulation or a hand calculation on the default design's schematic at tt (tests/test_stretch.py). The figures below are those of the present record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second reading
+     - Bound
+   * - CMRR
+     - 76.69 dB
+     - The op bench's offset moves with the common mode by 1/CMRR - 1/(1 + T) in unity feedback. Its slope over 0.1 V plus 1/(1 + T), with T from the loop bench, gives 76.71 dB. Without the second term it reads 89.8 dB.
+     - 0.5 dB
+   * - PSRR from vdd and vss
+     - 98.17 and 93.87 dB at 0.1 Hz
+     - The op bench's output moved by 0.1 V of vdd, and of vss, gives 98.16 and 93.99 dB. The bench's 1 kHz figure of vss is 83.02 dB, because the first pole of the open-loop gain lies near 2 kHz.
+     - 0.5 dB
+   * - Input noise floor at 1 MHz
+     - 13.6 nV/rtHz
+     - 2 (4 k T gamma / gm1)(1 + gm3 / gm1) with gamma = 2/3 and gm of one side from the operating point (303 uS and 224 uS), plus the 1 kHz figure taken down as 1/f, gives 11.4 nV/rtHz.
+     - 25%
+
+The kit's channel noise reads about 19% above the textbook gamma there. The benches were also run on a linear stand-in of the amplifier (tests/cases/standin_stretch.sp), whose four figures are worked out in closed form. Its CMRR and its two PSRR figures (80.0, 94.0 and 88.6 dB) lie 5 dB or more apart, so a bench that swapped two of them would fail.
+
+The figures below come from the sign-off runs of doc/signoff.rst above, ``make DESIGN=NAME`` on the working tree that became commit cd39300, on the extracted netlist of each design. The first runs of the three benches, on the records of commit 6d60473, are in the history of this file at that commit.
+
+Stretch figures of miller_opamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
+   * - CMRR (dB)
+     - 76.61
+     - 73.29
+     - 78.15
+     - 82.60
+     - 72.61
+     - 73.29
+     - 82.82
+   * - PSRR from vdd (dB)
+     - 97.86
+     - 114.22
+     - 101.24
+     - 93.91
+     - 98.17
+     - 114.30
+     - 101.32
+   * - PSRR from vss (dB)
+     - 82.60
+     - 79.26
+     - 85.08
+     - 82.26
+     - 79.18
+     - 80.75
+     - 82.46
+   * - Input noise (nV/rtHz)
+     - 62.7
+     - 67.5
+     - 59.7
+     - 60.3
+     - 67.0
+     - 67.5
+     - 60.0
+
+Stretch figures of miller_opamp_2p
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
+   * - CMRR (dB)
+     - 68.57
+     - 64.40
+     - 71.03
+     - 70.56
+     - 63.84
+     - 64.40
+     - 74.02
+   * - PSRR from vdd (dB)
+     - 81.50
+     - 76.11
+     - 85.70
+     - 77.20
+     - 81.85
+     - 76.11
+     - 86.56
+   * - PSRR from vss (dB)
+     - 75.97
+     - 71.41
+     - 78.42
+     - 84.73
+     - 68.50
+     - 71.45
+     - 85.62
+   * - Input noise (nV/rtHz)
+     - 48.7
+     - 51.7
+     - 46.5
+     - 46.8
+     - 51.3
+     - 51.7
+     - 46.8
+
+Stretch figures of miller_opamp_10p
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_cold_low
+     - fs_hot_high
+     - ss_hot_low_rc_low
+     - fs_cold_high_rc_high
+   * - CMRR (dB)
+     - 95.74
+     - 95.84
+     - 89.47
+     - 85.90
+     - 82.48
+     - 95.84
+     - 92.83
+   * - PSRR from vdd (dB)
+     - 116.73
+     - 100.02
+     - 103.93
+     - 98.87
+     - 96.46
+     - 100.03
+     - 101.07
+   * - PSRR from vss (dB)
+     - 74.48
+     - 71.27
+     - 77.01
+     - 76.47
+     - 70.38
+     - 72.20
+     - 74.22
+   * - Input noise (nV/rtHz)
+     - 84.3
+     - 91.0
+     - 80.2
+     - 81.0
+     - 90.1
+     - 91.0
+     - 80.4
+
+Both PSRR rows are met at every corner by every size, with the least room on the 2 pF size's PSRR from vss at fs_hot_high (68.50 dB against 60 dB).
+
+The CMRR row is met by the default design (72.61 dB at worst, fs_hot_high) and the 10 pF size (82.48 dB at worst, fs_hot_high), and missed by the 2 pF size at four corners, at worst 63.84 dB at fs_hot_high against 70 dB. Its pair is 1.5 um long. On the schematic at fs_hot_high, a tail of twice the length and width (2 um) raises the CMRR by only 0.8 dB, and a pair of twice the length and width (3 um) brings it to 69.7 dB, but the phase margin there falls from 86.2 to 69.8 deg, and this size's phase margin already binds at fs_cold_high_rc_high (69.03 deg after extraction). So the row would need more phase margin bought elsewhere, with more current in M6 (one-off runs of the cmrr, loop and op decks on the record's schematic with the devices changed, on the working tree that became commit cd39300).
+
+The input noise row is missed by every size: at worst 67.5 nV/rtHz for the default design, 51.7 nV/rtHz for the 2 pF size and 91.0 nV/rtHz for the 10 pF size, all at ss_hot_low, against 50 nV/rtHz. The 2 pF size meets it at tt, ff_cold_high, sf_cold_low and fs_cold_high_rc_high. The mirror's flicker noise is 80%, 63% and 91% of the noise power at 1 kHz there (ngspice's noise summary by device on each record's schematic at ss_hot_low), and the pair's flicker noise most of the rest. Referred to the input, the mirror's flicker noise falls as 1/L^2 at a fixed current and W/L, so the row needs longer mirror devices. On the schematic at ss_hot_low, a mirror of 1.5 times the width and length brings the default design to 50.2 nV/rtHz, one of 1.2 times brings the 2 pF size to 46.1 nV/rtHz, and one of twice the width and length brings the 10 pF size to 52.1 nV/rtHz. The larger gate area lowers the mirror's pole, and the unity-gain frequency at ss_hot_low fell from 13.6 to 10.9 MHz, from 32.4 to 27.3 MHz and from 6.9 to 5.3 MHz. The unity-gain frequency at ss_hot_low_rc_low already sits within 24%, 26% and 22% of its limit after extraction, so the default design and the 10 pF size would need more pair current, and more supply current, to meet the noise row. Binding rows are not traded for a stretch row, so the records are unchanged and both misses are listed (hazsize:stretch:input_noise and hazsize:stretch:cmrr).
 
 Slew measurement
 ----------------

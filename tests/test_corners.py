@@ -183,10 +183,10 @@ def test_op_point_agrees_with_signoff_sim(table, tmp_path):
         assert mine[figure] == pytest.approx(theirs[figure], rel=0.005), figure
 
     # The supply current is set by the reference, so it moves by less than the bound between corners.
-    # The systematic offset moves by over a quarter between these two (-0.64 against -1.03 mV on the committed
-    # record), so it tells the headers apart.
+    # The systematic offset moves by over a tenth between these two (-0.68 against -0.81 mV on the committed
+    # record), twenty times the bound, so it tells the headers apart.
     typical = ours(table, "op", "tt", tmp_path)
-    assert abs(typical["vos_mv"] / theirs["vos_mv"] - 1) > 0.25
+    assert abs(typical["vos_mv"] / theirs["vos_mv"] - 1) > 0.1
 
 
 def test_loop_agrees_with_signoff_sim_where_cap_is_high(table, tmp_path):
@@ -220,7 +220,8 @@ def test_section_without_a_mismatch_switch():
 def test_every_corner_of_the_spec_and_the_configuration():
     conditions = spec.read(ROOT / "specs" / "miller_opamp.toml")
     names = [corner.name for corner in corners.every(conditions, ROOT / "signoff" / "miller_opamp.toml")]
-    assert names == ["tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low"]
+    assert names == ["tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low",
+                     "fs_cold_high_rc_high"]
 
 
 def test_configuration_missing_or_repeating_a_corner(tmp_path):

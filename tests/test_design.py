@@ -172,14 +172,13 @@ def test_written_configuration_corner_carries_the_limits_params(name, load, iref
 
 @pytest.mark.parametrize("name, params", [("miller_opamp", ""), ("miller_opamp_10p", "params = {cload = 1e-11, iref = 5e-06}\n")])
 def test_written_configuration_keeps_the_spec_crossings(name, params, tmp_path):
-    """A crossing of the spec follows the project's corner, with the same parameters, and the optimizer's corners
-    read it back from the written file."""
+    """The crossing that the spec keeps follows the project's corner, with the same parameters, and the optimizer's
+    corners read it back from the written file."""
     from hazsize import corners
 
     source = ROOT / "specs" / f"{name}.toml"
-    text = source.read_text() + ('\n[[crossing]]\nname = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\n'
-                                 'temp = -40\nres = "high"\ncap = "high"\n')
-    conditions = spec.parse(text, str(source), source.parent)
+    conditions = spec.read(source)
+    assert [crossing.name for crossing in conditions.crossings] == ["fs_cold_high_rc_high"]
     written_text = design.configuration_text(design.Design(name, Path("specs", f"{name}.toml"), ROOT), conditions)
     assert ('name = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\ntemp = -40\nres = "high"\ncap = "high"\n'
             + params) in written_text
@@ -207,7 +206,7 @@ def test_written_configuration_plants_the_fixed_faults(tmp_path):
 
 @pytest.mark.parametrize("name, section, key, before, after", [
     ("cc_quarter", "[Cc]", "unit_side_um", "17.53", "8.765"),
-    ("half_width_input", "[M2]", "unit_w_um", "14.035", "7.015"),
+    ("half_width_input", "[M2]", "unit_w_um", "10.795", "5.395"),
 ])
 def test_record_fault_patch_halves_one_value(tmp_path, name, section, key, before, after):
     paths, conditions = written(tmp_path)

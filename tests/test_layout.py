@@ -77,7 +77,7 @@ def test_every_port_is_a_labelled_metal_shape():
 
 
 @pytest.mark.parametrize("change", [None, ("[Cc]\nunit_side_um = 17.53", "[Cc]\nunit_side_um = 8.765"),
-                                    ("[M2]\nunit_w_um = 14.035", "[M2]\nunit_w_um = 7.015")])
+                                    ("[M2]\nunit_w_um = 10.795", "[M2]\nunit_w_um = 5.395")])
 def test_wires_of_different_nets_keep_apart(change):
     text = RECORD.read_text()
     if change:

@@ -1227,7 +1227,7 @@ def test_same_record_with_one_worker_and_with_three_and_after_a_resume(tmp_path)
     assert "# Resumed at 5 finished trials." in parts.splitlines()
     assert without_resumes(parts) == whole.splitlines()
     assert "seed 7, 8 trials" in whole.splitlines()[0]
-    assert len(record.parse(whole).figures) == 6
+    assert list(record.parse(whole).figures) == [corner.name for corner in every_corner]
 
 
 # the test designs of the sizing study, each sized by `hazsize size` from its spec in tests/cases
@@ -1245,8 +1245,10 @@ def spec_of(name):
 @pytest.mark.parametrize("name", TEST_DESIGNS + SIZES)
 def test_test_design_record_meets_its_rows_at_every_corner(name):
     sizing_record = record.read(ROOT / "designs" / name / "sizing.toml")
-    limits = sizing.limits(spec.read(spec_of(name)))
-    assert sizing_record.cell == name and len(sizing_record.figures) == 6
+    conditions = spec.read(spec_of(name))
+    limits = sizing.limits(conditions)
+    every_corner = corners.every(conditions, ROOT / "signoff" / f"{name}.toml")
+    assert sizing_record.cell == name and list(sizing_record.figures) == [corner.name for corner in every_corner]
     for row, figure in optimize.ROW_FIGURES.items():
         values = [corner[figure] for corner in sizing_record.figures.values()]
         if row == "supply_current":
@@ -1326,19 +1328,19 @@ def test_offset_bound_of_the_committed_record_against_a_hand_calculation(quick_t
     nmos, pmos, bench = tt_devices(quick_tables)
     committed = record.read(COMMITTED)
 
-    # M1 and M2 are 20 units of 14.035/2 um each, and M3 and M4 are 2 units of 12.425/3 um each
-    assert (committed.m1, committed.m2) == (record.Group(14.035, 2.0, 20),) * 2
-    assert committed.mirror == record.Group(12.425, 3.0, 2)
-    pair_area, mirror_area = 20 * 14.035 * 2.0, 2 * 12.425 * 3.0
-    assert (pair_area, mirror_area) == pytest.approx((561.4, 74.55))
+    # M1 and M2 are 16 units of 10.795/1.5 um each, and M3 and M4 are 8 units of 8.145/4 um each
+    assert (committed.m1, committed.m2) == (record.Group(10.795, 1.5, 16),) * 2
+    assert committed.mirror == record.Group(8.145, 4.0, 8)
+    pair_area, mirror_area = 16 * 10.795 * 1.5, 8 * 8.145 * 4.0
+    assert (pair_area, mirror_area) == pytest.approx((259.08, 260.64))
     sigma = hand_sigma_mv(pair_area, mirror_area, committed, nmos, pmos, bench)
 
-    # vos at tt is -0.6354 mV, and the larger vos of another corner takes no part
+    # vos at tt is -0.6774 mV, and the larger vos of another corner takes no part
     figures = {corner: dict(values) for corner, values in committed.figures.items()}
     figures["tt"]["vos_mv"] *= sense
-    assert figures["tt"]["vos_mv"] == sense * -0.635388 and figures["ss_hot_low"]["vos_mv"] == -1.02692
+    assert figures["tt"]["vos_mv"] == sense * -0.677433 and figures["ss_hot_low"]["vos_mv"] == -0.812229
     bound = OFFSET_BOUND(committed, figures, nmos, pmos, bench, engine.kit_mismatch())
-    assert bound == pytest.approx(0.635388 + 4 * sigma, rel=1e-9)
+    assert bound == pytest.approx(0.677433 + 4 * sigma, rel=1e-9)
     assert sizing.OFFSET_SIGMAS == 4
 
 

@@ -16,9 +16,10 @@ def edited(old, new):
 def test_committed_record_reads():
     sizing = record.read(Path(__file__).parents[1] / "designs/miller_opamp/sizing.toml")
     assert sizing.cell == "miller_opamp"
-    assert (sizing.k5, sizing.k7) == (4, 7)
+    assert (sizing.k5, sizing.k7) == (4, 8)
     assert sizing.m5.w_um == 4 * sizing.m8.w_um
-    assert set(sizing.figures) == {"tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low"}
+    assert set(sizing.figures) == {"tt", "ss_hot_low", "ff_cold_high", "sf_cold_low", "fs_hot_high", "ss_hot_low_rc_low",
+                                   "fs_cold_high_rc_high"}
 
 
 def test_case_reads():

@@ -318,15 +318,18 @@ def test_size_limits_without_any_params(tmp_path):
 
 # crossings of the study kept as corners of the configuration
 
+# the default spec without the crossing that it keeps
+BASE = TEXT[:TEXT.index("\n# The crossings study found")] + "\n"
 CROSSING = '\n[[crossing]]\nname = "fs_cold_high_rc_high"\nprocess = "fs"\nvdd = 3.6\ntemp = -40\nres = "high"\ncap = "high"\n'
 
 
 def test_crossing_read_from_the_spec():
-    conditions = spec.parse(TEXT + CROSSING, "edited", SPEC.parent)
+    assert "[[crossing]]" not in BASE and spec.parse(BASE, "edited", SPEC.parent).crossings == ()
+    conditions = spec.parse(BASE + CROSSING, "edited", SPEC.parent)
     (crossing,) = conditions.crossings
     assert (crossing.name, crossing.process, crossing.vdd, crossing.temp) == ("fs_cold_high_rc_high", "fs", 3.6, -40)
     assert (crossing.res, crossing.cap, crossing.params) == ("high", "high", ())
-    assert spec.read(SPEC).crossings == ()
+    assert spec.read(SPEC).crossings == conditions.crossings
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -340,17 +343,17 @@ def test_crossing_read_from_the_spec():
     ('vdd = 3.6', 'vdd = "3.6 V"', "vdd must be a number"),
 ])
 def test_crossing_refused(old, new, message):
-    text = TEXT + CROSSING.replace(old, new)
+    text = BASE + CROSSING.replace(old, new)
     with pytest.raises(spec.SpecError, match=message):
         spec.parse(text, "edited", SPEC.parent)
 
 
 def test_crossing_on_the_ends_of_the_ranges():
-    text = TEXT + CROSSING.replace("vdd = 3.6", "vdd = 3.0").replace("temp = -40", "temp = 125")
+    text = BASE + CROSSING.replace("vdd = 3.6", "vdd = 3.0").replace("temp = -40", "temp = 125")
     (crossing,) = spec.parse(text, "edited", SPEC.parent).crossings
     assert (crossing.vdd, crossing.temp) == (3.0, 125)
 
 
 def test_two_crossings_of_one_name():
     with pytest.raises(spec.SpecError, match="crossing fs_cold_high_rc_high takes the name of another corner"):
-        spec.parse(TEXT + CROSSING + CROSSING, "edited", SPEC.parent)
+        spec.parse(BASE + CROSSING + CROSSING, "edited", SPEC.parent)

@@ -163,7 +163,7 @@ def decibels_of_slope(slope):
 
 def test_cmrr_against_the_offset_slope(conditions, design_at_tt, slopes, tmp_path):
     """In unity feedback the offset moves with the common mode by 1/CMRR - 1/(1 + T), so the op bench's slope
-    plus 1/(1 + T), with T from the loop bench, is 1/CMRR. Without the second term the slope reads 2.7 dB high
+    plus 1/(1 + T), with T from the loop bench, is 1/CMRR. Without the second term the slope reads 13.1 dB high
     here, so the bound of 0.5 dB catches a check that forgot it, a factor of 2 and a bench that moved one input."""
     _, _, header, cell = design_at_tt
     bench = run_bench("cmrr", values(conditions), header, cell, tmp_path / "cmrr")["cmrr_db"]
@@ -176,7 +176,7 @@ def test_cmrr_against_the_offset_slope(conditions, design_at_tt, slopes, tmp_pat
 
 @pytest.mark.parametrize("supply", ["vdd", "vss"])
 def test_psrr_against_the_supply_slope(supply, conditions, design_at_tt, slopes, tmp_path):
-    """The bench read at 0.1 Hz, far below the first pole (near 1 kHz here), against the op bench's output moved by
+    """The bench read at 0.1 Hz, far below the first pole (near 2 kHz here), against the op bench's output moved by
     the supply. At tt the two supplies' figures lie 4.3 dB apart there, so the bound of 0.5 dB catches a swap."""
     _, _, header, cell = design_at_tt
     low = run_bench("psrr", values(conditions, psrr_hz=0.1), header, cell, tmp_path)
@@ -190,10 +190,10 @@ NOISE_BOUND = 0.25
 
 
 def test_noise_floor_against_the_pair_and_mirror(conditions, design_at_tt, tmp_path):
-    """At 1 MHz, far above the flicker corner (near 100 kHz here) and where the first stage still has a gain near
-    10, the floor is the pair's and the mirror's channel noise: vn^2 = 2 (4 k T gamma / gm1)(1 + gm3 / gm1) with
+    """At 1 MHz, far above the flicker corner (near 30 kHz here) and where the first stage still has a gain near
+    15, the floor is the pair's and the mirror's channel noise: vn^2 = 2 (4 k T gamma / gm1)(1 + gm3 / gm1) with
     gamma = 2/3, gm1 and gm3 of one side. The bench's 1 kHz figure extrapolated as 1/f adds the flicker tail. The
-    kit's thermal noise model reads 12 to 15% above the textbook gamma here, within the bound of 25%, which still
+    kit's thermal noise model reads about 19% above the textbook gamma here, within the bound of 25%, which still
     catches a factor of 2 and a density read in V^2/Hz."""
     sizing, corner, header, cell = design_at_tt
     floor = run_bench("noise", values(conditions, noise_hz=NOISE_FLOOR_HZ), header, cell, tmp_path / "floor")
