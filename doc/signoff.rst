@@ -117,7 +117,7 @@ Each row's worst figure over the corners, and how far it sits inside its limit:
      - tt, 30 samples
      - 1.15 mV
 
-The phase margin and the unity-gain frequency at ss_hot_low_rc_low have the least room. Against the record's own schematic figures, extraction costs 1.9 deg of phase margin there (73.21 to 71.30 deg) and 0.78 MHz of unity-gain frequency (13.23 to 12.45 MHz). At the new corner fs_cold_high_rc_high it costs 5.2 deg (81.78 to 76.62 deg), and at sf_cold_low, where the record before lost 6.1 deg, 4.0 deg (89.49 to 85.50 deg). The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because a record sized with 5 deg lost 7.6 deg to extraction at sf_cold_low and failed (design review U11).
+The DC gain has the least room against its limit, 75.68 dB at ss_hot_low, and of the frequency rows the phase margin and the unity-gain frequency at ss_hot_low_rc_low. Against the record's own schematic figures, extraction costs 1.9 deg of phase margin there (73.21 to 71.30 deg) and 0.78 MHz of unity-gain frequency (13.23 to 12.45 MHz). At the new corner fs_cold_high_rc_high it costs 5.2 deg (81.78 to 76.62 deg), and at sf_cold_low, where the record before lost 6.1 deg, 4.0 deg (89.49 to 85.50 deg). The optimizer held the phase margin 10 deg above its limit on the schematic for this design, because a record sized with 5 deg lost 7.6 deg to extraction at sf_cold_low and failed (design review U11).
 
 The two sizes
 -------------
@@ -228,7 +228,7 @@ The 2 pF size draws 223.9 uA at its worst corner. The offset row's mean plus and
      - fs_hot_high
      - 26.1 uA (10%)
 
-The phase margin at the new corner fs_cold_high_rc_high has the least room, 69.03 deg after extraction against 78.90 deg on the record's schematic. The spec holds this size's trials 15 deg above the limit on the schematic, because its first record lost 9.7 deg to extraction at sf_cold_low (doc/optimizer.rst). The unity-gain frequency at ss_hot_low_rc_low, which had the least room on the record before, now reads 25.28 MHz against 20 MHz. Holding the new corner cost 25.1 uA of supply current over that record (198.8 to 223.9 uA on the schematic).
+The supply current has the least room against its limit, 223.9 uA, with the DC gain next, 74.53 dB at fs_hot_high. Of the frequency rows the phase margin at the new corner fs_cold_high_rc_high has the least, 69.03 deg after extraction against 78.90 deg on the record's schematic. The spec holds this size's trials 15 deg above the limit on the schematic, because its first record lost 9.7 deg to extraction at sf_cold_low (doc/optimizer.rst). The unity-gain frequency at ss_hot_low_rc_low, which had the least room on the record before, now reads 25.28 MHz against 20 MHz. Holding the new corner cost 25.1 uA of supply current over that record (198.8 to 223.9 uA on the schematic).
 
 miller_opamp_10p
 ~~~~~~~~~~~~~~~~
@@ -334,7 +334,7 @@ The 10 pF size draws 95.7 uA at its worst corner. The offset row's mean plus and
      - fs_hot_high
      - 24.3 uA (20%)
 
-The unity-gain frequency at ss_hot_low_rc_low has the least room, 6.12 MHz against 5 MHz (6.45 MHz on the record's schematic). The phase margin, which had 3.3 deg of room at sf_cold_low on the record before, now keeps 11.6 deg at its worst corner. Holding the new corner cost 11.7 uA of supply current (83.9 to 95.7 uA on the schematic).
+The DC gain has the least room against its limit, 74.34 dB at fs_hot_high, and of the frequency rows the unity-gain frequency at ss_hot_low_rc_low, 6.12 MHz against 5 MHz (6.45 MHz on the record's schematic). The phase margin, which had 3.3 deg of room at sf_cold_low on the record before, now keeps 11.6 deg at its worst corner. Holding the new corner cost 11.7 uA of supply current (83.9 to 95.7 uA on the schematic).
 
 Stretch rows
 ------------
