@@ -566,13 +566,8 @@ def report(result, design, command, tree, netlist_path, values_path, values_foun
                   + escape(f". {agreeing} of the {len(result.comparisons)} figures agree within "
                            f"{study.AGREEMENT:.1%}."), ""]
 
-        body = []
-        for comparison in result.comparisons:
-            difference = comparison.difference
-            body.append([comparison.corner, comparison.row.name, comparison.place,
-                         study.number(comparison.ours, 6) or "none", study.number(comparison.theirs.value, 6),
-                         f"{difference:+.3%}" if difference is not None else "none",
-                         "agrees" if comparison.agrees else "differs"])
+        body = [[comparison.corner, comparison.row.name, comparison.place, *comparison.cells()]
+                for comparison in result.comparisons]
         lines += study.list_table(f"Figures at {centre:g} V beside the sign-off figures",
                                   ["Corner", "Row", "Figure", "Study", "Sign-off", "Difference", "Verdict"], body)
         if unrecorded:

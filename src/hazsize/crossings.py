@@ -266,13 +266,8 @@ def report(result, design, command, tree, netlist_path, values_path, values_foun
                          f"the sign-off run whose figures are in ") + literal(values_path)
                   + escape(f". {agreeing} of the {len(result.comparisons)} figures agree within "
                            f"{study.AGREEMENT:.1%}."), ""]
-        body = []
-        for comparison in result.comparisons:
-            difference = comparison.difference
-            body.append([comparison.corner, comparison.place, comparison.row.name,
-                         study.number(comparison.ours, 6) or "none", study.number(comparison.theirs.value, 6),
-                         f"{difference:+.3%}" if difference is not None else "none",
-                         "agrees" if comparison.agrees else "differs"])
+        body = [[comparison.corner, comparison.place, comparison.row.name, *comparison.cells()]
+                for comparison in result.comparisons]
         lines += study.list_table("Crossings at a sign-off corner beside the sign-off figures",
                                   ["Corner", "Crossing", "Row", "Crossing's figure", "Sign-off figure",
                                    "Difference", "Verdict"], body)

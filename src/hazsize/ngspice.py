@@ -143,9 +143,9 @@ def _one(job, batch):
         return error
 
 
-def run_all(runs, batch, workers=None):
+def run_each(runs, batch, workers=None):
     """Runs each deck in batch/NAME, as many at once as there are cores, each ngspice with one thread.
-    Returns {name: figures} once all have ended; if any failed, the error names every failed run's log."""
+    Returns {name: figures, or the NgspiceError of a run that failed} once all have ended."""
     runs = list(runs)
     names = [one.name for one in runs]
     for name in names:
@@ -159,7 +159,13 @@ def run_all(runs, batch, workers=None):
     workers = workers or cores()
     with ProcessPoolExecutor(max_workers=min(workers, len(runs))) as executor:
         results = list(executor.map(_one, runs, [str(batch)] * len(runs)))
-    failed = [str(result) for result in results if isinstance(result, NgspiceError)]
-    if failed:
-        raise NgspiceError(f"{len(failed)} of {len(runs)} runs failed: " + "; ".join(failed))
     return dict(zip(names, results))
+
+
+def run_all(runs, batch, workers=None):
+    """run_each, where any failure is an error that names every failed run's log."""
+    results = run_each(runs, batch, workers)
+    failed = [str(result) for result in results.values() if isinstance(result, NgspiceError)]
+    if failed:
+        raise NgspiceError(f"{len(failed)} of {len(results)} runs failed: " + "; ".join(failed))
+    return results

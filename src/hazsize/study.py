@@ -6,7 +6,6 @@ import io
 import math
 import re
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -123,28 +122,15 @@ def expected(rows_found):
 
 # runs
 
-def _one(job, batch):
-    try:
-        return ngspice.run(job.deck, Path(batch, job.name), job.expect, job.name)
-    except ngspice.NgspiceError as error:
-        return str(error)
-
-
 def run_each(runs, batch, workers=WORKERS):
     """{name: figures} of each run in batch/NAME, one ngspice thread a run, where a failed run gives its error's
     text in place of its figures, so that one failure does not void the batch."""
-    runs = list(runs)
-    names = [one.name for one in runs]
-    for name in names:
-        if not re.fullmatch(r"[\w.-]+", name) or name in (".", ".."):
-            raise StudyError(f"run name {name!r} is not a folder name")
-    if len(set(names)) != len(names):
-        raise StudyError("a run is named twice in one batch")
-    if not runs:
-        return {}
-    with ProcessPoolExecutor(max_workers=min(workers, len(runs))) as executor:
-        results = list(executor.map(_one, runs, [str(batch)] * len(runs)))
-    return dict(zip(names, results))
+    try:
+        results = ngspice.run_each(runs, batch, workers)
+    except ngspice.NgspiceError as error:
+        raise StudyError(str(error)) from None
+    return {name: str(result) if isinstance(result, ngspice.NgspiceError) else result
+            for name, result in results.items()}
 
 
 def outcome(results, name):
@@ -241,6 +227,12 @@ class Comparison:
     @property
     def agrees(self):
         return self.difference is not None and abs(self.difference) <= AGREEMENT
+
+    def cells(self):
+        """Our figure, sign-off's, the difference and the verdict, as the reports' tables give them."""
+        difference = self.difference
+        return [number(self.ours, 6) or "none", number(self.theirs.value, 6),
+                f"{difference:+.3%}" if difference is not None else "none", "agrees" if self.agrees else "differs"]
 
 
 # reports
