@@ -55,7 +55,7 @@ The reports below come from ``make common-mode DESIGN=NAME WORKERS=4`` on a clea
 
 The common mode of the benches, 1.2 V, lies inside every range, with at least 0.3 V to spare below (the 10 pF size at fs_hot_high) and 0.4 V above (the default design and the 2 pF size at sf_cold_low). Every size is narrowest at ss_hot_low and ss_hot_low_rc_low, 1.1 to 1.2 V wide. The high end is lowest at sf_cold_low (1.6 to 1.7 V), and the low end highest at fs_hot_high (0.6 to 0.9 V). The low ends are set by the DC gain everywhere, as the output stage leaves saturation, and the high ends by the unity-gain frequency, as the tail does. The only end that the slew step moved is the 2 pF size's high end at fs_cold_high_rc_high, from 2.4 to 2.1 V, where the falling step from 2.2 V and above gives the slew bench no figure, the bench's own case of doc/crossings.rst. The slew placements at the other ends all met their rows at the first try.
 
-At 1.2 V each study's figures at every corner agreed with its sign-off run's within 0.5%, except the 10 pF size's offset statistic at tt, whose mean minus and plus three sigma read -3.720 and 4.155 mV against sign-off's -3.661 and 4.055 mV. Run over the same 30 seeds on the netlist of that sign-off run, our op bench gives sign-off's figures exactly, and on the clone's extraction of the same layout two samples (26 and 27) move by 0.29 and 0.32 mV. The two extractions name some pieces of the nets differently, and the mismatch drawn for a sample follows the netlist, so the offset statistic of one layout can move by about 2% between extractions. The study reports the difference as a listed miss, and sign-off's figure is the one judged.
+At 1.2 V each study's figures at every corner agreed with its sign-off run's within 0.5%, except the 10 pF size's offset statistic at tt, whose mean minus and plus three sigma read -3.720 and 4.155 mV against sign-off's -3.661 and 4.055 mV. Run over the same 30 seeds on the netlist of that sign-off run (a one-off run at commit cd39300), our op bench gives sign-off's figures exactly, and on the clone's extraction of the same layout two samples (26 and 27) move by 0.29 and 0.32 mV. The two extractions name some pieces of the nets differently, and the mismatch drawn for a sample follows the netlist, so the offset statistic of one layout can move by about 2% between extractions. The study reports the difference as a listed miss, and sign-off's figure is the one judged.
 
 miller_opamp
 ~~~~~~~~~~~~

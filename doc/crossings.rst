@@ -32,7 +32,7 @@ On the records of commit 6d60473 (``make crossings`` on that commit's working tr
      - fs, 3.6 V, -40 C
      - 67.38 deg
 
-The cause is the nulling resistor. With Rc above 1/gm6 the zero 1/(Cc (Rc - 1/gm6)) lies in the left half-plane (Operational Amplifiers II, Part 7.A), and above it the loop gain no longer falls but levels off at about gm1 (Rc - 1/gm6). For the default design at fs, 3.6 V and -40 C with res and cap high, gm1 is 357 uS, Rc 6.08 kOhm and 1/gm6 0.76 kOhm (an operating point and ``passives.of_record`` on its schematic), which puts that level at 1.9, or 5.6 dB above 0 dB. The loop gain stayed 5 to 8 dB above 0 dB from 6 to 25 MHz and crossed only at 43 MHz, among the higher poles. Cold raises gm1 and the high resistor corner raises Rc, so the two together cost 30 deg, while each alone costs little: the same crossing with res and cap low read 72.94 deg.
+The cause is the nulling resistor. With Rc above 1/gm6 the zero 1/(Cc (Rc - 1/gm6)) lies in the left half-plane (Operational Amplifiers II, Part 7.A), and above it the loop gain no longer falls but levels off at about gm1 (Rc - 1/gm6). For the default design at fs, 3.6 V and -40 C with res and cap high, gm1 is 357 uS, Rc 6.08 kOhm and 1/gm6 0.76 kOhm (an operating point and ``passives.of_record`` on the schematic of the record of commit 6d60473, in one-off runs), which puts that level at 1.9, or 5.6 dB above 0 dB. The loop gain stayed 5 to 8 dB above 0 dB from 6 to 25 MHz and crossed only at 43 MHz, among the higher poles. Cold raises gm1 and the high resistor corner raises Rc, so the two together cost 30 deg, while each alone costs little: the same crossing with res and cap low read 72.94 deg.
 
 We mended it at its cause, in the sizing. Each of the three specs keeps the worst crossing, fs at 3.6 V and -40 C with res and cap high, as a ``[[crossing]]`` table, which its configuration adds as the corner fs_cold_high_rc_high with the load and reference current of its limits. The optimizer then holds every row there with its margins, and the three records were sized again (doc/optimizer.rst). They have a shorter Rc and draw 5.8 uA (default), 25.1 uA (2 pF) and 11.7 uA (10 pF) more at their worst corner. Sign-off now judges every row at the new corner too (doc/signoff.rst).
 

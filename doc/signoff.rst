@@ -341,7 +341,7 @@ Stretch rows
 
 The specification's stretch rows are printed by sign-off and gate nothing. Three benches measure them on the unity-gain buffer at the bench's common mode. The cmrr bench drives the common-mode source in series with both inputs, with a second source of the same signal between out and inn, so the loop holds the DC point while both inputs move together and v(out) is 1/CMRR. It reads at 0.1 Hz, where the loop bench reads the DC gain. The psrr bench puts the signal on vdd and then on vss at 1 kHz, with the input held to ground rather than to vss, and reads the output's ratio to it. The noise bench runs ngspice's noise analysis at 1 kHz from the output to the common-mode source, which refers the output noise to the input. The bench has no switch, so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise. A ratio above 200 dB, which is an output that did not move, and a noise figure of zero or below are bench errors.
 
-Each bench was compared once with a second simulation or a hand calculation on the default design's schematic at tt (tests/test_stretch.py). The figures below are those of the present record.
+Each bench was compared once with a second simulation or a hand calculation on the default design's schematic at tt (tests/test_stretch.py). The figures below are those of the present record, from one-off runs of that test's decks on the working tree that became commit ebe18a5.
 
 .. list-table::
    :header-rows: 1
@@ -512,7 +512,7 @@ Both PSRR rows are met at every corner by every size, with the least room on the
 
 The CMRR row is met by the default design (72.61 dB at worst, fs_hot_high) and the 10 pF size (82.48 dB at worst, fs_hot_high), and missed by the 2 pF size at four corners, at worst 63.84 dB at fs_hot_high against 70 dB. Its pair is 1.5 um long. On the schematic at fs_hot_high, a tail of twice the length and width (2 um) raises the CMRR by only 0.8 dB, and a pair of twice the length and width (3 um) brings it to 69.7 dB, but the phase margin there falls from 86.2 to 69.8 deg, and this size's phase margin already binds at fs_cold_high_rc_high (69.03 deg after extraction). So the row would need more phase margin bought elsewhere, with more current in M6 (one-off runs of the cmrr, loop and op decks on the record's schematic with the devices changed, on the working tree that became commit cd39300).
 
-The input noise row is missed by every size: at worst 67.5 nV/rtHz for the default design, 51.7 nV/rtHz for the 2 pF size and 91.0 nV/rtHz for the 10 pF size, all at ss_hot_low, against 50 nV/rtHz. The 2 pF size meets it at tt, ff_cold_high, sf_cold_low and fs_cold_high_rc_high. The mirror's flicker noise is 80%, 63% and 91% of the noise power at 1 kHz there (ngspice's noise summary by device on each record's schematic at ss_hot_low), and the pair's flicker noise most of the rest. Referred to the input, the mirror's flicker noise falls as 1/L^2 at a fixed current and W/L, so the row needs longer mirror devices. On the schematic at ss_hot_low, a mirror of 1.5 times the width and length brings the default design to 50.2 nV/rtHz, one of 1.2 times brings the 2 pF size to 46.1 nV/rtHz, and one of twice the width and length brings the 10 pF size to 52.1 nV/rtHz. The larger gate area lowers the mirror's pole, and the unity-gain frequency at ss_hot_low fell from 13.6 to 10.9 MHz, from 32.4 to 27.3 MHz and from 6.9 to 5.3 MHz. The unity-gain frequency at ss_hot_low_rc_low already sits within 24%, 26% and 22% of its limit after extraction, so the default design and the 10 pF size would need more pair current, and more supply current, to meet the noise row. Binding rows are not traded for a stretch row, so the records are unchanged and both misses are listed (hazsize:stretch:input_noise and hazsize:stretch:cmrr).
+The input noise row is missed by every size: at worst 67.5 nV/rtHz for the default design, 51.7 nV/rtHz for the 2 pF size and 91.0 nV/rtHz for the 10 pF size, all at ss_hot_low, against 50 nV/rtHz. The 2 pF size meets it at tt, ff_cold_high, sf_cold_low and fs_cold_high_rc_high. The mirror's flicker noise is 80%, 63% and 91% of the noise power at 1 kHz there (ngspice's noise summary by device on each record's schematic at ss_hot_low, in one-off runs on the working tree that became commit ebe18a5), and the pair's flicker noise most of the rest. Referred to the input, the mirror's flicker noise falls as 1/L^2 at a fixed current and W/L, so the row needs longer mirror devices. On the schematic at ss_hot_low, a mirror of 1.5 times the width and length brings the default design to 50.2 nV/rtHz, one of 1.2 times brings the 2 pF size to 46.1 nV/rtHz, and one of twice the width and length brings the 10 pF size to 52.1 nV/rtHz. The larger gate area lowers the mirror's pole, and the unity-gain frequency at ss_hot_low fell from 13.6 to 10.9 MHz, from 32.4 to 27.3 MHz and from 6.9 to 5.3 MHz (one-off runs of the noise and loop decks with the mirror's devices changed, on the same tree). The unity-gain frequency at ss_hot_low_rc_low already sits within 24%, 26% and 22% of its limit after extraction, so the default design and the 10 pF size would need more pair current, and more supply current, to meet the noise row. Binding rows are not traded for a stretch row, so the records are unchanged and both misses are listed (hazsize:stretch:input_noise and hazsize:stretch:cmrr).
 
 Slew measurement
 ----------------
