@@ -6,6 +6,8 @@ The amplifier is signed off on Magic's RC extraction of its layout (``parasitics
 Figures at each corner
 ----------------------
 
+The loop bench drives inp straight from its common-mode source, an ideal voltage source, so the phase margin and the unity-gain frequency here and in The two sizes below hold for a low-impedance source at inp. A resistance in series with inp lowers both, since the input pair's gate capacitance couples the tail, which follows inn, into inp and so into the loop, and a large one takes both below their limits.
+
 .. list-table::
    :header-rows: 1
 
